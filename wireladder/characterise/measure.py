@@ -49,6 +49,9 @@ def slew(time, vout, vdd, lower, upper, rising, derate, after=None, before=None)
 def integral(time, value, start, stop):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.6g} to {stop:.6g} lies outside the run")
     inside = (time > start) & (time < stop)

@@ -110,16 +110,16 @@ def render(arc, corner, kit, header, netlist, points, settle_ohms):
     )
 
 
-def run_deck(folder, deck, kit, count):
+def run_deck(folder, deck, kit, count, name="arc.sp"):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit_path(kit), folder / ".spiceinit")
-    (folder / "arc.sp").write_text(deck)
+    (folder / name).write_text(deck)
     env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "arc.sp"], cwd=folder, stdout=log,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         raise SessionError(f"ngspice exited with {done.returncode}; log {folder / 'ngspice.log'}")

@@ -1,0 +1,85 @@
+# ============================================================================
+# test_second.py  Written figures against second simulations
+# ============================================================================
+
+import shutil
+
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import CASES, CORNER, KIT, LIBRARY, ROOT
+from wireladder.characterise.header import read_header
+from wireladder.characterise.kit import read_limits
+from wireladder.characterise.run import CharacteriseError, Runner
+from wireladder.characterise.session import Arc
+from wireladder.verify.second import ac_capacitance, op_leakage
+
+NETLISTS = ROOT / "build" / "extracted"
+
+
+def corner():
+    _, corners, _ = read_limits(ROOT / "signoff" / "wireladder.limits.toml")
+    return corners[CORNER]
+
+
+def written_cell(name):
+    library = parse_liberty(LIBRARY.read_text())
+    for cell in library.get_groups("cell"):
+        if str(cell.args[0]) == name:
+            return cell
+    raise AssertionError(f"{name} is not in {LIBRARY}")
+
+
+def netlist(name):
+    path = NETLISTS / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing; run make netlists"
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance against an AC run
+# ----------------------------------------------------------------------------
+
+def test_pin_capacitance_against_ac(tmp_path, ngspice):
+    cell = written_cell("sg13g2_inv_2")
+    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]) == "A")
+    written = float(pin["capacitance"]) * 1e-12
+    small_signal = ac_capacitance(tmp_path / "ac", KIT, corner(), netlist("sg13g2_inv_2"),
+                                  "sg13g2_inv_2", "A", {})
+    assert written == pytest.approx(small_signal, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Leakage against the operating point
+# ----------------------------------------------------------------------------
+
+def test_leakage_against_op(tmp_path, ngspice):
+    cell = written_cell("sg13g2_inv_2")
+    states = {str(g["when"]).strip('"'): float(g["value"]) * 1e-12 for g in cell.get_groups("leakage_power")}
+    assert set(states) == {"A", "!A"}
+    high = op_leakage(tmp_path / "op", KIT, corner(), netlist("sg13g2_inv_2"), "sg13g2_inv_2", {"A": 1})
+    assert states["A"] == pytest.approx(high, rel=0.01)
+    assert states["!A"] != pytest.approx(high, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# A failed measure aborts the cell
+# ----------------------------------------------------------------------------
+
+def test_failed_measure_names_arc_point_and_log(tmp_path, ngspice):
+    shutil.copy(CASES / "stuck_inv.spice", tmp_path / "stuck_inv.spice")
+    runner = Runner(KIT, corner(), read_header(KIT, CORNER), tmp_path, tmp_path / "runs")
+    arc = Arc("stuck_inv", "A", {}, "negative_unate", "Y", "!A")
+    with pytest.raises(CharacteriseError) as caught:
+        runner.session(arc, [(0.0186, 0.001)], 4000, "t")
+    text = str(caught.value)
+    assert "stuck_inv arc A->Y" in text
+    assert "slew 0.0186, load 0.001" in text
+    assert "ngspice.log" in text
+
+
+def test_missing_netlist_fails(tmp_path):
+    runner = Runner(KIT, corner(), read_header(KIT, CORNER), tmp_path, tmp_path / "runs")
+    arc = Arc("sg13g2_inv_2", "A", {}, "negative_unate", "Y", "!A")
+    with pytest.raises(CharacteriseError, match="signoff extract"):
+        runner.session(arc, [(0.0186, 0.001)], 4000, "t")

@@ -1,0 +1,50 @@
+# ============================================================================
+# second.py  Second simulations of pin capacitance and leakage
+# ============================================================================
+
+import re
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from ..characterise.kit import model_lines
+from ..characterise.session import DECKS, SessionError, run_deck, subckt_ports
+
+# Small-signal frequency, far below any pole of the cell
+FREQUENCY = 1e6
+
+
+def number_after(log, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise SessionError(f"ngspice printed no {name}")
+    return [float(x) for x in found]
+
+
+def ac_capacitance(folder, kit, corner, netlist, cell, pin, side, steps=216):
+    ports = subckt_ports(netlist, cell)
+    biases = np.linspace(0.0, corner.vdd, steps + 1)
+    blocks = [f"alter Vin dc={v:.9g}\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+              f"let cap = -imag(i(Vin)) / (2 * pi * {FREQUENCY:g})\nprint cap" for v in biases]
+    sides = [f"V{n.lower()} {n} 0 {corner.vdd if b else 0}" for n, b in side.items()]
+    deck = Template((DECKS / "pin_ac.sp").read_text()).substitute(
+        models=model_lines(kit, corner), netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", pin=pin, sides="\n".join(sides), ports=" ".join(ports), cell=cell,
+        points="\n".join(blocks))
+    run_deck(folder, deck, kit, 0, name="pin_ac.sp")
+    values = number_after((Path(folder) / "ngspice.log").read_text(), "cap")
+    if len(values) != len(biases):
+        raise SessionError(f"ngspice printed {len(values)} capacitances for {len(biases)} biases")
+    return float(np.trapezoid(values, biases) / corner.vdd)
+
+
+def op_leakage(folder, kit, corner, netlist, cell, state):
+    ports = subckt_ports(netlist, cell)
+    inputs = [f"V{n.lower()} {n} 0 {corner.vdd if b else 0}" for n, b in state.items()]
+    deck = Template((DECKS / "leak_op.sp").read_text()).substitute(
+        models=model_lines(kit, corner), netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", inputs="\n".join(inputs), ports=" ".join(ports), cell=cell)
+    run_deck(folder, deck, kit, 0, name="leak_op.sp")
+    current = number_after((Path(folder) / "ngspice.log").read_text(), "-i(vvdd)")
+    return corner.vdd * current[-1]

@@ -46,4 +46,19 @@ The packages are pinned in `requirements.txt` and `pyproject.toml`. The plan nam
 
 `.ci/run` installs what it uses, checks the tools, runs `make test` and `make sample`, prints `signoff/pending`, runs `signoff run signoff/wireladder.toml` whole and prints the wall time of each step. It fails when any step fails.
 
-CI_TIME_PLACEHOLDER
+The table below gives the wall time of each step of one run. It is the run of `.ci/run` on a clean clone of commit 7a7f13e on 2026-12-22, held to two cores with `taskset -c 0,1` and with an empty HOME. The packages were already installed on that machine, so a new machine adds the time pip takes to fetch them.
+
+| step | wall time |
+|---|---|
+| install | 1 s |
+| tools | 0 s |
+| test | 4 s |
+| sample | 66 s |
+| signoff | 3 s |
+| total | 74 s |
+
+The budget is 60 minutes on two cores with 10 minutes to spare (design review R4).
+
+## 6. Reports
+
+`reports/characterisation.md` gives the kit-median and arcs errors of each cell and the session benchmark, and names its run. `doc/design_review.rst` names the test or run behind each finding of the design review.

@@ -1,20 +1,19 @@
 * ============================================================================
 * arc.sp  Transient deck of one arc and side state
 * ============================================================================
-* ${cell} pin ${pin} side state ${state}
+* ${cell} pin ${pin} side state ${state}, ${start}
 ${models}
 .include ${netlist}
 .temp ${temp}
 .option method=gear reltol=1e-4 trtol=0.1
 
-.param vdd=${vdd} cload=1f tlead=0.1n tsettle=1n
-.param ramprise=1n rampfall=1n
-.param tfall={tlead+ramprise+tsettle}
+.param vdd=${vdd} cload=1f tlead=0.1n tedge=0.1n ramp=1n rampback=1n
+.param vfrom=0 vto=${vdd}
 
-* supplies and input edges
+* supplies and input edge
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
-Vin  ${pin} 0 pwl(0 0 {tlead} 0 {tlead+ramprise} {vdd} {tfall} {vdd} {tfall+rampfall} 0)
+Vin  ${pin} 0 ${source}
 ${sides}
 
 * cell under test

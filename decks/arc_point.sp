@@ -1,9 +1,10 @@
-* point ${index}
-alterparam ramprise=${ramprise}
-alterparam rampfall=${rampfall}
-alterparam tsettle=${settle}
+* point ${index}, input ${edge}
+alterparam vfrom=${vfrom}
+alterparam vto=${vto}
+alterparam ramp=${ramp}
+alterparam rampback=${rampback}
+alterparam tedge=${tedge}
 alterparam cload=${cload}
 reset
 tran ${step} ${stop}
-wrdata point${index}.txt v(${pin}) v(${output}) i(Vvdd) i(Vin)
-echo wireladder point ${index} written
+wrdata point${wave}.txt v(${pin}) v(${output}) i(Vvdd) i(Vin)

@@ -69,9 +69,11 @@ def test_pick_greatest_both_orders():
     assert grid.worst_interval([1.2, 3.0, 0.5]) == 1
 
 
-def test_pick_just_past_limit():
-    assert grid.worst_interval([0.2, 1.0]) is None
-    assert grid.worst_interval([0.2, 1.0001]) == 1
+def test_pick_just_past_four_fifths_of_the_limit():
+    assert grid.PROBE_PASS == 0.8
+    assert grid.worst_interval([0.2, 0.8]) is None
+    assert grid.worst_interval([0.2, 0.8001]) == 1
+    assert grid.worst_interval([0.8001, 0.2]) == 0
 
 
 def test_pick_garbled_fails():
@@ -97,7 +99,49 @@ def test_interval_ratios_find_bent_interval():
     ratios_s, ratios_l = grid.interval_ratios(slews, loads, tables, {"t": bent}, 1e-9)
     assert ratios_s[0] == pytest.approx(0.0, abs=1e-9)
     assert ratios_s[1] > 1.0
-    assert max(ratios_l) == pytest.approx(0.0, abs=1e-9)
+    # the load interval sees the bend only through the centre of the bent cell
+    assert 0.0 < ratios_l[0] < ratios_s[1]
+
+
+def cell_bump(i, j, height):
+    """Plane plus a bump that is zero on every grid line and largest in the centre of cell (i, j)."""
+    def value(x, y):
+        bump = 0.0
+        if SLEWS[i] <= x <= SLEWS[i + 1] and LOADS[j] <= y <= LOADS[j + 1]:
+            u = (x - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+            v = (y - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+            bump = 16.0 * height * u * (1 - u) * v * (1 - v)
+        return plane(x, y) + bump
+    return value
+
+
+@pytest.mark.parametrize("i, j", [(2, 1), (0, 1), (2, 0), (1, 0)])
+def test_cell_centre_probe_finds_a_bump_no_midpoint_sees(i, j):
+    # The plane's corners all differ, and the bump leaves every grid point and
+    # every interval midpoint on a grid line exact
+    bumped = cell_bump(i, j, 1.0)
+    tables = {"t": [[bumped(x, y) for y in LOADS] for x in SLEWS]}
+    assert tables["t"] == table()
+    for x, y in [(x, y) for x in grid.midpoints(SLEWS) for y in LOADS] + \
+                [(x, y) for x in SLEWS for y in grid.midpoints(LOADS)]:
+        assert grid.interpolate(SLEWS, LOADS, tables["t"], x, y) == pytest.approx(bumped(x, y), rel=1e-12)
+    assert (grid.midpoints(SLEWS)[i], grid.midpoints(LOADS)[j]) in grid.centres(SLEWS, LOADS)
+    ratios_s, ratios_l = grid.interval_ratios(SLEWS, LOADS, tables, {"t": bumped}, 1e-9)
+    assert grid.worst_interval(ratios_s) == i and grid.worst_interval(ratios_l) == j
+    assert [r for k, r in enumerate(ratios_s) if k != i] == pytest.approx([0.0] * 2, abs=1e-9)
+    assert [r for k, r in enumerate(ratios_l) if k != j] == pytest.approx([0.0], abs=1e-9)
+
+
+def test_cell_centre_just_inside_four_fifths_passes():
+    # The bump's centre error is height over the 5 % bound of the simulated value
+    x, y = grid.midpoints(SLEWS)[2], grid.midpoints(LOADS)[1]
+    model = plane(x, y)
+    for share, picked in ((0.7999, None), (0.8001, 1)):
+        height = share * 0.05 * model / (1 - share * 0.05)
+        bumped = cell_bump(2, 1, height)
+        assert grid.error_ratio(model, bumped(x, y), 1e-9) == pytest.approx(share, rel=1e-6)
+        ratios_s, ratios_l = grid.interval_ratios(SLEWS, LOADS, {"t": table()}, {"t": bumped}, 1e-9)
+        assert grid.worst_interval(ratios_l) == picked
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,9 @@ import numpy as np
 LIMIT_SHARE = 0.05
 LIMIT_TIME  = 2e-12
 
+# A probe passes within this share of the limit, leaving room between probes
+PROBE_PASS  = 0.8
+
 
 class GridError(Exception):
     pass
@@ -77,11 +80,15 @@ def worst_interval(ratios):
     if any(not np.isfinite(r) for r in ratios):
         raise GridError("an interval's error is not finite")
     k = int(np.argmax(ratios))
-    return k if ratios[k] > 1.0 else None
+    return k if ratios[k] > PROBE_PASS else None
 
 
 def midpoints(axis):
     return [0.5 * (a + b) for a, b in zip(axis, axis[1:])]
+
+
+def centres(slews, loads):
+    return [(s, c) for s in midpoints(slews) for c in midpoints(loads)]
 
 
 def interval_ratios(slews, loads, tables, probe, time_unit):
@@ -89,18 +96,26 @@ def interval_ratios(slews, loads, tables, probe, time_unit):
 
     tables maps a name to a full table on slews x loads; probe maps a name to
     a function of (slew, load) that gives the simulated value at a probe point.
+    A cell centre's error counts for both its slew and its load interval, since
+    the centre becomes a grid point only when both midpoints are added.
     """
     slew_ratio = [0.0] * (len(slews) - 1)
     load_ratio = [0.0] * (len(loads) - 1)
     for name, table in tables.items():
+        def ratio(s, c):
+            return error_ratio(interpolate(slews, loads, table, s, c), probe[name](s, c), time_unit)
+
         for i, s in enumerate(midpoints(slews)):
             for c in loads:
-                model = interpolate(slews, loads, table, s, c)
-                slew_ratio[i] = max(slew_ratio[i], error_ratio(model, probe[name](s, c), time_unit))
+                slew_ratio[i] = max(slew_ratio[i], ratio(s, c))
         for j, c in enumerate(midpoints(loads)):
             for s in slews:
-                model = interpolate(slews, loads, table, s, c)
-                load_ratio[j] = max(load_ratio[j], error_ratio(model, probe[name](s, c), time_unit))
+                load_ratio[j] = max(load_ratio[j], ratio(s, c))
+        for i, s in enumerate(midpoints(slews)):
+            for j, c in enumerate(midpoints(loads)):
+                found = ratio(s, c)
+                slew_ratio[i] = max(slew_ratio[i], found)
+                load_ratio[j] = max(load_ratio[j], found)
     return slew_ratio, load_ratio
 
 

@@ -17,10 +17,10 @@ from .kit import KitError, lef_area, read_limits
 from .logic import LogicError, all_states, side_states, variables, when
 from .measure import MeasureError
 from .progress import Progress
-from .states import StateError, pin_groups, slowest_point
+from .states import StateError, largest_point, pin_groups
 from .verilog import VerilogError, kit_verilog, read_cell
 from .session import (Arc, Processes, SessionError, measure_point, point_timing, read_leakage,
-                      remove_waveforms, render, render_leakage, run_deck, subckt_ports)
+                      remove_waveforms, render, render_leakage, run_deck, subckt_ports, toggle_timing)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -182,30 +182,42 @@ class Runner:
     def folder(self, cell, name):
         return self.run_root / self.corner.name / cell / name
 
-    def session(self, arc, points, settle_ohms, tag):
+    def session(self, arc, points, settle_ohms, tag, start="dc"):
+        """Measured edges of every point; a toggle start needs the point's DC-start values known."""
         netlist = self.netlists / f"{arc.cell}.spice"
         if not netlist.is_file():
             raise CharacteriseError(f"{arc.cell}: extracted netlist {netlist} is missing (signoff extract)")
         folder = self.folder(arc.cell, f"{arc.pin}_{arc.state}_{tag}")
         label = f"{arc.cell} {arc.pin} {arc.state} {tag}"
-        deck = render(arc, self.corner, self.kit, self.header, netlist, points, settle_ohms)
+        timings = [point_timing(self.header, slew, load, settle_ohms) for slew, load in points]
+        if start == "toggle":
+            timings = [toggle_timing(self.header, timing, self.known_edges(arc, point))
+                       for timing, point in zip(timings, points)]
+        deck = render(arc, self.corner, self.kit, self.header, netlist, timings, start)
+        waves = 2 * len(points)
         with self.slots:
             started = self.progress.session_start(label, len(points))
-            run_deck(folder, deck, self.kit, len(points), on_point=lambda index: self.progress.point(),
+            run_deck(folder, deck, self.kit, waves, on_point=lambda index: self.progress.point(),
                      processes=self.processes)
         results = {}
-        for index, (slew, load) in enumerate(points):
-            timing = point_timing(self.header, slew, load, settle_ohms)
+        for index, ((slew, load), timing) in enumerate(zip(points, timings)):
             try:
-                results[(slew, load)] = measure_point(folder / f"point{index}.txt", arc, self.header,
-                                                      self.corner.vdd, timing)
+                results[(slew, load)] = measure_point(folder, index, arc, self.header, self.corner.vdd, timing)
             except MeasureError as error:
                 raise CharacteriseError(
                     f"{arc.cell} arc {arc.pin}->{arc.output} ({arc.state}) at slew {slew:g}, "
                     f"load {load:g}: {error}; log {folder / 'ngspice.log'}")
-        remove_waveforms(folder, len(points))
+        remove_waveforms(folder, waves)
         self.progress.session_end(label, len(points), started)
         return results
+
+    def known_edges(self, arc, point):
+        """DC-start delay and slew of each input edge at a point, keyed by the input edge."""
+        key = (arc.cell, arc.pin, arc.state, point)
+        if key not in self.known:
+            raise CharacteriseError(f"{arc.cell} arc {arc.pin} ({arc.state}) at {point}: no DC-start run "
+                                    f"to place a toggled edge after")
+        return {data["input"]: data for data in self.known[key].values()}
 
     def simulate(self, jobs):
         work = []
@@ -285,31 +297,22 @@ def full_points(slews, loads):
 def probe_points(slews, loads):
     points = [(s, c) for s in grids.midpoints(slews) for c in loads]
     points += [(s, c) for s in slews for c in grids.midpoints(loads)]
-    return points
+    return points + grids.centres(slews, loads)
 
 
 def judged_tables(runner, arcs, slews, loads):
-    # The slowest state's delay is judged too, because where two states trade
-    # places its interpolation can lie above every state's own. Its slew jumps
-    # there from one state's to the other's, which no grid point can mend, so
-    # it is held to the range of the states' slews, as signoff holds it.
+    # The largest delay and slew over the states are judged too, because where
+    # two states trade places their maximum bends between points and its
+    # interpolation can lie away from every state's own.
     unit = runner.header.units["time_unit"]
 
     def own(arc, edge, quantity):
         return lambda s, c: runner.value(arc, s, c, edge, quantity) / unit
 
-    def pairs(pin_arcs, edge, s, c):
-        return [(runner.value(a, s, c, edge, "delay"), runner.value(a, s, c, edge, "slew")) for a in pin_arcs]
-
-    def slowest(pin_arcs, edge, quantity):
+    def largest(pin_arcs, edge, quantity):
         def value(s, c):
-            return runner.value(pin_arcs[slowest_point(pairs(pin_arcs, edge, s, c))], s, c, edge, quantity) / unit
-        return value
-
-    def slew_range(pin_arcs, edge):
-        def value(s, c):
-            found = [slew / unit for _, slew in pairs(pin_arcs, edge, s, c)]
-            return min(found), max(found)
+            found = [runner.value(a, s, c, edge, quantity) for a in pin_arcs]
+            return found[largest_point(found)] / unit
         return value
 
     judged = []
@@ -322,10 +325,9 @@ def judged_tables(runner, arcs, slews, loads):
         if len(pin_arcs) < 2:
             continue
         for edge in ("rise", "fall"):
-            for quantity, probe in (("delay", slowest(pin_arcs, edge, "delay")),
-                                    ("slew", slew_range(pin_arcs, edge))):
-                table = [[slowest(pin_arcs, edge, quantity)(s, c) for c in loads] for s in slews]
-                judged.append(({"t": table}, {"t": probe}))
+            for quantity in QUANTITIES:
+                probe = largest(pin_arcs, edge, quantity)
+                judged.append(({"t": [[probe(s, c) for c in loads] for s in slews]}, {"t": probe}))
     return judged
 
 

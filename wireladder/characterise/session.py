@@ -60,27 +60,66 @@ def subckt_ports(netlist, cell):
 # Run lengths
 # ----------------------------------------------------------------------------
 
+EDGES = ("rise", "fall")
+
+# Input sources: each edge from the DC state before it, or after the opposite edge
+SOURCES = {
+    "dc":     "pwl(0 {vfrom} {tedge} {vfrom} {tedge+ramp} {vto})",
+    "toggle": "pwl(0 {vto} {tlead} {vto} {tlead+rampback} {vfrom} {tedge} {vfrom} {tedge+ramp} {vto})",
+}
+
+LEAD = 0.1e-9
+
+# Quiet time between the opposite output edge and the edge measured after it
+TOGGLE_GAP = 0.5e-9
+
+
 def point_timing(header, slew, load, settle_ohms):
     unit_t = header.units["time_unit"]
     unit_c = header.units["capacitive_load_unit"]
     th = header.fraction
-    ramprise = measure.ramp_duration(slew, header.derate, th("slew_lower_threshold_pct_rise"),
-                                     th("slew_upper_threshold_pct_rise")) * unit_t
-    rampfall = measure.ramp_duration(slew, header.derate, th("slew_lower_threshold_pct_fall"),
-                                     th("slew_upper_threshold_pct_fall")) * unit_t
-    settle = 0.5e-9 + 0.2 * max(ramprise, rampfall) + 12.0 * settle_ohms * (load * unit_c + SELF_LOAD)
-    lead = 0.1e-9
-    stop = lead + ramprise + settle + rampfall + settle
-    step = min(min(ramprise, rampfall) / 20.0, 10e-12)
-    return {"ramprise": ramprise, "rampfall": rampfall, "settle": settle,
-            "lead": lead, "stop": stop, "step": step, "cload": load * unit_c}
+    ramps = {edge: measure.ramp_duration(slew, header.derate, th(f"slew_lower_threshold_pct_{edge}"),
+                                         th(f"slew_upper_threshold_pct_{edge}")) * unit_t for edge in EDGES}
+    settle = 0.5e-9 + 0.2 * max(ramps.values()) + 12.0 * settle_ohms * (load * unit_c + SELF_LOAD)
+    edges = {}
+    for edge, other in zip(EDGES, reversed(EDGES)):
+        edges[edge] = {"ramp": ramps[edge], "back": ramps[other], "start": LEAD,
+                       "stop": LEAD + ramps[edge] + settle}
+    return {"ramprise": ramps["rise"], "rampfall": ramps["fall"], "settle": settle, "lead": LEAD,
+            "step": min(min(ramps.values()) / 20.0, 10e-12), "cload": load * unit_c, "edges": edges}
+
+
+def toggle_timing(header, timing, previous):
+    """Timing of edges that each start TOGGLE_GAP after the opposite output edge.
+
+    previous holds the DC-start delay and slew of each output edge at the same
+    point. The opposite output edge counts as ended at its delay crossing plus
+    its whole lower-to-upper time.
+    """
+    unit_t = header.units["time_unit"]
+    edges = {}
+    for edge, other in zip(EDGES, reversed(EDGES)):
+        back = timing["edges"][other]["ramp"]
+        found = previous[other]
+        crossing = LEAD + header.fraction(f"input_threshold_pct_{other}") * back + found["delay"]
+        ended = crossing + found["slew"] * header.derate
+        start = max(LEAD + back, ended) + TOGGLE_GAP
+        ramp = timing["edges"][edge]["ramp"]
+        edges[edge] = {"ramp": ramp, "back": back, "start": start, "stop": start + ramp + timing["settle"]}
+    return {**timing, "edges": edges}
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def render(arc, corner, kit, header, netlist, points, settle_ohms):
+def wave_name(index, edge):
+    return 2 * index + EDGES.index(edge)
+
+
+def render(arc, corner, kit, header, netlist, timings, start="dc"):
+    if start not in SOURCES:
+        raise SessionError(f"no input source for a start '{start}'")
     ports = subckt_ports(netlist, arc.cell)
     sides = []
     for name, bit in arc.side.items():
@@ -88,28 +127,37 @@ def render(arc, corner, kit, header, netlist, points, settle_ohms):
         sides.append(f"V{name.lower()} {name} 0 {level}")
     blocks = []
     point = Template((DECKS / "arc_point.sp").read_text())
-    for index, (slew, load) in enumerate(points):
-        timing = point_timing(header, slew, load, settle_ohms)
-        blocks.append(point.substitute(
-            index    = index,
-            ramprise = f"{timing['ramprise']:.9g}",
-            rampfall = f"{timing['rampfall']:.9g}",
-            settle   = f"{timing['settle']:.9g}",
-            cload    = f"{timing['cload']:.9g}",
-            step     = f"{timing['step']:.6g}",
-            stop     = f"{timing['stop']:.9g}",
-            pin      = arc.pin,
-            output   = arc.output,
-        ))
+    for index, timing in enumerate(timings):
+        for edge in EDGES:
+            found = timing["edges"][edge]
+            levels = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+            blocks.append(point.substitute(
+                index    = index,
+                edge     = edge,
+                vfrom    = f"{levels[0]:g}",
+                vto      = f"{levels[1]:g}",
+                ramp     = f"{found['ramp']:.9g}",
+                rampback = f"{found['back']:.9g}",
+                tedge    = f"{found['start']:.9g}",
+                cload    = f"{timing['cload']:.9g}",
+                step     = f"{timing['step']:.6g}",
+                stop     = f"{found['stop']:.9g}",
+                wave     = wave_name(index, edge),
+                pin      = arc.pin,
+                output   = arc.output,
+            ))
+        blocks.append(f"echo wireladder point {index} written")
     deck = Template((DECKS / "arc.sp").read_text())
     return deck.substitute(
         cell    = arc.cell,
         pin     = arc.pin,
         state   = arc.state,
+        start   = "each edge from its DC state" if start == "dc" else "each edge after the opposite one",
         models  = model_lines(kit, corner),
         netlist = Path(netlist).resolve(),
         temp    = f"{corner.temp:g}",
         vdd     = f"{corner.vdd:g}",
+        source  = SOURCES[start],
         sides   = "\n".join(sides),
         ports   = " ".join(ports),
         output  = arc.output,
@@ -251,14 +299,17 @@ def load_waveform(path):
     return data.T
 
 
-def measure_point(path, arc, header, vdd, timing):
-    time, vin, vout, i_vdd, i_in = load_waveform(path)
-    supply = -i_vdd
+def measure_point(folder, index, arc, header, vdd, timing):
     th = header.fraction
-    t_fall = timing["lead"] + timing["ramprise"] + timing["settle"]
-    windows = {"rise": (0.0, t_fall), "fall": (t_fall, timing["stop"])}
     result = {}
-    for edge, (start, stop) in windows.items():
+    for edge in EDGES:
+        path = Path(folder) / f"point{wave_name(index, edge)}.txt"
+        if not path.is_file():
+            raise measure.MeasureError(f"{path} is missing")
+        time, vin, vout, i_vdd, i_in = load_waveform(path)
+        supply = -i_vdd
+        start, stop = 0.0, timing["edges"][edge]["stop"]
+        after = timing["edges"][edge]["start"]
         in_rising = edge == "rise"
         out_rising = in_rising == (arc.sense == "positive_unate")
         out_edge = "rise" if out_rising else "fall"
@@ -266,6 +317,10 @@ def measure_point(path, arc, header, vdd, timing):
         rail = vdd if high else 0.0
         if int(out_rising) != high:
             raise measure.MeasureError(f"{arc.cell} pin {arc.pin}: function and sense disagree")
+        before = max(np.searchsorted(time, after) - 1, 0)
+        if not measure.settled(vout[before], vdd - rail, vdd, 0.1):
+            raise measure.MeasureError(f"output {vout[before]:.4g} V is not at {vdd - rail:g} V "
+                                       f"when the input edge starts at {after:.4g} s")
         end_index = np.searchsorted(time, stop) - 1
         if not measure.settled(vout[end_index], rail, vdd):
             raise measure.MeasureError(
@@ -282,10 +337,10 @@ def measure_point(path, arc, header, vdd, timing):
         charge = measure.integral(time, i_in, start, stop)
         result[out_edge] = {
             "delay":  measure.delay(time, vin, vout, vdd, th(in_key), th(out_key),
-                                    in_rising, out_rising, after=start, before=stop),
+                                    in_rising, out_rising, after=after, before=stop),
             "slew":   measure.slew(time, vout, vdd, th(f"slew_lower_threshold_pct_{out_edge}"),
                                    th(f"slew_upper_threshold_pct_{out_edge}"), out_rising,
-                                   header.derate, after=start, before=stop),
+                                   header.derate, after=after, before=stop),
             "supply": energy,
             "window": stop - start,
             "input":  edge,

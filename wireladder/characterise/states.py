@@ -1,5 +1,5 @@
 # ============================================================================
-# states.py  Slowest side state of each input, point by point
+# states.py  Largest delay and slew over side states, by point
 # ============================================================================
 
 import math
@@ -18,40 +18,43 @@ def combined_sense(senses):
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def slowest_point(values):
-    """Index of the slowest state among (delay, slew) pairs; the first of equal delays wins."""
+def largest_point(values):
+    """Index of the largest of the side states' values at one point; the first of equal values wins."""
     if not values:
         raise StateError("no side state at this point")
-    for delay, slew in values:
-        if not (math.isfinite(delay) and math.isfinite(slew)):
-            raise StateError(f"a side state's delay {delay} or slew {slew} is not finite")
-    return max(range(len(values)), key=lambda k: (values[k][0], -k))
+    for value in values:
+        if not math.isfinite(value):
+            raise StateError(f"a side state's value {value} is not finite")
+    return max(range(len(values)), key=lambda k: (values[k], -k))
 
 
-def slowest_tables(tables, pin, states, edge):
-    """Delay and slew tables of the slowest of states at every point, and the state picked there.
+def largest_tables(tables, pin, states, edge):
+    """Largest delay and, separately, largest slew over the states at every point, with the states picked.
 
     tables maps (pin, state, edge, quantity) to a list of rows, as in CellResult.
+    A tool without state information must assume both, and the slowest state's
+    own slew can be a third of another state's (design review T8).
     """
     if not states:
         raise StateError(f"pin {pin} has no side state")
-    delays, slews = [], []
+    found = {"delay": [], "slew": []}
     for state in states:
-        for quantity, into in (("delay", delays), ("slew", slews)):
+        for quantity, into in found.items():
             key = (pin, state, edge, quantity)
             if key not in tables:
                 raise StateError(f"pin {pin} side state {state} has no {edge} {quantity} table")
             into.append(tables[key])
-    shape = [len(row) for row in delays[0]]
-    for table in delays + slews:
+    shape = [len(row) for row in found["delay"][0]]
+    for table in found["delay"] + found["slew"]:
         if [len(row) for row in table] != shape:
             raise StateError(f"pin {pin} {edge}: side-state tables differ in shape")
-    picks = [[slowest_point([(d[i][j], s[i][j]) for d, s in zip(delays, slews)]) for j in range(row)]
-             for i, row in enumerate(shape)]
-    delay = [[delays[k][i][j] for j, k in enumerate(row)] for i, row in enumerate(picks)]
-    slew = [[slews[k][i][j] for j, k in enumerate(row)] for i, row in enumerate(picks)]
-    picked = [[states[k] for k in row] for row in picks]
-    return delay, slew, picked
+    largest, picked = {}, {}
+    for quantity, values in found.items():
+        picks = [[largest_point([table[i][j] for table in values]) for j in range(row)]
+                 for i, row in enumerate(shape)]
+        largest[quantity] = [[values[k][i][j] for j, k in enumerate(row)] for i, row in enumerate(picks)]
+        picked[quantity] = [[states[k] for k in row] for row in picks]
+    return largest["delay"], largest["slew"], picked
 
 
 def pin_groups(arcs):

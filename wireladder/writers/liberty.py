@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from ..characterise.logic import sdf_cond, when
-from ..characterise.states import combined_sense, needs_any_group, pin_groups, slowest_tables
+from ..characterise.states import combined_sense, largest_tables, needs_any_group, pin_groups
 
 GENERATOR = "wireladder.writers.liberty, from ngspice runs of wireladder.characterise"
 
@@ -132,12 +132,12 @@ def cell_lines(cell, header):
             lines += ["      }"]
         if needs_any_group(pin_arcs):
             states = [arc.state for arc in pin_arcs]
-            slowest = {}
+            largest = {}
             for edge in ("rise", "fall"):
-                slowest[(edge, "delay")], slowest[(edge, "slew")], _ = slowest_tables(cell.tables, pin,
+                largest[(edge, "delay")], largest[(edge, "slew")], _ = largest_tables(cell.tables, pin,
                                                                                       states, edge)
             sense = combined_sense(arc.sense for arc in pin_arcs)
-            lines += timing_lines(pin, sense, [], slowest, delay, t)
+            lines += timing_lines(pin, sense, [], largest, delay, t)
     lines += ["    }", "  }"]
     return lines
 

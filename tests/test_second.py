@@ -10,9 +10,9 @@ from liberty.parser import parse_liberty
 from conftest import CASES, CORNER, KIT, LIBRARY, ROOT
 from wireladder.characterise.header import read_header
 from wireladder.characterise.kit import read_limits
-from wireladder.characterise.run import CharacteriseError, Runner
-from wireladder.characterise.session import Arc
-from wireladder.verify.second import ac_capacitance, op_leakage
+from wireladder.characterise.run import CharacteriseError, Runner, cell_arcs, cell_facts, drivers
+from wireladder.characterise.session import Arc, SessionError
+from wireladder.verify.second import op_leakage, state_capacitance
 
 NETLISTS = ROOT / "build" / "extracted"
 
@@ -40,31 +40,41 @@ def netlist(name):
 # Pin capacitance against an AC run
 # ----------------------------------------------------------------------------
 
-def test_pin_capacitance_against_ac(tmp_path, ngspice):
-    cell = written_cell("sg13g2_inv_2")
-    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]) == "A")
-    written = float(pin["capacitance"]) * 1e-12
-    small_signal = ac_capacitance(tmp_path / "ac", KIT, corner(), netlist("sg13g2_inv_2"),
-                                  "sg13g2_inv_2", "A", {})
-    assert written == pytest.approx(small_signal, rel=0.05, abs=0)
+def pin_sides(name, pin):
+    arcs = cell_arcs(name, cell_facts(KIT, name, drivers()[name]))
+    return [arc.side for arc in arcs if arc.pin == pin]
 
 
-MUX_SELECT_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: written 4.6456 fF against 5.0559 fF by the AC run (-8.1 %), run by "
-    "python3 -m wireladder.verify.figures on commit 8a80403. The written figure is the median input "
-    "charge over every transient point of both side states of S. The AC run holds A0 A1 at 01, and at 10 it "
-    "gives 4.3759 fF (+6.2 %) against it, so the two states bracket the written value"))
-
-
-@pytest.mark.parametrize("name, pin, side", [
-    ("sg13g2_nand2_1", "B", {"A": 1}),
-    pytest.param("sg13g2_mux2_1", "S", {"A0": 0, "A1": 1}, marks=MUX_SELECT_MISS),
+@pytest.mark.parametrize("name, pin, count", [
+    ("sg13g2_inv_2",   "A",  1),
+    ("sg13g2_buf_8",   "A",  1),
+    ("sg13g2_nand2_1", "B",  1),
+    ("sg13g2_a21oi_1", "B1", 3),
+    ("sg13g2_mux2_1",  "S",  2),
+    ("sg13g2_xor2_1",  "A",  2),
 ])
-def test_side_state_pin_capacitance_against_ac(tmp_path, ngspice, name, pin, side):
+def test_pin_capacitance_against_ac_over_states(tmp_path, ngspice, name, pin, count):
     cell = written_cell(name)
     written = float(next(p for p in cell.get_groups("pin") if str(p.args[0]) == pin)["capacitance"]) * 1e-12
-    small_signal = ac_capacitance(tmp_path / "ac", KIT, corner(), netlist(name), name, pin, side)
-    assert written == pytest.approx(small_signal, rel=0.05, abs=0)
+    sides = pin_sides(name, pin)
+    assert len(sides) == count
+    combined, values = state_capacitance(tmp_path / "ac", KIT, corner(), netlist(name), name, pin, sides)
+    print(f"\n{name} {pin}: written {written * 1e15:.4f} fF, AC {combined * 1e15:.4f} fF over "
+          + ", ".join(f"{v * 1e15:.4f}" for v in values))
+    assert written == pytest.approx(combined, rel=0.05, abs=0)
+
+
+def test_states_combine_by_their_mean(tmp_path, monkeypatch):
+    from wireladder.verify import second
+    found = {"{'A0': 0, 'A1': 1}": 5.0e-15, "{'A0': 1, 'A1': 0}": 4.0e-15}
+    monkeypatch.setattr(second, "ac_capacitance", lambda folder, kit, corner, netlist, cell, pin, side:
+                        found[str(side)])
+    for sides in ([{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}], [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}]):
+        combined, values = second.state_capacitance(tmp_path, KIT, None, None, "sg13g2_mux2_1", "S", sides)
+        assert combined == pytest.approx(4.5e-15, rel=1e-12)
+        assert sorted(values) == [4.0e-15, 5.0e-15]
+    with pytest.raises(SessionError, match="no side state"):
+        second.state_capacitance(tmp_path, KIT, None, None, "sg13g2_mux2_1", "S", [])
 
 
 # ----------------------------------------------------------------------------

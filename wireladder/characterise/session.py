@@ -73,6 +73,11 @@ LEAD = 0.1e-9
 # Quiet time between the opposite output edge and the edge measured after it
 TOGGLE_GAP = 0.5e-9
 
+# Share of the swing the output may lie from its rail as an edge starts: a DC
+# start sits on it, a toggled one need only be on its side of the middle
+HELD_DC     = 0.01
+HELD_TOGGLE = 0.5
+
 
 def point_timing(header, slew, load, settle_ohms):
     unit_t = header.units["time_unit"]
@@ -84,7 +89,7 @@ def point_timing(header, slew, load, settle_ohms):
     edges = {}
     for edge, other in zip(EDGES, reversed(EDGES)):
         edges[edge] = {"ramp": ramps[edge], "back": ramps[other], "start": LEAD,
-                       "stop": LEAD + ramps[edge] + settle}
+                       "stop": LEAD + ramps[edge] + settle, "held": HELD_DC}
     return {"ramprise": ramps["rise"], "rampfall": ramps["fall"], "settle": settle, "lead": LEAD,
             "step": min(min(ramps.values()) / 20.0, 10e-12), "cload": load * unit_c, "edges": edges}
 
@@ -105,7 +110,8 @@ def toggle_timing(header, timing, previous):
         ended = crossing + found["slew"] * header.derate
         start = max(LEAD + back, ended) + TOGGLE_GAP
         ramp = timing["edges"][edge]["ramp"]
-        edges[edge] = {"ramp": ramp, "back": back, "start": start, "stop": start + ramp + timing["settle"]}
+        edges[edge] = {"ramp": ramp, "back": back, "start": start, "stop": start + ramp + timing["settle"],
+                       "held": HELD_TOGGLE}
     return {**timing, "edges": edges}
 
 
@@ -318,7 +324,7 @@ def measure_point(folder, index, arc, header, vdd, timing):
         if int(out_rising) != high:
             raise measure.MeasureError(f"{arc.cell} pin {arc.pin}: function and sense disagree")
         before = max(np.searchsorted(time, after) - 1, 0)
-        if not measure.settled(vout[before], vdd - rail, vdd, 0.1):
+        if not measure.settled(vout[before], vdd - rail, vdd, timing["edges"][edge]["held"]):
             raise measure.MeasureError(f"output {vout[before]:.4g} V is not at {vdd - rail:g} V "
                                        f"when the input edge starts at {after:.4g} s")
         end_index = np.searchsorted(time, stop) - 1

@@ -14,7 +14,7 @@ from ..characterise.logic import all_states, when
 from ..characterise.run import cell_arcs, cell_facts, drivers
 from ..characterise.header import read_header
 from ..characterise.session import point_timing
-from .second import ac_capacitance, edge_supply, op_leakage
+from .second import edge_supply, op_leakage, state_capacitance
 
 # One grid point of each cell, as in tests/test_energy.py
 ENERGY_SLEW = 0.3294
@@ -67,9 +67,9 @@ def cell_figures(library, name, kit, corner, netlists, folder):
     rows = {"capacitance": [], "leakage": [], "energy": []}
     arcs = cell_arcs(name, facts)
     for pin in sorted({arc.pin for arc in arcs}):
-        side = next(arc.side for arc in arcs if arc.pin == pin)
+        sides = [arc.side for arc in arcs if arc.pin == pin]
         written = float(group_named(cell.get_groups("pin"), pin)["capacitance"]) * cap_unit
-        second = ac_capacitance(folder / f"ac_{pin}", kit, corner, netlist, name, pin, side)
+        second, _ = state_capacitance(folder / f"ac_{pin}", kit, corner, netlist, name, pin, sides)
         rows["capacitance"].append({"item": f"pin {pin}", "written": written, "second": second, "unit": "fF"})
     written = {str(g["when"]).strip('"'): float(g["value"]) * power_unit for g in cell.get_groups("leakage_power")}
     for k, state in enumerate(all_states(facts["function"])):

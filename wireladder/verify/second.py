@@ -54,6 +54,19 @@ def ac_capacitance(folder, kit, corner, netlist, cell, pin, side, steps=216):
     return float(np.trapezoid(values, biases) / corner.vdd)
 
 
+def state_capacitance(folder, kit, corner, netlist, cell, pin, sides):
+    """Mean of the AC capacitance over the side states whose arcs make up the written figure.
+
+    Every state of a pin has a session over the same grid, so each weighs the same
+    in the written median (design review T9).
+    """
+    if not sides:
+        raise SessionError(f"{cell} pin {pin}: no side state to combine")
+    values = [ac_capacitance(Path(folder) / f"state{k}", kit, corner, netlist, cell, pin, side)
+              for k, side in enumerate(sides)]
+    return float(np.mean(values)), values
+
+
 def op_leakage(folder, kit, corner, netlist, cell, state):
     ports = subckt_ports(netlist, cell)
     inputs = [f"V{n.lower()} {n} 0 {corner.vdd if b else 0}" for n, b in state.items()]

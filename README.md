@@ -8,15 +8,17 @@ This release holds both halves. The line half solves the cross-section of a line
 
 ## 2. Driver characterisation
 
-The characteriser simulates the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models at the corner. Each cell's pins, output and function are read from the kit's Verilog model of that cell (`sg13g2_stdcell.v`, with the primitive tables of `sg13g2_udp.v` for mux2_1). A cell that the Verilog does not hold, or whose module does not read, stops the run with an error that names it. `wireladder/characterise/drivers.toml` holds only what the Verilog cannot give, the settling resistance that sizes each run. One ngspice session covers every slew and load of one arc and side state, with `alterparam` and `reset` between points. The input is a straight ramp whose slew between the kit header's thresholds, with its derate, equals the index value. Delay, slew, internal energy and input charge are measured from each point's waveform in Python at the header's thresholds. A point that fails to measure or to settle stops the run, and the error names the arc, the point and the log.
+The characteriser simulates the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models at the corner. Each cell's pins, output and function are read from the kit's Verilog model of that cell (`sg13g2_stdcell.v`, with the primitive tables of `sg13g2_udp.v` for mux2_1). A cell that the Verilog does not hold, or whose module does not read, stops the run with an error that names it. `wireladder/characterise/drivers.toml` holds only what the Verilog cannot give, the settling resistance that sizes each run. One ngspice session covers every slew and load of one arc and side state, with `alterparam` and `reset` between points. Each point runs two transients, one per input edge, and each starts from the DC operating point of the input state before its edge (`decks/arc.sp`, `decks/arc_point.sp`). An edge that follows the opposite edge after a short settle finds internal stack nodes still moving, and its delay then depends on that settle (design review T2). The input is a straight ramp whose slew between the kit header's thresholds, with its derate, equals the index value. Delay, slew, internal energy and input charge are measured from each point's waveform in Python at the header's thresholds. A point that fails to measure or to settle stops the run, and the error names the arc, the point and the log.
 
-Every side state in which an input controls the output is its own arc, simulated in its own session, and its own timing group with `when`, `sdf_cond` and timing sense. The internal_power group of that arc carries the same `when`. Each input of a cell with side inputs has one more timing group without `when`. At every point it holds the delay of the slowest side state and that state's slew, edge by edge, which is what a tool without state information must assume. Its sense is that of its states where they agree and `non_unate` where they differ, as for xor2_1.
+Every side state in which an input controls the output is its own arc, simulated in its own session, and its own timing group with `when`, `sdf_cond` and timing sense. The internal_power group of that arc carries the same `when`. Each input of a cell with side inputs has one more timing group without `when`. At every point it holds the largest delay and, separately, the largest slew over the side states, edge by edge, which is what a tool without state information must assume. The slowest state's own slew can be a third of another state's, as on xor2_1 A to X at the largest input slew (design review T8). Its sense is that of its states where they agree and `non_unate` where they differ, as for xor2_1.
 
 Leakage of every input state comes from its own operating point. One ngspice session per cell loops over the states, sets the input sources with `alter` and runs `op` (`decks/leak_states.sp`). The session prints each input node's voltage with the supply current, and a state whose inputs do not sit at their levels is an error.
 
 Internal energy of an edge is the supply energy over the edge, less the leakage of the state it ends in over the same time and, on a rising output, less the load's C V^2. A power tool that adds the load's switching energy therefore counts it once. Liberty's `rise_power` holds the energy of a rising output and `fall_power` that of a falling one.
 
-Each cell's grid starts from the index of the kit header's delay template, extended to 8 ns and 0.8 pF (design review R3). `make models` then probes the midpoint of every interval and adds the midpoint of the worst slew and the worst load interval while bilinear interpolation there errs by more than 5 % or 2 ps, for at most four rounds. Every side state's delay and slew tables are judged, and so is each input's slowest-state delay, because where two states trade places between points the interpolation of their maximum can lie above both. The slowest state's slew jumps there from one state's slew to the other's, so it is held to the range of the states' slews at each probe, as signoff's `arcs` check holds it. The chosen grids are committed in `lib/grids/`.
+Each cell's grid starts from the index of the kit header's delay template, extended to 8 ns and 0.8 pF (design review R3). `make models` then probes the midpoint of every interval of both axes and the centre of every grid cell, where bilinear interpolation errs most when delay bends in both slew and load. A probe passes within 0.8 of the bound of 5 % or 2 ps, which leaves room for points between probes. While a probe fails, the midpoint of the worst slew interval and of the worst load interval is added, for at most four rounds, and a failed centre counts for both its slew and its load interval. Every side state's delay and slew tables are judged, and so are the largest delay and the largest slew over each input's states, because where two states trade places between points their maximum bends. The chosen grids are committed in `lib/grids/`.
+
+`python3 -m wireladder.characterise.spread` runs each arc at the first, middle and last point of its cell's grid diagonal once from DC and once 0.5 ns after the opposite output edge, and `reports/characterisation.md` section 5 gives the difference as the error a table carries for an input that toggles fast. It is a reported figure, not a gate. `python3 -m wireladder.characterise.offgrid` runs named off-grid points from DC against the written tables, and the ten points of the review draw that missed before (`tests/fixtures/review_points.toml`) are held by it.
 
 ## 3. Line model
 

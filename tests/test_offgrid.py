@@ -69,3 +69,13 @@ def test_bound_just_past_in_both_directions():
     assert ratio == pytest.approx(1.0, rel=1e-9)
     assert share == pytest.approx(-100 * 2 / 30, rel=1e-9) and ps == pytest.approx(-2.0, rel=1e-9)
     assert judge(0.02799, 0.030, ns)[2] > 1.0
+
+
+def test_review_points_within_the_bound(tmp_path, ngspice, capsys):
+    from wireladder.characterise.offgrid import main
+    code = main(["--points", str(POINTS), "--library", str(LIBRARY), "--netlists", str(ROOT / "build" / "extracted"),
+                 "--runs", str(tmp_path / "runs"), "--limits", str(ROOT / "signoff" / "wireladder.limits.toml")])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "10 of 10 points within the bound" in printed
+    assert code == 0

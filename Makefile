@@ -21,7 +21,7 @@ else
 MODELS := build/lib/subset
 endif
 
-.PHONY: models line formats sample setup tools packages netlists test bench-char signoff report clean \
+.PHONY: models line formats sample setup tools packages netlists test bench-char spread signoff report clean \
         solve figures solver-report fit-report bench-solver cells-report
 
 # ----------------------------------------------------------------------------
@@ -87,6 +87,10 @@ bench-char: netlists
 	$(PYTHON) -m wireladder.characterise.bench --corner $(CORNER) --cell sg13g2_a21oi_1 --repeats 1 >> build/bench_char.partial
 	mv build/bench_char.partial build/bench_char.txt
 	@cat build/bench_char.txt
+
+# Each arc at three grid points, from DC and 0.5 ns after the opposite edge, into build/spread.json
+spread: netlists
+	$(PYTHON) -m wireladder.characterise.spread --corner $(CORNER) --cells $(LIBRARY_CELLS)
 
 signoff: TOOLS += sta yosys
 signoff: setup

@@ -68,6 +68,15 @@ The design was reviewed three times, and the second review's cases are numbered 
    * - S3
      - Writing the supply integral of a rising output at 0.3 pF as internal energy would include the load's 0.35 pJ, and a power tool would count that energy twice. Swapped rise and fall energies or leakage under the wrong state would have passed every row.
      - Built. ``tests/test_energy.py`` holds the rise and fall internal energy of sg13g2_inv_2 at 0.3294 ns and 0.3 pF to a separate transient whose supply integral is ngspice's own ``.meas`` INTEG, with the load's C V^2 taken off by hand, within 5 %. It also fails when the load energy is left in or taken twice and when rise and fall are swapped. ``tests/test_leakage.py`` holds every state to its own ``.op`` deck and rejects a state whose inputs sit off their levels, and ``tests/test_second.py`` holds one pin capacitance to an AC run within 5 %.
+   * - T2
+     - The characteriser's second edge started 0.5 ns after the first while an internal node still moved, so sg13g2_xor2_1 B to X with A high, rising, at 18.6 ps and 1 fF took 63.5 ps there and 68.3 ps from DC. Nine of ten off-grid review points outside 5 % or 2 ps lay on such edges, and the tenth in the centre of a grid cell that refinement never probed.
+     - Built. Every edge runs in a transient of its own from the DC state before it (``decks/arc.sp``), and ``tests/test_start.py`` holds both edges of an own test cell with a 1 ns internal node to a hand calculation from a hand-set start within 0.2 %. Refinement probes every cell centre and passes a probe at 0.8 of the bound, and ``tests/test_grid.py`` finds a bump that only a centre sees. The ten review points (``tests/fixtures/review_points.toml``) lie within 0.42 of the bound on the new library in ``tests/test_offgrid.py``. The spread to a start 0.5 ns after the opposite output edge is reported per arc in ``reports/characterisation.md``, with -4.68 ps (-6.85 %) on that xor2_1 edge as the largest.
+   * - T8
+     - The group without ``when`` carried the slowest state's own slew, so on sg13g2_xor2_1 A to X at 8 ns and 1 fF it held 188 ps for the rising output while the other state gives 674 ps.
+     - Built. The group holds the largest delay and, separately, the largest slew over the states at every point (``wireladder/characterise/states.py``), and refinement judges both maxima. ``tests/test_states.py`` checks the pick with the slower state's slew the smaller one, in both orders of the states. The new library holds 674 ps there.
+   * - T9
+     - The pin-capacitance check set one side state's AC run (5.06 fF) against the written mux2_1 select capacitance, a median over both states, whose other state gives 4.38 fF.
+     - Built. ``wireladder/verify/second.py`` takes the mean of the AC runs over the side states of the pin's arcs, and ``tests/test_second.py`` holds one pin of every cell to it within 5 %. The mux2_1 select reads 4.6586 fF against 4.7159 fF (-1.2 %) on the new library, and its listed miss is gone.
 
 2. Checked and not a fault
 --------------------------
@@ -79,7 +88,7 @@ Writing only the RC part of the line in SPEF moved the 50 % delay of sg13g2_buf_
 
 The transient tail is not the leakage of every state. With A high and B falling, the stack node of nand2_1 between its two n-transistors is still charging through A at the end of the run, and the supply current there is 108 times the ``.op`` leakage. ``tests/test_leakage.py`` keeps that state as a listed miss. Internal energy therefore subtracts the ``.op`` leakage of the state that an edge ends in, not the run's last supply current.
 
-The slowest side state's slew is not continuous. A group without ``when`` holds the slowest state's delay and that state's slew, and where two states trade places between grid points its slew jumps from one state's value to the other's. On the first six-cell run (commit 303cfe7) the pick changed 12 to 18 times across a table of a21oi_1 B1, mux2_1 and xor2_1, whose states' slews differ by up to 23 % on mux2_1 A0 and 381 % on xor2_1 B. Judging that table point by point kept the refinement ratio of those cells at 10 to 30 after four rounds. Refinement now holds the slowest state's slew to the range of the states' slews at each probe, as signoff's ``arcs`` check holds it, and still holds every state's own tables and the slowest state's delay to 5 % or 2 ps. ``tests/test_states.py`` shows both cases.
+The slowest side state's slew is not continuous. A group without ``when`` holds the slowest state's delay and that state's slew, and where two states trade places between grid points its slew jumps from one state's value to the other's. On the first six-cell run (commit 303cfe7) the pick changed 12 to 18 times across a table of a21oi_1 B1, mux2_1 and xor2_1, whose states' slews differ by up to 23 % on mux2_1 A0 and 381 % on xor2_1 B. Judging that table point by point kept the refinement ratio of those cells at 10 to 30 after four rounds. Refinement now holds the slowest state's slew to the range of the states' slews at each probe, as signoff's ``arcs`` check holds it, and still holds every state's own tables and the slowest state's delay to 5 % or 2 ps. ``tests/test_states.py`` shows both cases. That pick has since given way to the largest slew over the states (T8), which is continuous, and refinement judges it point by point.
 
 ``pytest.approx`` adds an absolute tolerance of 1e-12 unless it is given. On figures in farads, joules and watts that tolerance exceeds the value, so a pin capacitance test at 5 % passed a written 4.65 fF against 5.06 fF. Every ``pytest.approx`` of the project's tests now gives ``abs=0``, with the default relative tolerance of 1e-6 written out where no other was given, and the whole suite still passes. The mux2_1 select pin stands as a listed miss in ``tests/test_second.py``.
 

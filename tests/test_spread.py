@@ -43,8 +43,8 @@ def test_zero_dc_value_fails():
         differences(edges(0.0, 1 * PS), edges(1 * PS, 1 * PS))
 
 
-def row(cell, side, rise):
-    return {"cell": cell, "pin": "B", "output": "X", "state": "A1", "side": side, "slew": 0.0186, "load": 0.001,
+def row(cell, side, rise, slew=0.0186):
+    return {"cell": cell, "pin": "B", "output": "X", "state": "A1", "side": side, "slew": slew, "load": 0.001,
             "figures": differences(edges(68.3 * PS, 52.7 * PS), edges(rise, 52.7 * PS))}
 
 
@@ -59,6 +59,14 @@ def test_report_names_the_largest_spread_in_either_order(tmp_path, order):
     assert gap == 0.5e-9
     assert len(lines) == 4
     assert "sg13g2_xor2_1 B->X@A " in summary and "-7.03 %" in summary and "-4.80 ps" in summary
+    assert "68.30 ps from DC and 63.50 ps after the opposite edge, against 68.3 ps and 63.5 ps" in summary
+
+
+def test_report_without_the_review_case_fails(tmp_path):
+    path = tmp_path / "spread.json"
+    path.write_text(json.dumps({"gap": 0.5e-9, "rows": [row("sg13g2_xor2_1", {"A": 1}, 63.5 * PS, 0.0576)]}))
+    with pytest.raises(SpreadError, match="0 rows of sg13g2_xor2_1 B"):
+        spread_lines(path)
 
 
 def test_garbled_or_missing_spread_fails(tmp_path):

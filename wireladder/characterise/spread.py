@@ -14,6 +14,11 @@ from .session import EDGES, TOGGLE_GAP
 
 QUANTITIES = ("delay", "slew")
 
+# The review's own deck on xor2_1 B to X with A high, rising output, at 18.6 ps and 1 fF (design review T2)
+REVIEW_CASE   = ("sg13g2_xor2_1", "B", {"A": 1}, 0.0186, 0.001)
+REVIEW_DC     = 68.3e-12
+REVIEW_TOGGLE = 63.5e-12
+
 
 class SpreadError(Exception):
     pass
@@ -129,6 +134,19 @@ def spread_lines(path):
                      + " | ".join(cells) + " |")
     _, share, ps, row, name = worst
     edge, quantity = name.split("_")
-    summary = (f"The largest spread is {share:+.2f} % ({ps:+.2f} ps), on the {quantity} of the {edge} output of "
+    summary = (f"The largest spread is {share:+.2f} % ({ps:+.2f} ps), on the {quantity} of the {edge.replace('rise', 'rising').replace('fall', 'falling')} output of "
                f"{row['cell']} {group_name(row)} at {row['slew']:g} ns and {row['load']:g} pF.")
-    return gap, lines, summary
+    return gap, lines, summary + " " + review_sentence(rows)
+
+
+def review_sentence(rows):
+    cell, pin, side, slew, load = REVIEW_CASE
+    found = [row for row in rows if (row["cell"], row["pin"], row["side"], row["slew"], row["load"])
+             == (cell, pin, side, slew, load)]
+    if len(found) != 1:
+        raise SpreadError(f"{len(found)} rows of {cell} {pin} in state {side} at {slew:g} ns and {load:g} pF")
+    delay = found[0]["figures"]["rise_delay"]
+    return (f"On the case of design review T2, the rising output of {cell} {group_name(found[0])} at {slew:g} ns "
+            f"and {load:g} pF, this run gives {1e12 * delay['dc']:.2f} ps from DC and "
+            f"{1e12 * delay['toggled']:.2f} ps after the opposite edge, against {1e12 * REVIEW_DC:.1f} ps and "
+            f"{1e12 * REVIEW_TOGGLE:.1f} ps by the review's own deck, from DC and 0.5 ns after the opposite edge.")

@@ -188,8 +188,9 @@ def power_rows(figures):
 
 
 def models_lines(points, times, counts):
-    lines = ["The table below gives the points that `make models` simulated for each cell, grid points and",
-             "probes together, each point being both input edges from their DC states. The whole run took "
+    lines = ["The table below gives the points that `make models` simulated for each cell over all its arcs,",
+             "grid points and probes together, each point being both input edges from their DC states. The whole",
+             "run, with the netlists, line stages and formats it also makes, took "
              f"{times['wall']:.0f} s of wall time and {times['cpu']:.0f} s of CPU time "
              f"({times['cpu'] / 60:.0f} CPU-minutes), with a peak memory of {times['memory']:.0f} MB.", "",
              "| cell | grid (slews x loads) | points simulated by make models |", "|---|---|---|"]
@@ -205,9 +206,10 @@ def start_lines(spread):
     gap, table, summary = spread
     return ["## 5. Start of each edge", "",
             "Every table value comes from an edge that starts from the DC operating point of the state before it.",
-            f"The table below gives, per arc at three grid points, how far an edge that starts {1e9 * gap:g} ns after",
-            "the opposite output edge lies from it, that edge counting as ended at its delay crossing plus its",
-            "whole lower-to-upper slew time. A negative figure is a faster edge. It is the error a table carries",
+            "The table below gives, per arc at three grid points, how far the delay and slew of an edge that",
+            f"starts {1e9 * gap:g} ns after the opposite output edge lie from those of the DC start, in ps and in % of",
+            "the DC-start value. The opposite edge counts as ended at its delay crossing plus its whole",
+            "lower-to-upper slew time. A negative figure is a faster edge. It is the error a table carries",
             "for an input that toggles fast, a reported figure and no gate. The points are the first, middle and",
             "last point of each cell's committed grid diagonal.", "", *table, "", summary, ""]
 

@@ -18,7 +18,7 @@ Internal energy of an edge is the supply energy over the edge, less the leakage 
 
 Each cell's grid starts from the index of the kit header's delay template, extended to 8 ns and 0.8 pF (design review R3). `make models` then probes the midpoint of every interval of both axes and the centre of every grid cell, where bilinear interpolation errs most when delay bends in both slew and load. A probe passes within 0.8 of the bound of 5 % or 2 ps, which leaves room for points between probes. While a probe fails, the midpoint of the worst slew interval and of the worst load interval is added, for at most four rounds, and a failed centre counts for both its slew and its load interval. Every side state's delay and slew tables are judged, and so are the largest delay and the largest slew over each input's states, because where two states trade places between points their maximum bends. The chosen grids are committed in `lib/grids/`.
 
-`python3 -m wireladder.characterise.spread` runs each arc at the first, middle and last point of its cell's grid diagonal once from DC and once 0.5 ns after the opposite output edge, and `reports/characterisation.md` section 5 gives the difference as the error a table carries for an input that toggles fast. It is a reported figure, not a gate. `python3 -m wireladder.characterise.offgrid` runs named off-grid points from DC against the written tables, and the ten points of the review draw that missed before (`tests/fixtures/review_points.toml`) are held by it.
+`make spread` runs each arc at the first, middle and last point of its cell's grid diagonal once from DC and once 0.5 ns after the opposite output edge, and `reports/characterisation.md` section 5 gives the difference as the error a table carries for an input that toggles fast. It is a reported figure, not a gate. `python3 -m wireladder.characterise.offgrid` runs named off-grid points from DC against the written tables, and the ten points of the review draw that missed before (`tests/fixtures/review_points.toml`) are held by it.
 
 ## 3. Line model
 
@@ -79,6 +79,7 @@ Other targets serve CI and study.
 |---|---|
 | `make sample` | characterises the CI sample, sg13g2_inv_2 and sg13g2_nand2_1, on the committed grids into `build/lib/` |
 | `make bench-char` | times one ngspice session per arc against one ngspice process per point, in turn, for sg13g2_inv_2 three times and for sg13g2_a21oi_1 once, into `build/bench_char.txt` |
+| `make spread` | runs each arc of the six cells at three grid points from DC and 0.5 ns after the opposite output edge, into `build/spread.json` |
 | `make line` | runs the three line stages of `CASE` |
 | `make formats` | writes the SPEF and SDF of each module of `tests/cases/pair_paths.v` into `build/paths/` |
 | `make solve` | runs stage 1 of `CASE` alone |
@@ -118,14 +119,25 @@ The table below gives the wall time, CPU time and peak memory of each command, m
 
 | command | commit | cores | wall time | CPU time | peak memory |
 |---|---|---|---|---|---|
-| `make models` (six cells, with refinement) | 3bed3c1 | `taskset -c 0-2` | 1398 s | 4126 s (69 CPU-minutes) | 451 MB |
-| `make sample` (inv_2 and nand2_1) | df71fca | `taskset -c 0,1` | 72 s | 114 s | 199 MB |
+| `make models` (six cells, with refinement) | cc61a3b | `taskset -c 2,3,4` | 1962 s | 5762 s (96 CPU-minutes) | 607 MB |
+| `make sample` (inv_2 and nand2_1) | c9fe6f9 | `taskset -c 2,3` | 84 s | 141 s | 229 MB |
 | `signoff run signoff/wireladder.toml` | 41a156d | `taskset -c 0,1` | 7.5 s | 13 s | 132 MB |
 | `make models` (inv_2 and buf_8, with refinement) | b265f1f | `taskset -c 0-3` | 93 s | | 232 MB |
 | `make models CELLS=sg13g2_nand2_1` | 7fc1678 | `taskset -c 0-3` | 90 s | | 240 MB |
 | `make test` | 1d4db7d | `taskset -c 0-3` | 8 s | | 109 MB |
 
-The six-cell run is the one that wrote the committed library and grids, held to three cores. Its CPU time is user plus system time, and the plan's estimate of about 35 CPU-minutes for the six cells did not count refinement. Refinement took two or three rounds per cell and left grids of 9 by 10 to 10 by 11 points.
+The six-cell run is the one that wrote the committed library and grids, held to three cores, with three ngspice workers, since the characteriser runs as many workers as the cores it may use. Its CPU time is user plus system time, and the plan's estimate of about 35 CPU-minutes for the six cells did not count refinement. Every edge now starts from DC and refinement probes the centre of every grid cell as well, and the run simulated the points per cell below, both input edges at each point. The run before these changes took 1398 s and 4126 s of CPU time on three cores at commit 3bed3c1.
+
+| cell | refinement rounds | grid (slews x loads) | points simulated |
+|---|---|---|---|
+| sg13g2_inv_2 | 4 | 12 x 12 | 529 |
+| sg13g2_buf_8 | 1 | 9 x 9 | 289 |
+| sg13g2_nand2_1 | 4 | 12 x 12 | 1058 |
+| sg13g2_a21oi_1 | 4 | 12 x 12 | 2645 |
+| sg13g2_mux2_1 | 3 | 11 x 11 | 2646 |
+| sg13g2_xor2_1 | 4 | 12 x 12 | 2116 |
+
+Every cell's last round passed its probes within 0.8 of the bound, with worst ratios of 0.43 (buf_8) to 0.73 (xor2_1). The sample run characterises 144 points per arc on the new grids against 110 before, and took 84 s against 72 s at commit df71fca on `taskset -c 0,1`, 17 % longer on other cores of the same machine.
 
 ## 9. Python packages
 
@@ -178,4 +190,4 @@ The reports below are each written by a generator that is committed with it, and
 | `reports/accuracy.md` | per figure kind of architecture section 7, the count of points, the median and worst error with the point that set it and a text histogram on bins fixed at shares of the limit, from one signoff run |
 | `reports/characterisation.md` | the driver cells, as below |
 
-`reports/characterisation.md` gives, for each cell, the kit-median and arcs errors, the number of side states and table points, the pin capacitance, leakage per state and internal energy against their second simulations, each beside its limit, and the session benchmark, and names its run. `doc/design_review.rst` states the failing case of each finding of the design reviews and names the test or run that shows its fix, or the part of the plan that will build it.
+`reports/characterisation.md` gives, for each cell, the kit-median and arcs errors, the number of side states and table points, the points and time of the `make models` run, the pin capacitance, leakage per state and internal energy against their second simulations, each beside its limit, the session benchmark and the spread of each arc between a DC start and a start after the opposite edge, and names its run. `doc/design_review.rst` states the failing case of each finding of the design reviews and names the test or run that shows its fix, or the part of the plan that will build it.

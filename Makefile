@@ -94,7 +94,7 @@ signoff: setup
 
 # Reads the last signoff run as it stands in build/signoff/, never starts one
 report: packages
-	$(PYTHON) -m wireladder.verify.accuracy --config $(CONFIG) \
+	$(PYTHON) -m wireladder.reports.accuracy --config $(CONFIG) \
 	    --run "The figures come from the last \`signoff run $(CONFIG)\` in a tree at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports/accuracy.md' || echo ' with changes not committed'), read by \`make report\`."
 
 # ----------------------------------------------------------------------------
@@ -109,13 +109,13 @@ figures: packages
 	$(PYTHON) -m wireladder.verify.paper_figures
 
 cells-report: packages
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.cells_report
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.cells_report
 
 solver-report: packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.solver_report
+	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.solver_report
 
 fit-report: packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.fit_report \
+	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.fit_report \
 	    --run "The figures come from \`make fit-report\` on the tree of commit $$(git rev-parse --short HEAD)."
 
 bench-solver: packages

@@ -7,9 +7,9 @@ import math
 
 import pytest
 
-from wireladder.verify.accuracy import (KINDS, SHARES, Kind, Point, Printed, Run, bin_index, gather, histogram,
+from wireladder.reports.accuracy import (KINDS, SHARES, Kind, Point, Printed, Run, bin_index, gather, histogram,
                                         main, median, read_config, read_report, render, text_histogram, worst)
-from wireladder.verify.report import ReportError
+from wireladder.reports.report import ReportError
 
 CORNER = "corner_a"
 CELLS  = ("cell_a", "cell_b")

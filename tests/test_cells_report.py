@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from wireladder.verify.cells_report import element_count, least
+from wireladder.reports.cells_report import element_count, least
 
 
 def test_element_count_against_hand_count(paper_pair_line):

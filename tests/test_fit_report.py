@@ -4,8 +4,8 @@
 
 import pytest
 
-from wireladder.verify import fit_report
-from wireladder.verify.fit_report import SHUNT_NAMES, percent, render
+from wireladder.reports import fit_report
+from wireladder.reports.fit_report import SHUNT_NAMES, percent, render
 
 
 def figures():

@@ -10,7 +10,7 @@ from conftest import CASES
 from test_liberty_writer import nand_cell, xor_cell
 from wireladder.characterise.header import read_header_text
 from wireladder.characterise.kit import Corner
-from wireladder.verify.report import (ReportError, arcs_difference, bench_blocks, library_counts, power_rows,
+from wireladder.reports.report import (ReportError, arcs_difference, bench_blocks, library_counts, power_rows,
                                       read_figures, worst_arcs)
 from wireladder.writers.liberty import write_liberty
 

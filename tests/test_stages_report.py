@@ -6,7 +6,8 @@ import json
 
 import pytest
 
-from wireladder.verify import stage, stages_report
+from wireladder.reports import stages_report
+from wireladder.verify import stage
 
 DRIVERS = ("sg13g2_inv_2", "sg13g2_nand2_1")
 DENSEST = stages_report.DENSEST * stages_report.PAPER

@@ -12,10 +12,10 @@ from ..solver.__main__ import main as solve
 from ..synth import rows
 from ..synth.__main__ import main as synthesise
 from ..synth.params import read_params
-from .compare import compare
-from .fit import held_out_rows, lossless_rows
+from ..verify.compare import compare
+from ..verify.fit import held_out_rows, lossless_rows
 from ..cascade import CascadeError, highest_frequency
-from .structure import load_cell
+from ..verify.structure import load_cell
 
 CASES  = ("paper_pair", "paper_pair_50ohmcm")
 CORNER = "slow_1p08V_125C"

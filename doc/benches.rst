@@ -67,7 +67,7 @@ The rows in ``signoff/wireladder.toml`` are listed below. Each has the specifica
 1.4 Study and figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make cells-report`` runs ``wireladder/verify/cells_report.py``, which writes ``reports/cells.md``. It builds ``paper_pair`` into ``build/cells/``, writes ladders of 2 to 40 cells from the one ``cell.json``, and gives for each count the band, the S error up to the ten-cell band and up to f_max, the step error and the ladder's element count and file size. It runs one count a worker, with as many workers as the cores it may use. ``make figures`` runs ``make line CASE=paper_pair`` and then draws figures 12 and 13 of the interconnect paper with the others. Figure 12 gives magnitude and phase of the first column of S of the written ladder and the exact line up to f_max, with the ten-cell band marked. Figure 13 gives both far-end step responses over the first 400 ps.
+``make cells-report`` runs ``wireladder/reports/cells_report.py``, which writes ``reports/cells.md``. It builds ``paper_pair`` into ``build/cells/``, writes ladders of 2 to 40 cells from the one ``cell.json``, and gives for each count the band, the S error up to the ten-cell band and up to f_max, the step error and the ladder's element count and file size. It runs one count a worker, with as many workers as the cores it may use. ``make figures`` runs ``make line CASE=paper_pair`` and then draws figures 12 and 13 of the interconnect paper with the others. Figure 12 gives magnitude and phase of the first column of S of the written ladder and the exact line up to f_max, with the ten-cell band marked. Figure 13 gives both far-end step responses over the first 400 ps.
 
 2. Checks
 ---------

@@ -14,7 +14,7 @@ from scipy.linalg import expm
 
 from .solver.cases import DEFAULT, CaseError, load_case
 from .synth.model import cell_impedance, shunt_admittance
-from .verify.structure import CellError, load_cell
+from .synth.stored import CellError, load_cell
 from .writers.spef import SpefError, design_ends, render_spef, write_spef
 from .writers.spice import LadderError, render, write_ladder
 

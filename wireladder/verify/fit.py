@@ -6,7 +6,7 @@ from ..synth import rows
 from ..synth.model import cell_impedance, shunt_admittance
 from ..synth.params import read_params
 from ..synth.shunt import fit_shunt, shunt_rows
-from .structure import load_cell
+from ..synth.stored import load_cell
 
 
 def held_out_errors(case, build="build"):

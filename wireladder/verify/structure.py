@@ -2,13 +2,12 @@
 # structure.py  Structural checks of a written cell.json
 # ============================================================================
 
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 
-from ..synth.model import cell_impedance, relaxation, shunt_admittance, shunt_names
+from ..synth.model import cell_impedance, relaxation, shunt_admittance
+from ..synth.stored import CellError, load_cell
 
 # Gsi / Csi against sigma / eps0 eps_si, architecture 7
 RATIO_TOLERANCE = 1e-6
@@ -21,64 +20,6 @@ ROUNDING = 1e-12
 # Passivity band as a multiple of f_max
 BAND = 100.0
 BAND_POINTS = 2001
-
-
-class CellError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Reading
-# ----------------------------------------------------------------------------
-
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CellError(f"{where} is not a finite number: {value!r}")
-    return float(value)
-
-
-def read_port(series, key, with_rdc):
-    if key not in series or not isinstance(series[key], dict):
-        raise CellError(f"series port {key} is missing")
-    port = series[key]
-    checked = {"L0": number(port.get("L0"), f"L0 of port {key}")}
-    if with_rdc:
-        checked["Rdc"] = number(port.get("Rdc"), f"Rdc of port {key}")
-    loops = port.get("loops")
-    if not isinstance(loops, list):
-        raise CellError(f"loops of port {key} are missing")
-    checked["loops"] = []
-    for k, loop in enumerate(loops):
-        if not isinstance(loop, dict):
-            raise CellError(f"loop {k + 1} of port {key} is garbled")
-        checked["loops"].append({name: number(loop.get(name), f"{name} of loop {k + 1} of port {key}")
-                                 for name in ("Ls", "Rs", "M", "K")})
-    return checked
-
-
-def load_cell(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"cell {path} is missing")
-    try:
-        cell = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CellError(f"cell {path} is garbled: {error}")
-    if not isinstance(cell, dict):
-        raise CellError(f"cell {path} is garbled: not an object")
-    count = cell.get("conductors")
-    if count not in (1, 2) or isinstance(count, bool):
-        raise CellError(f"cell {path}: conductors is {count!r}, not 1 or 2")
-    shunt = cell.get("shunt")
-    series = cell.get("series")
-    if not isinstance(shunt, dict) or not isinstance(series, dict):
-        raise CellError(f"cell {path}: the shunt or series part is missing")
-    checked = {n: number(shunt.get(n), f"shunt {n}") for n in shunt_names(count)}
-    ports = {"11": read_port(series, "11", True)}
-    if count == 2:
-        ports["22"] = read_port(series, "22", True)
-        ports["12"] = read_port(series, "12", False)
-    return {"case": cell.get("case"), "conductors": count, "shunt": checked, "series": ports}
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,8 @@ import skrf.network
 from conftest import LIBRARY, ROOT
 from wireladder import cascade
 from wireladder.verify import sparams
-from wireladder.verify.linerun import RunError, port_nodes, read_table, run
+from wireladder.tools import RunError, read_table, run
+from wireladder.writers.spice import LadderError, port_nodes
 
 LENGTH = 5e-3
 OHMS   = 50.0
@@ -151,14 +152,14 @@ def test_worst_refuses_bad_arrays(error):
 # ----------------------------------------------------------------------------
 
 def test_missing_ladder_fails(tmp_path):
-    with pytest.raises(RunError, match="missing"):
+    with pytest.raises(LadderError, match="missing"):
         sparams.ladder_s(tmp_path / "run", tmp_path / "none.sp", ["a", "b"], 1e6, 1e9)
 
 
 def test_ladder_with_other_ports_fails(tmp_path):
     ladder = tmp_path / "fake.sp"
     ladder.write_text(FAKE.replace("b_near b_far ground\n", "b_far b_near ground\n"))
-    with pytest.raises(RunError, match="ports"):
+    with pytest.raises(LadderError, match="ports"):
         port_nodes(ladder, ["a", "b"])
 
 
@@ -191,3 +192,35 @@ def test_bench_fails_on_unknown_case(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "FOLDER", Path(tmp_path))
     assert bench.main(["nokit_pair"]) == 1
     assert "no figures for nokit_pair" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Couplings between loops, which ngspice 45 notes as missing
+# ----------------------------------------------------------------------------
+
+def completed(text):
+    """The ladder with a zero K between every two loops of one main inductor."""
+    groups = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("Kloop_"):
+            groups.setdefault(words[1], []).append(words[2])
+    extra = [f"Kzero_{first}_{second} {first} {second} 0"
+             for loops in groups.values() for k, first in enumerate(loops) for second in loops[k + 1:]]
+    assert extra, "the ladder holds no main inductor with two loops"
+    return text.replace("\n.ends", "\n" + "\n".join(extra) + "\n.ends")
+
+
+def test_missing_loop_couplings_are_zero(paper_pair_line, cell, tmp_path):
+    # The written loops couple to their main inductor alone, so the notice's
+    # implicit zeros are the design, and zeros written out change no S entry
+    ladder = paper_pair_line["folder"] / "ladder.sp"
+    complete = tmp_path / "complete.sp"
+    complete.write_text(completed(ladder.read_text()))
+    _, written = sparams.ladder_s(tmp_path / "written", ladder, cell["names"], 1e6, 20e9, 5)
+    _, zeros = sparams.ladder_s(tmp_path / "zeros", complete, cell["names"], 1e6, 20e9, 5)
+    notice = "has an incomplete set of K couplings"
+    assert notice in (tmp_path / "written" / "ngspice.log").read_text()
+    assert notice not in (tmp_path / "zeros" / "ngspice.log").read_text()
+    assert np.max(np.abs(written - zeros)) < 1e-12
+    assert np.max(np.abs(written)) > 0.1

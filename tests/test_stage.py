@@ -218,6 +218,13 @@ def test_aborted_run_in_the_log_fails(tmp_path):
     stage.check_log(log)
 
 
+def test_unknown_log_line_fails(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("wireladder point 0 written\nWarning: singular matrix:  check node x\n")
+    with pytest.raises(StageError, match="singular matrix"):
+        stage.check_log(log)
+
+
 # ----------------------------------------------------------------------------
 # Tables of a written Liberty
 # ----------------------------------------------------------------------------

@@ -13,7 +13,8 @@ from conftest import LIBRARY, ROOT
 from wireladder import cascade
 from wireladder.solver.cases import load_case
 from wireladder.verify import step
-from wireladder.verify.linerun import RunError
+from wireladder.tools import RunError
+from wireladder.writers.spice import LadderError
 from wireladder.verify.step import StepError
 
 LENGTH = 5e-3
@@ -153,7 +154,7 @@ def test_garbled_terminations_fail(change, message):
 # ----------------------------------------------------------------------------
 
 def test_missing_ladder_fails(tmp_path):
-    with pytest.raises(RunError, match="missing"):
+    with pytest.raises(LadderError, match="missing"):
         step.ladder_response(tmp_path / "run", tmp_path / "none.sp", ["a", "b"], RISE, count=16)
 
 

@@ -2,19 +2,16 @@
 # session.py  One ngspice session per arc and side state
 # ============================================================================
 
-import os
 import re
-import shutil
-import subprocess
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
+from ..tools import Processes, ngspice  # noqa: F401
 from . import measure
-from .kit import model_lines, spiceinit_path
+from .kit import model_lines
 from .logic import evaluate, when
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -117,65 +114,16 @@ def render(arc, corner, kit, header, netlist, points, settle_ohms):
     )
 
 
-class Processes:
-    """ngspice processes of one run, so that an interrupt can stop them all."""
-
-    def __init__(self):
-        self.lock = threading.Lock()
-        self.running = set()
-        self.stopped = False
-
-    def start(self, command, **options):
-        with self.lock:
-            if self.stopped:
-                raise SessionError("the run was stopped")
-            process = subprocess.Popen(command, **options)
-            self.running.add(process)
-            return process
-
-    def finish(self, process):
-        with self.lock:
-            self.running.discard(process)
-
-    def stop(self):
-        with self.lock:
-            self.stopped = True
-            for process in self.running:
-                if process.poll() is None:
-                    process.terminate()
-
-
 def run_deck(folder, deck, kit, count, name="arc.sp", on_point=None, processes=None):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit_path(kit), folder / ".spiceinit")
-    (folder / name).write_text(deck)
-    env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
-    processes = processes or Processes()
-    with open(folder / "ngspice.log", "w") as log:
-        process = processes.start(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, env=env, text=True, errors="replace")
-        try:
-            for line in process.stdout:
-                log.write(line)
-                mark = POINT_MARK.match(line)
-                if mark and on_point is not None:
-                    on_point(int(mark.group(1)))
-            code = process.wait()
-        finally:
-            if process.poll() is None:
-                process.terminate()
-                process.wait()
-            processes.finish(process)
-    if processes.stopped:
-        raise SessionError(f"ngspice was stopped; log {folder / 'ngspice.log'}")
-    if code != 0:
-        raise SessionError(f"ngspice exited with {code}; log {folder / 'ngspice.log'}")
-    missing = [i for i in range(count) if not (folder / f"point{i}.txt").is_file()]
+    def point(line):
+        mark = POINT_MARK.match(line)
+        if mark and on_point is not None:
+            on_point(int(mark.group(1)))
+
+    ngspice(folder, deck, name, kit, on_line=point, processes=processes, check=None, error=SessionError)
+    missing = [i for i in range(count) if not (Path(folder) / f"point{i}.txt").is_file()]
     if missing:
-        raise SessionError(f"point {missing[0]} wrote no waveform; log {folder / 'ngspice.log'}")
+        raise SessionError(f"point {missing[0]} wrote no waveform; log {Path(folder) / 'ngspice.log'}")
 
 
 def remove_waveforms(folder, count):

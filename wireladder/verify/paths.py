@@ -15,7 +15,8 @@ from liberty.parser import parse_liberty
 from ..characterise.kit import model_lines, read_limits
 from ..characterise.session import subckt_ports
 from .design import chain_levels, functions_of, module_spef, pairs, read_design, spice_instances
-from .linerun import RunError, port_nodes, read_table, run
+from ..tools import RunError, read_table, run
+from ..writers.spice import port_nodes
 from .lookup import inside, no_stronger, read_arcs, resistance, stage_arc
 from .nets import read_spef
 from .sta_paths import timed

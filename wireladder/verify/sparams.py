@@ -8,7 +8,8 @@ from string import Template
 import numpy as np
 
 from ..cascade import band, line_chain
-from .linerun import RunError, port_nodes, read_table, run
+from ..tools import RunError, read_table, run
+from ..writers.spice import port_nodes
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 

@@ -2,15 +2,13 @@
 # sta_paths.py  OpenSTA arrivals of a pair module, log read line by line
 # ============================================================================
 
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..tools import opensta, opensta_misses
+
 SCRIPT  = Path(__file__).resolve().parents[2] / "tcl" / "paths.tcl"
-TIMEOUT = 120
 
 NUMBER = r"-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?"
 RANGE  = rf"{NUMBER}(?:-{NUMBER})?"
@@ -51,65 +49,50 @@ class Timing:
 def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0, sdf_read=None,
             sdf_write=None, wire_loads=None):
     """Runs tcl/paths.tcl on one module and returns OpenSTA's exit code and log."""
-    sta = shutil.which("sta")
-    if not sta:
-        raise StaError("OpenSTA (sta) is not on PATH")
     for path in (liberty, design, spef, sdf_read):
         if path is not None and not Path(path).is_file():
             raise StaError(f"{path} is missing")
     loads = " ".join(f"{net} {value:.9g}" for net, value in (wire_loads or {}).items())
-    environment = {**os.environ,
-                   "WIRELADDER_LIBERTY":           str(liberty),
-                   "WIRELADDER_DESIGN":            str(design),
-                   "WIRELADDER_TOP":               top,
-                   "WIRELADDER_SPEF":              str(spef or ""),
-                   "WIRELADDER_FACTOR":            f"{factor:g}",
-                   "WIRELADDER_SDF_READ":          str(sdf_read or ""),
-                   "WIRELADDER_SDF_WRITE":         str(sdf_write or ""),
-                   "WIRELADDER_WIRE_LOADS":        loads,
-                   "WIRELADDER_INPUT_TRANSITION":  f"{transition:.9g}",
-                   "WIRELADDER_PINS":              " ".join(pins),
-                   "WIRELADDER_NETS":              " ".join(nets)}
-    try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True,
-                                text=True, timeout=TIMEOUT, env=environment)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"OpenSTA took more than {TIMEOUT} s on {top}") from None
-    return result.returncode, result.stdout + result.stderr
+    values = {"WIRELADDER_LIBERTY":           str(liberty),
+              "WIRELADDER_DESIGN":            str(design),
+              "WIRELADDER_TOP":               top,
+              "WIRELADDER_SPEF":              str(spef or ""),
+              "WIRELADDER_FACTOR":            f"{factor:g}",
+              "WIRELADDER_SDF_READ":          str(sdf_read or ""),
+              "WIRELADDER_SDF_WRITE":         str(sdf_write or ""),
+              "WIRELADDER_WIRE_LOADS":        loads,
+              "WIRELADDER_INPUT_TRANSITION":  f"{transition:.9g}",
+              "WIRELADDER_PINS":              " ".join(pins),
+              "WIRELADDER_NETS":              " ".join(nets)}
+    return opensta(SCRIPT, values, top, error=StaError)
 
 
 def read_timing(code, log, pins, nets):
     """Arrivals, slews and net capacitances of the log, with every miss it holds."""
     timing = Timing()
-    if code != 0:
-        timing.misses.append(f"OpenSTA exited with {code}")
     net = None
-    for line in log.splitlines():
-        if re.search(r"warning|error", line, re.IGNORECASE):
-            timing.misses.append(f"OpenSTA says: {line}")
-            continue
-        if not any(p.match(line) for p in KNOWN):
-            timing.misses.append(f"unparsed OpenSTA line: {line}")
-            continue
+
+    def parse(line):
+        nonlocal net
         found = VALUE.match(line)
         if found:
             kind, pin, edge, value = found.groups()
             getattr(timing, kind)[(pin, edge)] = float(value)
-            continue
+            return []
         if line.startswith("Net "):
             net = line.split()[1]
             timing.nets[net] = {}
-            continue
+            return []
         found = CAPACITY.match(line)
+        misses = []
         if found and net:
             low, high = float(found.group(2)), float(found.group(3) or found.group(2))
             if found.group(1) == "Wire" and high - low > SPREAD * abs(high):
-                timing.misses.append(f"net {net} has {found.group(1).lower()} capacitance {low:g} to {high:g}")
+                misses.append(f"net {net} has {found.group(1).lower()} capacitance {low:g} to {high:g}")
             timing.nets[net][found.group(1).lower()] = high
-    lines = log.splitlines()
-    for mark in MARKS:
-        if mark not in lines:
-            timing.misses.append(f"OpenSTA did not reach '{mark}'")
+        return misses
+
+    timing.misses += opensta_misses(code, log, KNOWN, MARKS, parse)
     for pin in pins:
         for edge in ("rise", "fall"):
             if (pin, edge) not in timing.arrival or (pin, edge) not in timing.slew:

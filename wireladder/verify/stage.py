@@ -23,8 +23,8 @@ from ..characterise.kit import model_lines
 from ..characterise.logic import LogicError, evaluate, when
 from ..characterise.session import Processes, SessionError, remove_waveforms, run_deck, subckt_ports
 from ..characterise.verilog import VerilogError, kit_verilog, read_cell
-from ..writers.spice import render, write_ladder
-from .linerun import ERROR_LINE, port_nodes
+from ..tools import NGSPICE_LINES, unknown_lines
+from ..writers.spice import port_nodes, render, write_ladder
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 KIT   = "ihp-sg13g2"
@@ -43,6 +43,7 @@ LARGEST_STEP  = 10e-12
 SETTLED_SHARE = 0.01
 
 ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+POINT_LINE = re.compile(r"^wireladder point \d+ written$")
 
 KINDS = ("near_delay", "far_delay", "far_slew")
 EDGES = ("rise", "fall")
@@ -415,9 +416,13 @@ def measure_point(path, stage, names, edges, library, vdd, timing, holder_rail):
 
 def check_log(path):
     """ngspice -b goes on to the next point after an aborted run, so its log is read."""
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if ABORTED.search(line) or ERROR_LINE.match(line):
+    log = Path(path).read_text(errors="replace")
+    for line in log.splitlines():
+        if ABORTED.search(line):
             raise StageError(f"ngspice printed '{line.strip()}'; log {path}")
+    unknown = unknown_lines(log, NGSPICE_LINES + [POINT_LINE])
+    if unknown:
+        raise StageError(f"ngspice printed '{unknown[0]}'; log {path}")
 
 
 def run_session(job, processes=None):

@@ -2,17 +2,15 @@
 # yosys.py  Mapping of a small design on a written library
 # ============================================================================
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 from liberty.parser import parse_liberty
 
+from ..tools import yosys, yosys_error
+
 SCRIPTS = Path(__file__).resolve().parents[2] / "tcl"
-TIMEOUT = 300
 
 # Least number of distinct library cells the mapped design must use
 LEAST_CELLS = 4
@@ -34,21 +32,8 @@ def library_cells(liberty):
 
 
 def run_yosys(script, values, folder, name):
-    yosys = shutil.which("yosys")
-    if not yosys:
-        raise YosysError("Yosys is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text = Template((SCRIPTS / script).read_text()).substitute({k: str(v) for k, v in values.items()})
-    (folder / f"{name}.ys").write_text(text)
-    log = folder / f"{name}.log"
-    environment = {**os.environ, "TMPDIR": os.environ.get("TMPDIR", "/tmp")}
-    try:
-        result = subprocess.run([yosys, "-q", "-l", str(log), "-s", str(folder / f"{name}.ys")],
-                                capture_output=True, text=True, timeout=TIMEOUT, env=environment)
-    except subprocess.TimeoutExpired:
-        raise YosysError(f"Yosys took more than {TIMEOUT} s on {name}") from None
-    return result.returncode, (log.read_text() if log.is_file() else "") + result.stderr
+    return yosys(text, folder, name, error=YosysError)
 
 
 def map_design(source, top, liberty, folder):
@@ -60,13 +45,8 @@ def map_design(source, top, liberty, folder):
                                      "liberty": Path(liberty).resolve(), "mapped": mapped.resolve()},
                           folder, "map")
     if code != 0 or not mapped.is_file():
-        raise YosysError(f"Yosys mapping of {source} failed with {code}: {last_error(log)}")
+        raise YosysError(f"Yosys mapping of {source} failed with {code}: {yosys_error(log)}")
     return mapped
-
-
-def last_error(log):
-    lines = [line for line in log.splitlines() if "ERROR" in line]
-    return lines[-1].strip() if lines else "no ERROR line in the log"
 
 
 def used_cells(log):
@@ -84,7 +64,7 @@ def mapping_misses(source, mapped, top, liberty, folder):
     code, log = run_yosys("map_check.ys", {"source": Path(source).resolve(), "top": top,
                                            "liberty": Path(liberty).resolve(), "mapped": Path(mapped).resolve()},
                           folder, "map_check")
-    misses = [] if code == 0 else [f"Yosys exited with {code}: {last_error(log)}"]
+    misses = [] if code == 0 else [f"Yosys exited with {code}: {yosys_error(log)}"]
     cells = used_cells(log)
     known = library_cells(liberty)
     for name, (count, area) in sorted(cells.items()):

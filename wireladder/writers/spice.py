@@ -135,5 +135,29 @@ def render(cell, length, cells, notes):
         body="\n".join(body), **notes)
 
 
+# ----------------------------------------------------------------------------
+# Ports of a written ladder
+# ----------------------------------------------------------------------------
+
+def subcircuit(path):
+    """Name and ports of the one .subckt of a written ladder."""
+    path = Path(path)
+    if not path.is_file():
+        raise LadderError(f"ladder {path} is missing")
+    heads = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(heads[0]) < 3:
+        raise LadderError(f"ladder {path} holds {len(heads)} .subckt lines, not one with ports")
+    return heads[0][1], heads[0][2:]
+
+
+def port_nodes(path, names):
+    """Near and far port of each net, in the order the ladder lists them."""
+    name, found = subcircuit(path)
+    expected = [f"{net}_{end}" for net in names for end in ("near", "far")] + [GROUND]
+    if found != expected:
+        raise LadderError(f"ladder {path}: ports {' '.join(found)} are not {' '.join(expected)}")
+    return name, found
+
+
 def write_ladder(path, text):
     return write_atomically(path, text)

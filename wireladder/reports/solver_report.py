@@ -13,7 +13,8 @@ from scipy.constants import epsilon_0, mu_0
 from wireladder.solver import difference, edges
 from wireladder.solver.cases import load_case
 from wireladder.solver.shunt import air_capacitance
-from wireladder.verify import admittance, figures
+from wireladder.verify import admittance
+from wireladder.verify import paper_figures as figures
 
 COMMAND = "PYTHONPATH=. OMP_NUM_THREADS=1 python3 -m wireladder.reports.solver_report"
 TABLED  = (1e9, 10e9, 50e9)

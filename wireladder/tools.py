@@ -52,6 +52,8 @@ NGSPICE_LINES = [re.compile(p) for p in (
     r"^No\. of Data Rows : \d+$",
     r"^ngspice-\d+ done$",
     rf"^\s*Reference value :\s+{NUMBER}$",
+    r"^Note: Starting dynamic gmin stepping$",
+    r"^Note: Dynamic gmin stepping completed$",
     r"^Initial Transient Solution$",
     r"^-+$",
     r"^Node\s+Voltage$",

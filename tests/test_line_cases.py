@@ -174,3 +174,39 @@ def test_frequency_outside_fails(value):
 
 def test_frequency_ends_pass():
     assert frequencies.check([1e6, 50e9]).size == 2
+
+
+# ----------------------------------------------------------------------------
+# Conductor names, which become SPICE nodes and SPEF nets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names, key", [
+    (("sense", "bias"), None),
+    (("line_1", "Line2"), None),
+    (("sense", "1bias"), "conductor '1bias'.name"),
+    (("sense", "bias-line"), "conductor 'bias-line'.name"),
+    (("sense", "ground"), "conductor 'ground'.name"),
+    (("mutual_victim", "victim"), "conductor 'mutual_victim'.name"),
+    (("silicon_a", "b"), "conductor 'silicon_a'.name"),
+    (("bias", "bias_1"), "conductor 'bias_1'.name"),
+    (("bias_1", "bias"), "conductor 'bias_1'.name"),
+    (("Bias", "bias"), "conductor 'bias'.name"),
+])
+def test_conductor_names(tmp_path, names, key):
+    text = (LINES / "paper_pair.toml").read_text()
+    text = text.replace('"aggressor"', f'"{names[0]}"').replace('"victim"', f'"{names[1]}"')
+    path = tmp_path / "named.toml"
+    path.write_text(text)
+    if key is None:
+        assert load_case(path).names == names
+    else:
+        with pytest.raises(CaseError, match=f"{path}: '{key}'"):
+            load_case(path)
+
+
+def test_file_elsewhere_with_a_shipped_name_is_refused(tmp_path):
+    path = tmp_path / "paper_pair.toml"
+    path.write_text((LINES / "paper_pair.toml").read_text())
+    with pytest.raises(CaseError, match="shipped case"):
+        load_case(path)
+    assert load_case(LINES / "paper_pair.toml").name == "paper_pair"

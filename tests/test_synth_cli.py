@@ -13,6 +13,7 @@ from wireladder.solver.cases import load_case
 from wireladder.synth.__main__ import main
 from wireladder.synth.params import ParamsError, read_params
 from wireladder.synth.rows import LIMITS
+from wireladder.sources import write_solved
 from wireladder.verify.fit import held_out_rows
 from wireladder.verify.structure import CellError, check_cell
 
@@ -36,6 +37,7 @@ def solved(folder, spoil=None):
     tables.write(path, case.names, omega / 2 / np.pi, marks,
                  {"R": z.real, "L": z.imag / omega[:, None, None],
                   "G": y.real, "C": y.imag / omega[:, None, None]})
+    write_solved(path.parent, case.path, path)
     return path
 
 
@@ -51,7 +53,7 @@ def test_cell_written_from_params(tmp_path, capsys):
     assert cell["silicon"]["sigma"] == 2.0
     assert cell["shunt"]["Cf12"] == pytest.approx(5e-12, rel=1e-6, abs=0)
     assert check_cell(path, 2.0, 11.9, 18.8e9) == []
-    assert sorted(p.name for p in path.parent.iterdir()) == ["cell.json", "params.csv"]
+    assert sorted(p.name for p in path.parent.iterdir()) == ["cell.json", "params.csv", "solved.json"]
 
 
 def test_unfit_shunt_writes_nothing(tmp_path, capsys):

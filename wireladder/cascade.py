@@ -12,11 +12,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 from scipy.linalg import expm
 
+from .characterise.publish import publish
 from .solver.cases import DEFAULT, CaseError, load_case
+from .sources import SourceError, check_cell
 from .synth.model import cell_impedance, shunt_admittance
 from .synth.stored import CellError, load_cell
-from .writers.spef import SpefError, design_ends, render_spef, write_spef
-from .writers.spice import LadderError, render, write_ladder
+from .writers.spef import SpefError, design_ends, design_nets, port_ends, render_spef
+from .writers.spice import LadderError, render
 
 ROOT    = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "slow_1p08V_125C" / "wireladder.lib"
@@ -187,14 +189,16 @@ def read_cell(path):
     if not (isinstance(names, list) and len(names) == checked["conductors"]
             and all(isinstance(n, str) and n.isidentifier() for n in names)):
         raise CellError(f"cell {path}: names {names!r} are not one plain name per conductor")
-    return {**checked, "names": names}
+    return {**checked, "names": names, "sources": json.loads(Path(path).read_text()).get("sources")}
 
 
 def build(case_name, folder="build", liberty=LIBERTY, design=DESIGN):
     case = load_case(case_name)
     if case.length is None:
         raise CascadeError(f"{case.name}: the case gives no length, so there is no ladder to build")
-    cell = read_cell(Path(folder) / case.name / "cell.json")
+    path = Path(folder) / case.name / "cell.json"
+    cell = read_cell(path)
+    check_cell(cell, path, case.path, Path(folder) / case.name / "params.csv")
     if list(cell["names"]) != list(case.names):
         raise CascadeError(f"{case.name}: cell conductors {cell['names']} are not the case's {list(case.names)}")
     f_max = highest_frequency(liberty)
@@ -203,10 +207,15 @@ def build(case_name, folder="build", liberty=LIBERTY, design=DESIGN):
     top = band(cell, case.length, cells)
     notes = {"f_max_ghz": f"{f_max / 1e9:.4g}", "liberty": Path(liberty).name, "rule_cells": rule,
              "bound": f"{PHASE_BOUND:g}", "band_ghz": f"{top / 1e9:.4g}"}
-    ladder = write_ladder(Path(folder) / case.name / "ladder.sp", render(cell, case.length, cells, notes))
-    ends = design_ends(design, liberty, cell["names"])
-    spef = write_spef(Path(folder) / case.name / "line.spef",
-                      render_spef(cell, case.length, cells, ends, Path(design).stem))
+    ladder_text = render(cell, case.length, cells, notes)
+    # The path design names the paper pair's nets; a case of other names gets ports
+    if set(cell["names"]) <= design_nets(design):
+        ends = design_ends(design, liberty, cell["names"])
+    else:
+        ends = port_ends(cell["names"])
+    spef_text = render_spef(cell, case.length, cells, ends, Path(design).stem, cell["sources"]["case"])
+    ladder, spef = publish({Path(folder) / case.name / "ladder.sp": ladder_text,
+                            Path(folder) / case.name / "line.spef": spef_text})
     return {"case": case.name, "f_max": f_max, "rule": rule, "cells": cells, "band": top,
             "ladder": ladder, "spef": spef}
 
@@ -220,7 +229,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         made = build(args.case, args.build, args.liberty, args.design)
-    except (CascadeError, CaseError, CellError, LadderError, SpefError, OSError) as error:
+    except (CascadeError, CaseError, CellError, SourceError, LadderError, SpefError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{made['case']}: f_max {made['f_max'] / 1e9:.4g} GHz, rule {made['rule']} cells, "

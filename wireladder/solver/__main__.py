@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..sources import write_solved
 from . import frequencies, tables
 from .cases import DEFAULT, CaseError, load_case
 from .difference import DifferenceError
@@ -47,6 +48,7 @@ def main(argv=None):
     tables.write(folder / "params.csv", case.names, grid, training,
                  {"R": impedance.resistance, "L": impedance.inductance,
                   "G": admittance.conductance, "C": admittance.capacitance})
+    write_solved(folder, case.path, folder / "params.csv")
     print(f"{case.name}: {grid.size} frequencies, shunt {middle - start:.2f} s, "
           f"series {end - middle:.2f} s of processor time, written to {folder}")
     return 0

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,12 @@ DEFAULT = "paper_pair"
 
 MICRON  = 1e-6
 OHM_CM  = 1e-2
+
+# A conductor name is a SPICE node stem and a SPEF net name. SPICE folds
+# case, and ladder.sp builds its own nodes as NAME_K..., mutual_NAME_K...,
+# silicon_NAME_K... and ground.
+NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+RESERVED = ("ground", "mutual", "silicon")
 
 
 class CaseError(Exception):
@@ -166,6 +173,21 @@ class Reader:
 # Loader
 # ----------------------------------------------------------------------------
 
+def check_names(read, names):
+    for name in names:
+        label = f"conductor '{name}'.name"
+        if not NET_NAME.match(name):
+            read.fail(label, "is not a SPICE and SPEF name (a letter, then letters, digits or _)")
+        low = name.lower()
+        if any(low == word or low.startswith(word + "_") for word in RESERVED):
+            read.fail(label, f"clashes with the ladder's own nodes, which use {', '.join(RESERVED)}")
+    for first in names:
+        for second in names:
+            if first != second and (first.lower() == second.lower()
+                                    or second.lower().startswith(first.lower() + "_")):
+                read.fail(f"conductor '{second}'.name", f"clashes with the ladder's nodes of conductor '{first}'")
+
+
 def case_path(name):
     path = Path(name)
     if path.suffix == ".toml" or path.is_file():
@@ -177,6 +199,11 @@ def load_case(name=DEFAULT):
     path = case_path(name)
     if not path.is_file():
         raise CaseError(f"line case '{name}' has no file ({path})")
+    # Stages write to build/NAME/, so a file elsewhere may not take a shipped name
+    shipped = LINES / path.name
+    if shipped.is_file() and path.resolve() != shipped.resolve():
+        raise CaseError(f"{path}: the name '{path.stem}' is that of the shipped case {shipped}, whose "
+                        f"build folder it would overwrite; rename the file")
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -243,6 +270,7 @@ def load_case(name=DEFAULT):
     for name in names:
         if names.count(name) > 1:
             read.fail(f"conductor '{name}'.name", "is given twice")
+    check_names(read, names)
     ordered = sorted(conductors, key=lambda c: c.left)
     for first, second in zip(ordered, ordered[1:]):
         if second.left <= first.right:

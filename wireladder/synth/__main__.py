@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..solver.cases import load_case
+from ..sources import SourceError, read_solved
 from .cell import CellError, synthesise, write_cell
 from .params import ParamsError, read_params
 from .series import SeriesError
@@ -21,14 +23,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         solved = read_params(args.case, args.build)
+        sources = read_solved(Path(args.build) / solved.case, load_case(args.case).path)
         omega, z, y = solved.part(training=True)
         cell = synthesise(solved.case, omega, z, y, solved.rate, solver=solved.counts,
                           silicon={"sigma": solved.sigma, "eps_si": solved.eps_si},
                           conductors=solved.names)
-    except (ParamsError, CellError, SeriesError, ShuntError, np.linalg.LinAlgError) as error:
+    except (ParamsError, SourceError, CellError, SeriesError, ShuntError, np.linalg.LinAlgError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    path = write_cell(Path(args.build) / solved.case / "cell.json", cell)
+    path = write_cell(Path(args.build) / solved.case / "cell.json", {**cell, "sources": sources})
     loops = cell["fit"]["loops"]
     print(f"{solved.case}: {loops} loop{'' if loops == 1 else 's'}, written to {path}")
     return 0

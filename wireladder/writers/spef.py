@@ -38,7 +38,13 @@ class Pin:
 
     @property
     def name(self):
-        return f"{self.instance}:{self.pin}"
+        return f"{self.instance}:{self.pin}" if self.instance else self.pin
+
+    def connection(self, direction):
+        # A port that drives the net is an input of the design
+        if not self.instance:
+            return f"*P {self.pin} {'I' if direction == 'O' else 'O'}"
+        return f"*I {self.name} {direction} *D {self.cell}"
 
 
 # ----------------------------------------------------------------------------
@@ -91,6 +97,16 @@ def design_ends(verilog, liberty, names):
     return ends
 
 
+def design_nets(verilog):
+    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    return {net for _, _, connections in INSTANCE.findall(text) for _, net in CONNECTION.findall(connections)}
+
+
+def port_ends(names):
+    """Ends of each net as ports of the ladder's own names, for a case the design lacks."""
+    return {net: (Pin("", f"{net}_near", ""), Pin("", f"{net}_far", "")) for net in names}
+
+
 # ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
@@ -99,7 +115,7 @@ def number(value):
     return f"{value:.9g}"
 
 
-def render_spef(cell, length, cells, ends, design):
+def render_spef(cell, length, cells, ends, design, source=None):
     if not (isinstance(cells, int) and cells >= 1):
         raise SpefError(f"cell count {cells!r} is not a whole number of 1 or more")
     wired = nets(cell["names"])
@@ -120,6 +136,8 @@ def render_spef(cell, length, cells, ends, design):
         return 0.5 if k in (0, cells) else 1.0
 
     lines = HEADER.format(cells=cells, case=cell["case"]).splitlines()
+    if source is not None:
+        lines += [f"// Case file {source['path']}, sha256 {source['sha256']}."]
     lines += ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE ""', '*VENDOR "wireladder"',
               '*PROGRAM "wireladder.writers.spef"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
               "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
@@ -130,8 +148,8 @@ def render_spef(cell, length, cells, ends, design):
         coupling = [shunt["Cm"] * step * share(k) * 1e12 for k in range(cells + 1)] if others else []
         total = sum(ground) + sum(coupling) * len(others)
         driver, load = ends[net]
-        lines += [f"*D_NET {net} {number(total)}", "*CONN",
-                  f"*I {driver.name} O *D {driver.cell}", f"*I {load.name} I *D {load.cell}", "*CAP"]
+        lines += [f"*D_NET {net} {number(total)}", "*CONN", driver.connection("O"), load.connection("I"),
+                  "*CAP"]
         entry = 0
         for k in range(cells + 1):
             entry += 1

@@ -118,6 +118,14 @@ def ports(names):
     return [f"{net}_{end}" for net, _ in wired for end in ("near", "far")] + [GROUND]
 
 
+def port_rows(names):
+    rows = []
+    for net, _ in nets(names):
+        rows += [f"*   {net + '_near':<20} near end of conductor {net}",
+                 f"*   {net + '_far':<20} far end of conductor {net}"]
+    return rows + [f"*   {GROUND:<20} reference of every shunt branch and loop"]
+
+
 def render(cell, length, cells, notes):
     if not (isinstance(cells, int) and cells >= 1):
         raise LadderError(f"cell count {cells!r} is not a whole number of 1 or more")
@@ -128,9 +136,11 @@ def render(cell, length, cells, notes):
     body = []
     for k in range(1, cells + 1):
         body += cell_lines(cell, wired, k, cells, step)
+    source = (cell.get("sources") or {}).get("case") or {"path": "not recorded", "sha256": "not recorded"}
     template = Template((DECKS / "ladder.sp").read_text())
     return template.substitute(
         case=cell["case"], length_um=f"{length * 1e6:g}", cells=cells, step_um=f"{step * 1e6:g}",
+        case_file=source["path"], case_sha256=source["sha256"], port_rows="\n".join(port_rows(cell["names"])),
         subckt=subcircuit_name(cell["case"]), ports=" ".join(ports(cell["names"])),
         body="\n".join(body), **notes)
 

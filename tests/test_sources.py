@@ -3,11 +3,16 @@
 # ============================================================================
 
 import json
+import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
 
 import pytest
 
-from conftest import LIBRARY
+from conftest import LIBRARY, ROOT
 from wireladder import cascade
 from wireladder.solver.cases import LINES
 from wireladder.sources import SourceError, check_cell, read_solved, record, write_solved
@@ -130,3 +135,21 @@ def test_failed_spef_writes_no_ladder(line_copy, tmp_path):
     code = cascade.main(["paper_pair", "--build", str(line_copy), "--liberty", str(LIBRARY), "--design", str(design)])
     assert code == 1
     assert not (line_copy / "paper_pair" / "ladder.sp").exists()
+
+
+# ----------------------------------------------------------------------------
+# Ctrl-C
+# ----------------------------------------------------------------------------
+
+def test_interrupted_stage_prints_one_line(tmp_path):
+    # A fresh build folder makes stage 1 fit its edge extensions, which takes seconds
+    process = subprocess.Popen([sys.executable, "-m", "wireladder.solver", "paper_pair", "--build", str(tmp_path)],
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               env={**os.environ, "PYTHONPATH": str(ROOT)})
+    time.sleep(3.0)
+    process.send_signal(signal.SIGINT)
+    out, err = process.communicate(timeout=60)
+    assert process.returncode == 130
+    assert err.splitlines() == ["solve: stopped by Ctrl-C; files finished before the stop are kept, and the next "
+                                "stage refuses any whose sources changed"]
+    assert not (tmp_path / "paper_pair" / "params.csv").exists()

@@ -120,3 +120,17 @@ def test_shunt_errors_by_hand():
     assert rows.meets(judged(0.0099, 0.0499))
     assert not rows.meets(judged(0.0099, 0.0501))
     assert not rows.meets(judged(0.0101, 0.0499))
+
+
+# ----------------------------------------------------------------------------
+# Undoped silicon, whose branches carry no Gsi
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:miss:undoped_silicon, synthesis needs a positive rate")
+def test_undoped_silicon_synthesises_without_gsi():
+    from wireladder.synth.cell import synthesise
+    values = {k: v for k, v in synthetic.shunt("pair", "light").items() if not k.startswith("Gsi")}
+    values.update({f"Gsi{b}": 0.0 for b in ("1", "2", "12")})
+    omega = synthetic.training()
+    cell = synthesise("undoped", omega, synthetic.impedance("three", omega), shunt_admittance(values, omega), 0.0)
+    assert not any(name.startswith("Gsi") for name in cell["shunt"])

@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 from scipy.linalg import expm
 
 from .characterise.publish import publish
+from .files import stage_entry
 from .solver.cases import DEFAULT, CaseError, load_case
 from .sources import SourceError, check_cell
 from .synth.model import cell_impedance, shunt_admittance
@@ -239,4 +240,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(stage_entry(main, "cascade"))

@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..files import stage_entry
 from ..sources import write_solved
 from . import frequencies, tables
 from .cases import DEFAULT, CaseError, load_case
@@ -55,4 +56,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(stage_entry(main, "solve"))

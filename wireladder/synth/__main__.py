@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..files import stage_entry
 from ..solver.cases import load_case
 from ..sources import SourceError, read_solved
 from .cell import CellError, synthesise, write_cell
@@ -38,4 +39,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(stage_entry(main, "synthesise"))

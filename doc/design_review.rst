@@ -8,7 +8,7 @@ Design review table
 1. Findings
 -----------
 
-The design was reviewed three times, and the second review's cases are numbered S1 to S3. The table below states each finding's failing case in a sentence and names the test or run that shows its fix. Where the part that fixes it does not exist yet, the entry says so and names the part of the plan that will build it.
+The design was reviewed four times. The second review's cases are numbered S1 to S3 and the fourth review's T1 to T9. The table below states each finding's failing case in a sentence and names the test or run that shows its fix. Where the part that fixes it does not exist yet, the entry says so and names the part of the plan that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +68,33 @@ The design was reviewed three times, and the second review's cases are numbered 
    * - S3
      - Writing the supply integral of a rising output at 0.3 pF as internal energy would include the load's 0.35 pJ, and a power tool would count that energy twice. Swapped rise and fall energies or leakage under the wrong state would have passed every row.
      - Built. ``tests/test_energy.py`` holds the rise and fall internal energy of sg13g2_inv_2 at 0.3294 ns and 0.3 pF to a separate transient whose supply integral is ngspice's own ``.meas`` INTEG, with the load's C V^2 taken off by hand, within 5 %. It also fails when the load energy is left in or taken twice and when rise and fall are swapped. ``tests/test_leakage.py`` holds every state to its own ``.op`` deck and rejects a state whose inputs sit off their levels, and ``tests/test_second.py`` holds one pin capacitance to an AC run within 5 %.
+   * - T1
+     - Strips widened by the extensions fitted to capacitance carry too much inductance. Against the real 1 um thick strips of the paper pair, L11 is 5.4 % high at 1 MHz and 9.0 % at 50 GHz, and L22 7.3 % and 11.8 %.
+     - Not built. Series extensions of their own (architecture 3.1) and the finite-difference eddy-current solver as the second simulation for R and L within 2 % (architecture 3.4) will show it, by the R and L rows against that solver. The rows ``plan:solver:series_extensions``, ``plan:solver:two_sheets`` and ``plan:solver:eddy_current`` of ``signoff/pending`` hold it, beside ``plan:solver:thick_inductance`` for the present miss. Issue 24 builds it.
+   * - T2
+     - A table value depends on the settle before its edge. sg13g2_xor2_1 B to X with A high, rising, at 18.6 ps and 1 fF took 63.5 ps 0.5 ns after the opposite edge and 68.3 ps from DC, and the tenth off-grid miss lay in the centre of a grid cell, which refinement never probes.
+     - Not built. Every edge from its DC state with the spread reported per arc, and refinement probing cell centres at 0.8 of the bound (architecture 6), will show it by the next off-grid draw and the spread table. Rows ``plan:char:dc_start`` and ``plan:char:cell_centres``. Issue 23 builds it.
+   * - T3
+     - One coupling factor per net cannot hold both edges. On pair_xor2_1 with the neighbour against the path, the rising endpoint needs k of 2.09 or more and the falling one k of 1.69 or less to stay within 10 %.
+     - Not built. One decoupled SPEF per case and victim edge with one OpenSTA run each (architecture 5.3 and 7.1) will show it by the ``paths`` bench over every pairing. Rows ``plan:spef:decoupled``, ``plan:paths:edge_factors`` and ``plan:paths:negative_factor``, beside the present ``plan:paths`` misses. Issue 26 builds it.
+   * - T4
+     - A shared return breaks Rdc_12 = 0. In ``sg13g2_topmetal1_pair`` two signals share one 10 um TopMetal1 return, so R12 at DC is the return's 1.8 kohm/m, and with Rdc_12 forced to 0 z12 misses R12 at 1 MHz by 100 % at any loop count.
+     - Not built. Rdc_12 as the shared return's resistance with Rdc positive definite (architecture 4.2 and 4.4) will show it by the fit rows of ``sg13g2_topmetal1_pair`` and a z12 test at 1 MHz. Rows ``plan:synth:shared_return`` and ``plan:synth:coplanar_cell``. Issue 29 builds it, on the stacks and cases of issue 27.
+   * - T5
+     - The spiral's complex-image check compared different physics. The filament solution holds the metal's internal inductance and skin effect, so a 2 x 3 um TopMetal2 strip has R = 2.28 R_dc at 50 GHz, while the silicon's part the check was meant for is 0.001 % of R at 50 ohm-cm.
+     - Not built. The two solvers compared on the silicon's increment Z(sigma) - Z(0) over 0.01 ohm-cm, and the metal's skin effect held to the closed form and a grid twice as fine (architecture 12.2), will show it by those two tests. Row ``plan:spiral:field_checks``. Issue 30 builds it.
+   * - T6
+     - The process specification gives area capacitances alone, and Metal1 to the substrate fails. The ITF's layers under Metal1 give 28.7 aF/um^2 against the specification's 31 to 43.
+     - Not built. Every area figure of the specification held inside its range, Metal1 to the substrate reported beside its range in ``reports/solver.md``, and fringe capacitance held to the finite-difference solver (architecture 3.5) will show it by the pytest rows of architecture 7. Rows ``plan:solver:area_capacitance`` and ``plan:solver:fringe``. Issue 28 builds it.
+   * - T7
+     - Shared poles need four loops where the brief allows three. With poles shared by z11, z22 and z12, the best three-loop fit of the paper pair missed R12 by 2.55 % at the training frequencies.
+     - Not built. Up to three loops an entry with poles of its own and Re Z held by linear constraints (architecture 4.2) will show it by the ``fit`` rows with the loop count of each entry in ``reports/fit.md``. Rows ``plan:synth:entry_poles`` and ``plan:synth:linear_passivity``. Issue 25 builds it.
+   * - T8
+     - The group without ``when`` understated the slew. It carried the slowest state's own slew, 95 ps on sg13g2_xor2_1 A to X at the largest input slew, while the other state gives 301 ps.
+     - Not built. The largest delay and the largest slew, each over the states (architecture 6), will show it by a test of the pick with unequal states in both orders. Row ``plan:char:when_less_slew``. Issue 23 builds it.
+   * - T9
+     - The pin-capacitance check compared two different figures. The written select capacitance of sg13g2_mux2_1 is the median over both side states (4.65 fF), while the AC run held one state (5.06 fF).
+     - Not built. AC runs combined over the same side states as the written figure, for one pin of every cell (architecture 7), will show it by those pytest rows. Row ``plan:char:pin_states``, beside the present miss ``plan:miss:mux2_select``. Issue 23 builds it.
 
 2. Checked and not a fault
 --------------------------
@@ -86,3 +113,5 @@ The slowest side state's slew is not continuous. A group without ``when`` holds 
 A gmin note of ngspice on stderr can split a printed line of the merged log, and a lax pattern read ``cap = 2.955060Note: ...`` as 2.96 F. The AC run now prints its values to a file of its own, and a printed value with anything after the number is an error.
 
 The second simulation of internal energy took the run's last supply current as leakage and ended 10 ns after the edge. On a21oi_1 and xor2_1 at 0.3294 ns and 0.3 pF a stacked node still charges after that, and the written rise energy differed from it by +135 % and +118 %. It now runs over the characteriser's own settling time and takes the ``.op`` leakage of the state the edge ends in, and both differences fell below 1 % (``reports/characterisation.md``).
+
+ngspice 45 prints "has an incomplete set of K couplings, (missing ones are implicitly 0)" for every main inductor of ``ladder.sp`` with its loops, 40 times for the ten-cell pair. Its source checks each group of coupled inductors once at set-up, by a Cholesky factorisation of the group's inductance matrix, and notes any pair without a K. The loops of eq 14 couple to their main inductor alone, so the missing couplings are zero by design. ``tests/test_sparams.py`` writes them out as K elements of value 0 and finds every S entry of the ladder unchanged within 1e-12 and the notice gone. The same check prints "is not positive definite" or a K above 1 for a group that is not physical, and ``wireladder/tools.py`` fails every ladder run on any log line it does not know, which ``tests/test_tools.py`` shows for each such line.

@@ -39,8 +39,8 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 # Every line that ngspice -b prints for the project's line decks. ngspice 45
 # notes each group of coupled inductors that lacks a K for some pair. The
 # loops of eq 14 couple to their main inductor alone, so the missing K are
-# zero by design (doc/cascade.rst); a group that is not positive definite or
-# holds a K above 1 prints other lines, which no pattern below knows.
+# zero by design (doc/design_review.rst). A group that is not positive
+# definite or holds a K above 1 prints other lines, which no pattern knows.
 NGSPICE_LINES = [re.compile(p) for p in (
     r"^\s*$",
     r"^Note: No compatibility mode selected!$",
@@ -110,11 +110,13 @@ class Processes:
 
 
 def ngspice(folder, deck, name, kit=None, on_line=None, processes=None, check=error_lines,
-            error=ToolError, hang=None):
+            error=ToolError, hang=None, merged=True):
     """Runs one deck in a fresh folder, line by line, and returns its log.
 
     With a kit, the kit's .spiceinit lies beside the deck and PDK names the
-    kit. `check` lists the log lines that fail the run, None checks none."""
+    kit. `check` lists the log lines that fail the run, None checks none.
+    Unmerged, stderr follows stdout in the log, so that no note of stderr
+    splits a printed line."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -129,9 +131,11 @@ def ngspice(folder, deck, name, kit=None, on_line=None, processes=None, check=er
     processes = processes or Processes()
     path = folder / "ngspice.log"
     lines, expired = [], threading.Event()
-    with open(path, "w") as log:
+    apart = folder / "ngspice.stderr"
+    with open(path, "w") as log, open(apart, "w") as errors:
         process = processes.start([program, "-b", name], error=error, cwd=folder, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, env=env, text=True, errors="replace")
+                                  stderr=subprocess.STDOUT if merged else errors, env=env, text=True,
+                                  errors="replace")
         guard = None
         if hang is not None:
             guard = threading.Timer(hang, lambda: (expired.set(), process.kill()))
@@ -150,6 +154,11 @@ def ngspice(folder, deck, name, kit=None, on_line=None, processes=None, check=er
                 process.terminate()
                 process.wait()
             processes.finish(process)
+        errors.flush()
+        tail = apart.read_text(errors="replace")
+        log.write(tail)
+        lines.append(tail)
+    apart.unlink()
     if processes.stopped:
         raise error(f"ngspice was stopped; log {path}")
     if expired.is_set():
@@ -167,7 +176,7 @@ def ngspice(folder, deck, name, kit=None, on_line=None, processes=None, check=er
 def run(folder, deck, name, kit=None):
     """One line deck, every log line known."""
     return ngspice(folder, deck, name, kit, check=lambda log: unknown_lines(log, NGSPICE_LINES),
-                   error=RunError, hang=NGSPICE_HANG)
+                   error=RunError, hang=NGSPICE_HANG, merged=False)
 
 
 def read_table(path, columns, rows=None):

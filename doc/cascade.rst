@@ -66,12 +66,17 @@ A case that gives ``cells`` keeps that count, and the rule's count is still comp
 1.4 SPEF
 ~~~~~~~~
 
-``line.spef`` holds the RC part of the same N cells. Each net has Rdc_ii l / N per cell, Cox_i as capacitance to ground and Cm as coupling capacitance at every cell node, half at the two ends. Each coupling capacitance is listed under both nets. The first and last node of a net are the driver and load pins that the path design connects to it. ``tests/cases/line_pair.v`` is that design for now, and the pin directions come from the written Liberty. A net needs exactly one driver and one load. The file's header comment names what SPEF cannot hold, which is L0, the substrate loops, the controlled sources and the silicon branches.
+``line.spef`` holds the RC part of the same N cells. Each net has Rdc_ii l / N per cell, Cox_i as capacitance to ground and Cm as coupling capacitance at every cell node, half at the two ends. Each coupling capacitance is listed under both nets. The first and last node of a net are the driver and load pins that the path design connects to it. ``tests/cases/line_pair.v`` is that design for now, and the pin directions come from the written Liberty. A net needs exactly one driver and one load. A case whose conductor names the design does not hold gets ports instead, ``NAME_near`` as an input and ``NAME_far`` as an output, the port names of ``ladder.sp``. The path design's names matter only to the path bench. The file's header comment names what SPEF cannot hold, which is L0, the substrate loops, the controlled sources and the silicon branches.
 
 1.5 Named nets
 ~~~~~~~~~~~~~~
 
-A net takes the name of its case conductor, ``aggressor`` or ``victim``. ``wireladder/writers/nets.py`` is the one place that ties a net to the matrix index of its conductor in the cell, and both writers take it from there.
+A net takes the name of its case conductor, ``aggressor`` or ``victim`` on the paper cases. The case loader holds every conductor name to a SPICE and SPEF name, a letter and then letters, digits or underscores. A name may not be ``ground`` or start with ``mutual_`` or ``silicon_``, and no name may equal another or extend another by an underscore, both without regard to case, because ngspice folds case and the ladder's own nodes are built from these stems. ``wireladder/writers/nets.py`` is the one place that ties a net to the matrix index of its conductor in the cell, and both writers take it from there.
+
+1.6 Sources
+~~~~~~~~~~~
+
+Each stage records the files it read by SHA-256. Stage 1 writes ``solved.json`` beside ``params.csv`` with the case file and the table it wrote. Stage 2 refuses a table whose case file or own content no longer matches that record and writes both records into ``cell.json`` under ``sources``. Stage 3 refuses a cell whose case file or table changed after synthesis, so a failed stage 2 or 3 never leaves an old cell to be cascaded. ``ladder.sp`` and ``line.spef`` name the case file and its hash in their opening comment, and stage 3 renders both before it writes either. Ctrl-C stops a stage with one line that names it.
 
 2. Checks
 ---------

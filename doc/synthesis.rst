@@ -120,7 +120,7 @@ The rows are those of architecture section 7. The table below gives each with it
 4. Structural checks
 --------------------
 
-``wireladder/verify/structure.py`` reads a written ``cell.json`` and returns every miss. A missing file, bad JSON, a missing key or a value that is no finite number raises ``CellError``. The checks are below.
+``wireladder/synth/stored.py`` reads a written ``cell.json``, and ``wireladder/verify/structure.py`` returns every miss. A missing file, bad JSON, a missing key or a value that is no finite number raises ``CellError``. The checks are below.
 
 .. list-table::
    :header-rows: 1

@@ -157,7 +157,7 @@ def test_changed_case_file_is_refitted(tmp_path, cached, monkeypatch):
 
 def test_key_follows_case_text_and_counts(tmp_path):
     case = load_case()
-    copy = tmp_path / "paper_pair.toml"
+    copy = tmp_path / "pair_copy.toml"
     copy.write_text(case.path.read_text())
     same = load_case(copy)
     assert edges.key(same) == edges.key(case)

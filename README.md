@@ -123,7 +123,7 @@ The table below gives the wall time, CPU time and peak memory of each command, m
 | `make models CELLS=sg13g2_nand2_1` | 7fc1678 | `taskset -c 0-3` | 90 s | | 240 MB |
 | `make test` (707 passed, 5 listed misses) | b2751bc | `taskset -c 0,1` | 201 s | 202 s | 1043 MB |
 
-The `make test` row is the figure for that command, run with the extracted netlists already in `build/extracted/` while other jobs shared the machine (load average about 5). The test step of section 10 is part of the CI run named there. The six-cell run is the one that wrote the committed library and grids, held to three cores. Its CPU time is user plus system time, and the plan's estimate of about 35 CPU-minutes for the six cells did not count refinement. Refinement took two or three rounds per cell and left grids of 9 by 10 to 10 by 11 points.
+The `make test` row is the figure for that command, extraction of the six netlists included, measured while other jobs shared the machine (load average about 5). The test step of section 10 is part of the CI run named there. The six-cell run is the one that wrote the committed library and grids, held to three cores. Its CPU time is user plus system time, and the plan's estimate of about 35 CPU-minutes for the six cells did not count refinement. Refinement took two or three rounds per cell and left grids of 9 by 10 to 10 by 11 points.
 
 ## 9. Python packages
 

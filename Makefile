@@ -22,7 +22,7 @@ MODELS := build/lib/subset
 endif
 
 .PHONY: models line formats sample setup tools packages netlists test bench-char signoff report clean \
-        solve figures solver-report fit-report bench-solver cells-report
+        solve figures solver-report fit-report bench-solver cells-report paths-report
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -43,7 +43,7 @@ line: packages
 	$(PYTHON) -m wireladder.synth $(CASE)
 	$(PYTHON) -m wireladder.cascade $(CASE) --liberty lib/$(CORNER)/wireladder.lib
 
-# SPEF and SDF of each module of tests/cases/pair_paths.v, into build/paths/
+# line.spef, its four decoupled files and the SDF of each module of tests/cases/pair_paths.v, into build/paths/
 formats: packages
 	$(PYTHON) -m wireladder.verify.formats $(CASE)
 
@@ -117,6 +117,10 @@ solver-report: packages
 fit-report: packages
 	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.fit_report \
 	    --run "The figures come from \`make fit-report\` on the tree of commit $$(git rev-parse --short HEAD)."
+
+# Reads the paths bench's last results in build/benches/paths/, never starts a run
+paths-report: packages
+	$(PYTHON) -m wireladder.reports.paths
 
 bench-solver: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.solver.bench

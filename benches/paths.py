@@ -4,7 +4,10 @@
 
 import argparse
 import os
+import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -12,15 +15,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from line import build_line  # noqa: E402
 from wireladder.cascade import LIBERTY  # noqa: E402
 from wireladder.solver.cases import load_case  # noqa: E402
-from wireladder.verify.paths import (CASES, Setting, capacitance_error, figures, read_left_out,  # noqa: E402
-                                     run_pairs, write_rows)
+from wireladder.verify.design import read_design  # noqa: E402
+from wireladder.verify.paths import (CASES, Setting, figures, read_missed, results, run_pairs,  # noqa: E402
+                                     spef_error, write_results)
 
-CASE   = "paper_pair"
-FOLDER = Path("build/benches/paths")
-DESIGN = Path("tests/cases/pair_paths.v")
-LIMITS = Path("signoff/wireladder.limits.toml")
-LEFT   = Path("benches/paths_left_out.toml")
-CORNER = "slow_1p08V_125C"
+CASE    = "paper_pair"
+FOLDER  = Path("build/benches/paths")
+DESIGN  = Path("tests/cases/pair_paths.v")
+LIMITS  = Path("signoff/wireladder.limits.toml")
+PENDING = Path("signoff/pending")
+CORNER  = "slow_1p08V_125C"
+
+
+def tree():
+    """Commit of the tree the bench ran on, and whether it had changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return {"commit": None, "changed": None}
+    return {"commit": commit, "changed": bool(changed)}
+
+
+def processor_time():
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
@@ -28,28 +49,32 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
+    started, processor, commit = time.monotonic(), processor_time(), tree()
     try:
         made = build_line(CASE, FOLDER)
         length = load_case(CASE).length
+        missed = read_missed(PENDING, set(read_design(DESIGN)))
         setting = Setting(LIBERTY, DESIGN, Path(args.netlists), LIMITS, CORNER)
-        found, rows, runs = run_pairs(setting, made["cell"], length, made["cells"], made["ladder"], FOLDER,
-                                args.workers)
-        found_figures = figures(rows, read_left_out(LEFT, {r["module"] for r in rows}))
-        spef_error = capacitance_error(made["spef"], made["cell"], length)
+        found, sta, rows, runs = run_pairs(setting, made["cell"], length, made["cells"], made["ladder"], FOLDER,
+                                           args.workers)
+        printed = figures(rows, missed)
+        printed["spef_capacitance_error_pct"] = spef_error(made["cell"], length, sta)
     except Exception as error:
         print(f"paths: {error}", file=sys.stderr)
         return 1
-    write_rows(FOLDER / "rows.json", found, rows)
-    write_rows(FOLDER / "runs.json", found, runs)
+    found_results = results(found, sta, rows, runs, printed, missed)
+    found_results["run"] = {**commit, "command": "python3 benches/paths.py", "by_signoff": "SIGNOFF_DIR" in os.environ,
+                            "workers": args.workers, "wall_s": round(time.monotonic() - started),
+                            "processor_s": round(processor_time() - processor)}
+    write_results(FOLDER / "paths.json", found_results)
     for row in sorted(rows, key=lambda r: (r["module"], CASES.index(r["case"]))):
         for edge in ("rise", "fall"):
-            sta, spice = row["opensta"][edge], row["ngspice"][edge]
-            print(f"paths: {row['module']:<13} {row['case']:<8} factor {row['factor']:g} {edge:<4} "
-                  f"OpenSTA {sta * 1e9:8.4f} ns  ngspice {spice * 1e9:8.4f} ns  "
-                  f"{100 * (sta - spice) / spice:+7.2f} %", file=sys.stderr)
-    for name, value in found_figures.items():
+            sta_arrival, spice = row["opensta"][edge], row["ngspice"][edge]
+            print(f"paths: {row['module']:<13} {row['case']:<8} {edge:<4} line {row['line_edge'][edge]:<4} "
+                  f"k {row['factor'][edge]:6.3f}  OpenSTA {sta_arrival * 1e9:8.4f} ns  "
+                  f"ngspice {spice * 1e9:8.4f} ns  {100 * (sta_arrival - spice) / spice:+7.2f} %", file=sys.stderr)
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
-    print(f"spef_capacitance_error_pct = {spef_error:.6g}")
     return 0
 
 

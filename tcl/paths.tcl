@@ -10,9 +10,12 @@ link_design  $::env(WIRELADDER_TOP)
 # Parasitics or annotated delays
 # ----------------------------------------------------------------------------
 
-# This OpenSTA ignores -coupling_reduction_factor without -keep_capacitive_coupling
+# This OpenSTA ignores -coupling_reduction_factor without -keep_capacitive_coupling,
+# and an empty factor reads a decoupled SPEF as it stands
 if {$::env(WIRELADDER_SDF_READ) ne ""} {
     read_sdf $::env(WIRELADDER_SDF_READ)
+} elseif {$::env(WIRELADDER_SPEF) ne "" && $::env(WIRELADDER_FACTOR) eq ""} {
+    read_spef $::env(WIRELADDER_SPEF)
 } elseif {$::env(WIRELADDER_SPEF) ne ""} {
     read_spef -keep_capacitive_coupling -coupling_reduction_factor $::env(WIRELADDER_FACTOR) \
         $::env(WIRELADDER_SPEF)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, CORNER, LIBRARY, ROOT
-from wireladder.verify.formats import arrival_misses, module_files, module_pins, read_sdf, write_sdf
+from wireladder.verify.formats import arrival_misses, edge_files, module_pins, read_sdf, write_sdf
 from wireladder.verify.sta_paths import read_timing, run_sta
 from wireladder.verify.yosys import YosysError, map_design, mapping_misses, used_cells
 
@@ -26,8 +26,9 @@ def written_libraries():
 @pytest.fixture(scope="module")
 def written(paper_pair_line, tmp_path_factory):
     out = tmp_path_factory.mktemp("paths")
-    spefs, lines = module_files("paper_pair", paper_pair_line["folder"].parent, LIBRARY, DESIGN, out)
-    return {"spefs": spefs, "pins": module_pins(DESIGN, LIBRARY, lines), "folder": out}
+    runs, lines = edge_files("paper_pair", paper_pair_line["folder"].parent, LIBRARY, DESIGN, out)
+    return {"spefs": {module: found["spefs"]["quiet"] for module, found in runs.items()}, "runs": runs,
+            "pins": module_pins(DESIGN, LIBRARY, lines), "folder": out}
 
 
 def without_cell(liberty, cell, folder):
@@ -51,11 +52,14 @@ def without_cell(liberty, cell, folder):
 
 @pytest.mark.parametrize("liberty", written_libraries(), ids=lambda p: str(p.relative_to(ROOT)))
 def test_opensta_reads_liberty_and_every_spef(written, liberty):
-    for module, spef in written["spefs"].items():
+    for module, runs in written["runs"].items():
         pins = written["pins"][module]
-        code, log = run_sta(liberty, DESIGN, module, pins, LINES, 0.12, spef=spef)
-        timing = read_timing(code, log, pins, LINES)
-        assert timing.misses == [], f"{module}: " + "\n".join(timing.misses)
+        assert len(runs["spefs"]) == 5
+        for key, spef in runs["spefs"].items():
+            code, log = run_sta(liberty, DESIGN, module, pins, LINES, 0.12, spef=spef,
+                                factor=1.0 if key == "quiet" else None)
+            timing = read_timing(code, log, pins, LINES)
+            assert timing.misses == [], f"{module} {spef.name}: " + "\n".join(timing.misses)
 
 
 def test_spef_with_a_net_the_design_lacks_fails(written, tmp_path):

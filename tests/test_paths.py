@@ -9,10 +9,10 @@ from liberty.parser import parse_liberty
 from conftest import CASES, LIBRARY, ROOT
 from wireladder.verify.design import (DesignError, chain_levels, functions_of, module_spef, pairs, read_design,
                                       spice_instances)
-from wireladder.verify.lookup import Table, bilinear, inside, no_stronger, read_arcs, resistance, stage_arc
+from wireladder.verify.lookup import Table, bilinear, inside, read_arcs, stage_arc
 from wireladder.verify.nets import read_spef
-from wireladder.verify.paths import (FACTORS, OFFSETS, PathError, capacitance_error, crossings, edge_plan,
-                                     figures, measure, output_pins, read_left_out, stage_pins, worst_offset)
+from wireladder.verify.paths import (CASES as NEIGHBOUR_CASES, OFFSETS, PathError, capacitance_error, crossings,
+                                     edge_plan, figures, measure, output_pins, read_missed, stage_pins, worst_offset)
 from wireladder.verify.sta_paths import timed
 
 DESIGN = CASES / "pair_paths.v"
@@ -45,31 +45,6 @@ def test_every_cell_drives_a_line_and_receives_one():
     receivers = {p.path[2].cell for p in found}
     assert drivers == SIX and receivers == SIX
     assert all({p.line, p.neighbour} == set(LINES) for p in found)
-
-
-def test_neighbours_no_stronger_but_one():
-    arcs = read_arcs(LIBRARY)
-    strong = []
-    for pair in pairs(DESIGN, LIBRARY, LINES):
-        own, other = (resistance(stage_arc(arcs, s.cell, s.input, s.ties)) for s in (pair.path[1], pair.beside[1]))
-        if not no_stronger(other, own):
-            strong.append((pair.module, pair.path[1].cell, pair.beside[1].cell))
-    assert strong == [("pair_strong", "sg13g2_nand2_1", "sg13g2_buf_8")]
-
-
-def test_no_stronger_just_past_on_either_edge():
-    path = {"rise": 4.0, "fall": 6.0}
-    assert no_stronger({"rise": 4.0, "fall": 6.0}, path)
-    assert not no_stronger({"rise": 3.999, "fall": 6.0}, path)
-    assert not no_stronger({"rise": 4.0, "fall": 5.999}, path)
-
-
-def test_strength_is_the_delay_slope():
-    arc = stage_arc(read_arcs(LIBRARY), "sg13g2_inv_2", "A", {})
-    table = arc.tables["cell_rise"]
-    by_hand = (bilinear(table, 0.174, 0.5) - bilinear(table, 0.174, 0.18)) / 0.32
-    assert resistance(arc)["rise"] == pytest.approx(by_hand, rel=1e-12, abs=0)
-    assert resistance(arc)["rise"] != pytest.approx(resistance(arc)["fall"], rel=1e-3, abs=0)
 
 
 def test_stage_arc_follows_the_ties():
@@ -300,15 +275,15 @@ def test_crossings_of_a_glitch_are_all_found():
     assert crossings(time, value, 0.5, False) == [pytest.approx(1.5, rel=1e-6, abs=0)]
 
 
-def row(module, case, strong, sta, spice, offset=0.0):
-    return {"module": module, "case": case, "strong": strong, "factor": 1.0, "offset": offset,
-            "opensta": {"rise": sta, "fall": sta}, "ngspice": {"rise": spice, "fall": spice}}
+def row(module, case, sta, spice, offset=0.0, fall=None):
+    return {"module": module, "case": case, "factor": {"rise": 1.0, "fall": 1.0}, "offset": offset,
+            "opensta": {"rise": sta, "fall": sta if fall is None else fall}, "ngspice": {"rise": spice, "fall": spice}}
 
 
 def test_figures_take_the_worst_path_in_either_order():
     rows = []
-    for case in FACTORS:
-        rows += [row("a", case, False, 1.05, 1.0), row("b", case, False, 0.8, 1.0), row("s", case, True, 0.9, 1.0)]
+    for case in NEIGHBOUR_CASES:
+        rows += [row("a", case, 1.05, 1.0), row("b", case, 0.8, 1.0), row("pair_strong", case, 0.9, 1.0)]
     for order in (rows, rows[::-1]):
         found = figures(order)
         assert found["quiet_error_pct"] == pytest.approx(20.0, rel=1e-6, abs=0)
@@ -317,19 +292,31 @@ def test_figures_take_the_worst_path_in_either_order():
         assert found["strong_against_fast_pct"] == pytest.approx(10.0, rel=1e-6, abs=0)
 
 
+def test_most_optimistic_against_in_either_order():
+    rows = [row("pair_strong", c, 1.02, 1.0) for c in NEIGHBOUR_CASES]
+    rows += [row("a", "against", 1.09, 1.0, fall=0.97), row("b", "against", 0.95, 1.0, fall=1.08)]
+    for order in (1, -1):
+        found = figures(rows[::order])
+        assert found["against_optimistic_pct"] == pytest.approx(5.0, rel=1e-6, abs=0)
+        assert found["against_error_pct"] == pytest.approx(9.0, rel=1e-6, abs=0)
+    every = [row("pair_strong", c, 1.02, 1.0) for c in NEIGHBOUR_CASES] + [row("a", "against", 1.04, 1.0)]
+    assert figures(every)["against_optimistic_pct"] == pytest.approx(-2.0, rel=1e-6, abs=0)
+
+
 def test_strong_fast_figure_is_negative_when_opensta_is_slower():
-    rows = [row("a", c, False, 1.0, 1.0) for c in FACTORS] + [row("s", c, True, 1.05, 1.0) for c in FACTORS]
+    rows = [row("a", c, 1.0, 1.0) for c in NEIGHBOUR_CASES] + [row("pair_strong", c, 1.05, 1.0)
+                                                               for c in NEIGHBOUR_CASES]
     assert figures(rows)["strong_against_fast_pct"] == pytest.approx(-5.0, rel=1e-6, abs=0)
 
 
-def test_figures_without_a_strong_path_fail():
-    with pytest.raises(PathError, match="stronger neighbour"):
-        figures([row("a", c, False, 1.0, 1.0) for c in FACTORS])
+def test_figures_without_pair_strong_fail():
+    with pytest.raises(PathError, match="pair_strong was not run"):
+        figures([row("a", c, 1.0, 1.0) for c in NEIGHBOUR_CASES])
 
 
 def test_worst_offset_in_either_order():
-    against = [row("a", "against", False, 1.0, 1.1, -0.5), row("a", "against", False, 1.0, 1.3, 0.0)]
-    with_path = [row("a", "with", False, 1.0, 0.7, -0.5), row("a", "with", False, 1.0, 0.9, 0.0)]
+    against = [row("a", "against", 1.0, 1.1, -0.5), row("a", "against", 1.0, 1.3, 0.0)]
+    with_path = [row("a", "with", 1.0, 0.7, -0.5), row("a", "with", 1.0, 0.9, 0.0)]
     for order in (1, -1):
         assert worst_offset(against[::order])["ngspice"]["rise"] == 1.3
         assert worst_offset(with_path[::order])["ngspice"]["fall"] == 0.7
@@ -352,70 +339,74 @@ def test_spef_without_a_net_fails(paper_pair_line, cell, tmp_path):
 
 
 def test_stage_load_just_past_its_table_fails():
-    from wireladder.verify.paths import Setting, pair_roles, table_misses
+    from wireladder.verify.paths import Setting, table_misses
     setting = Setting(LIBRARY, DESIGN, None, None, None)
-    found = [e for e in pair_roles(setting, LINES) if e["pair"].module == "pair_inv_2"]
-    pair = found[0]["pair"]
+    found = [p for p in pairs(DESIGN, LIBRARY, LINES) if p.module == "pair_inv_2"]
+    pair = found[0]
     slews = {(f"{s.instance}/{s.input}", e): 0.2 for s in pair.path for e in ("rise", "fall")}
     for load, expected in ((0.8, 0), (0.8001, 1)):
         stub = sta_stub({}, slews)
         stub.nets = {pair.line: {"total": load}}
-        misses = table_misses(setting, found, {pair.module: {1.0: stub}})
+        misses = table_misses(setting, found, {pair.module: {"timings": {("against", "rise"): stub}}})
         assert len(misses) == expected, misses
     slews[("receive/B1", "fall")] = 8.0001
     stub.nets = {pair.line: {"total": 0.3}}
-    assert "receive (sg13g2_a21oi_1) at slew 8.0001" in table_misses(setting, found, {pair.module: {1.0: stub}})[0]
+    misses = table_misses(setting, found, {pair.module: {"timings": {"quiet": stub}}})
+    assert "pair_inv_2 quiet: receive (sg13g2_a21oi_1) at slew 8.0001" in misses[0]
 
 
 # ----------------------------------------------------------------------------
-# Pairings left out of the rows
+# Pairings listed as misses in signoff/pending
 # ----------------------------------------------------------------------------
 
-def left_rows(value):
+def missed_rows(value):
     rows = []
-    for case in FACTORS:
-        rows += [row("a", case, False, 1.05, 1.0), row("s", case, True, 1.02, 1.0)]
-    rows.append(row("b", "against", False, 1.0 + value, 1.0))
-    rows += [row("b", c, False, 1.01, 1.0) for c in ("quiet", "with")]
+    for case in NEIGHBOUR_CASES:
+        rows += [row("a", case, 1.05, 1.0), row("pair_strong", case, 1.02, 1.0)]
+    rows.append(row("b", "against", 1.0 + value, 1.0))
+    rows += [row("b", c, 1.01, 1.0) for c in ("quiet", "with")]
     return rows
 
 
-def test_left_out_pairing_is_printed_apart_and_kept_out_of_its_row():
+def test_listed_miss_is_printed_apart_and_kept_out_of_its_row():
     for order in (1, -1):
-        found = figures(left_rows(0.1945)[::order], {("b", "against")})
-        assert found["left_out_b_against_error_pct"] == pytest.approx(19.45, rel=1e-9, abs=0)
+        found = figures(missed_rows(0.1945)[::order], {("b", "against")})
+        assert found["missed_b_against_error_pct"] == pytest.approx(19.45, rel=1e-9, abs=0)
         assert found["against_error_pct"] == pytest.approx(5.0, rel=1e-9, abs=0)
-    assert figures(left_rows(0.1945))["against_error_pct"] == pytest.approx(19.45, rel=1e-9, abs=0)
+    assert figures(missed_rows(0.1945))["against_error_pct"] == pytest.approx(19.45, rel=1e-9, abs=0)
 
 
-def test_left_out_pairing_that_meets_the_limit_fails():
-    assert figures(left_rows(0.1001), {("b", "against")})["left_out_b_against_error_pct"] > 10.0
+def test_listed_miss_that_meets_the_limit_fails():
+    assert figures(missed_rows(0.1001), {("b", "against")})["missed_b_against_error_pct"] > 10.0
     with pytest.raises(PathError, match="now meets the limit"):
-        figures(left_rows(0.0999), {("b", "against")})
+        figures(missed_rows(0.0999), {("b", "against")})
     with pytest.raises(PathError, match="was not run"):
-        figures(left_rows(0.2), {("c", "against")})
+        figures(missed_rows(0.2), {("c", "against")})
 
 
-def test_left_out_list_bad_entries_fail(tmp_path):
+PENDING_HEAD = "# pending\nplan:paths:spare  a row of another kind\nplan:other:a:with  2 %\n"
+
+
+def test_missed_rows_of_pending_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING_HEAD + "plan:paths:a:with     factor -1 is 11.66 % slower on the fall\n")
+    assert read_missed(pending, {"a"}) == {("a", "with")}
+    pending.write_text(PENDING_HEAD)
+    assert read_missed(pending, {"a"}) == set()
+
+
+def test_bad_missed_rows_fail(tmp_path):
     with pytest.raises(PathError, match="missing"):
-        read_left_out(tmp_path / "none.toml", {"a"})
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text("[[left_out]\nmodule = ")
-    with pytest.raises(PathError, match="garbled"):
-        read_left_out(garbled, {"a"})
-    for text, message in (('module = "z"\ncase = "against"\nreason = "r"', "not a path"),
-                          ('module = "a"\ncase = "sideways"\nreason = "r"', "names case"),
-                          ('module = "a"\ncase = "with"', "no reason")):
-        path = tmp_path / "entry.toml"
-        path.write_text("[[left_out]]\n" + text + "\n")
+        read_missed(tmp_path / "none", {"a"})
+    pending = tmp_path / "pending"
+    for text, message in (("plan:paths:z:against  12.1 %", "z is not a module"),
+                          ("plan:paths:a:sideways  12.1 %", "names case 'sideways'"),
+                          ("plan:paths:a:with  slower on the fall", "gives no error in %"),
+                          ("plan:paths:a:with", "is not plan:paths:MODULE:CASE")):
+        pending.write_text(PENDING_HEAD + text + "\n")
         with pytest.raises(PathError, match=message):
-            read_left_out(path, {"a"})
-    good = tmp_path / "good.toml"
-    good.write_text('[[left_out]]\nmodule = "a"\ncase = "with"\nreason = "r"\n')
-    assert read_left_out(good, {"a"}) == {("a", "with")}
+            read_missed(pending, {"a"})
 
 
-def test_committed_left_out_list_reads():
-    modules = {"pair_buf_8", "pair_inv_2", "pair_nand2_1", "pair_a21oi_1", "pair_mux2_1", "pair_xor2_1",
-               "pair_strong"}
-    assert len(read_left_out(ROOT / "benches" / "paths_left_out.toml", modules)) == 4
+def test_committed_pending_reads():
+    read_missed(ROOT / "signoff" / "pending", set(read_design(DESIGN)))

@@ -196,12 +196,13 @@ def functions_of(liberty):
 # SPEF of one module
 # ----------------------------------------------------------------------------
 
-def module_spef(cell, length, cells, module, liberty, folder):
-    """The ladder's RC part with the ends of one pair module, as line.spef writes it."""
+def module_spef(cell, length, cells, module, liberty, folder, decoupling=None):
+    """line.spef of one pair module in a folder of its own, or one of its decoupled files."""
+    folder = Path(folder) / module.name
     design = write_module(module, folder)
     ends = design_ends(design, liberty, cell["names"])
-    path = Path(folder) / f"{module.name}.spef"
-    path.write_text(render_spef(cell, length, cells, ends, module.name))
+    path = folder / (decoupling.name if decoupling else "line.spef")
+    path.write_text(render_spef(cell, length, cells, ends, module.name, decoupling))
     return path
 
 

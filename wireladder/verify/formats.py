@@ -9,7 +9,7 @@ from pathlib import Path
 from ..cascade import LIBERTY, cell_count, highest_frequency, read_cell
 from ..solver.cases import load_case
 from .design import module_spef, pairs, read_design
-from .paths import INPUT_TRANSITION, output_pins, stage_pins
+from .paths import INPUT_TRANSITION, module_runs, output_pins, stage_pins
 from .sta_paths import read_timing, run_sta, timed
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -23,14 +23,28 @@ class FormatError(Exception):
     pass
 
 
-def module_files(case, build, liberty, design, out):
-    """SPEF of every pair module from the case's cell, as line.spef holds it."""
+def line_of(case, build, liberty):
+    """The case's cell, length and cell count."""
     found = load_case(case)
     cell = read_cell(Path(build) / found.name / "cell.json")
     cells = found.cells or cell_count(found.name, cell, found.length, highest_frequency(liberty))
+    return cell, found.length, cells
+
+
+def module_files(case, build, liberty, design, out):
+    """line.spef of every pair module from the case's cell, each in a folder of its own."""
+    cell, length, cells = line_of(case, build, liberty)
     modules = read_design(design)
-    return {name: module_spef(cell, found.length, cells, module, liberty, Path(out) / "spef")
+    return {name: module_spef(cell, length, cells, module, liberty, out)
             for name, module in modules.items()}, list(cell["names"])
+
+
+def edge_files(case, build, liberty, design, out):
+    """line.spef and the four decoupled files of every pair module, with the OpenSTA run of each."""
+    cell, length, cells = line_of(case, build, liberty)
+    modules = read_design(design)
+    return {pair.module: module_runs(liberty, design, pair, modules[pair.module], cell, length, cells, out)
+            for pair in pairs(design, liberty, list(cell["names"]))}, list(cell["names"])
 
 
 def module_pins(design, liberty, lines):
@@ -85,13 +99,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/paths")
     args = parser.parse_args(argv)
     try:
-        spefs, lines = module_files(args.case, args.build, args.liberty, args.design, args.out)
+        written, lines = edge_files(args.case, args.build, args.liberty, args.design, args.out)
         pins = module_pins(args.design, args.liberty, lines)
-        for module, spef in spefs.items():
-            sdf = Path(args.out) / "sdf" / f"{module}.sdf"
-            sdf.parent.mkdir(parents=True, exist_ok=True)
-            write_sdf(args.liberty, args.design, module, spef, pins[module], lines, sdf)
-            print(f"{module}: written to {spef} and {sdf}")
+        for module, runs in written.items():
+            quiet = runs["spefs"]["quiet"]
+            sdf = quiet.parent / f"{module}.sdf"
+            write_sdf(args.liberty, args.design, module, quiet, pins[module], lines, sdf)
+            print(f"{module}: written to {quiet.parent}/, line.spef, {module}.sdf and")
+            for key, factors in runs["factors"].items():
+                print(f"    {runs['spefs'][key].name:<24} " + "  ".join(f"k {k:7.4f} on {net}"
+                                                                   for net, k in factors.items()))
     except Exception as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,10 +12,6 @@ from ..characterise.logic import evaluate
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Loads of the drive-strength slope, pF, at a slew of ns
-STRENGTH_LOADS = (0.18, 0.5)
-STRENGTH_SLEW  = 0.174
-
 
 class TableError(Exception):
     pass
@@ -125,22 +121,3 @@ def bilinear(table, slew, load):
 
 def inside(table, slew, load):
     return (table.slews[0] <= slew <= table.slews[-1]) and (table.loads[0] <= load <= table.loads[-1])
-
-
-# ----------------------------------------------------------------------------
-# Drive strength
-# ----------------------------------------------------------------------------
-
-def resistance(arc):
-    """Delay slope against load of each output edge, kohm, at one slew."""
-    slope = {}
-    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        table = arc.tables[kind]
-        low, high = (bilinear(table, STRENGTH_SLEW, c) for c in STRENGTH_LOADS)
-        slope[edge] = (high - low) / (STRENGTH_LOADS[1] - STRENGTH_LOADS[0])
-    return slope
-
-
-def no_stronger(neighbour, path):
-    """A neighbour is no stronger when each of its edges pulls through no less resistance."""
-    return all(neighbour[edge] >= path[edge] for edge in ("rise", "fall"))

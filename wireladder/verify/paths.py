@@ -3,7 +3,7 @@
 # ============================================================================
 
 import json
-import tomllib
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,9 +14,11 @@ from liberty.parser import parse_liberty
 
 from ..characterise.kit import model_lines, read_limits
 from ..characterise.session import subckt_ports
+from ..writers.spef import Decoupling
+from .coupling import SWITCHING, edge_factors, line_slews
 from .design import chain_levels, functions_of, module_spef, pairs, read_design, spice_instances
 from .linerun import RunError, port_nodes, read_table, run
-from .lookup import inside, no_stronger, read_arcs, resistance, stage_arc
+from .lookup import inside, read_arcs, stage_arc
 from .nets import read_spef
 from .sta_paths import timed
 
@@ -26,10 +28,12 @@ DECKS = ROOT / "decks"
 # Primary input slew, ns, off the written slew index
 INPUT_TRANSITION = 0.12
 
-# Coupling factor of each neighbour case, and for a stronger neighbour
-FACTORS        = {"quiet": 1.0, "against": 2.0, "with": 0.0}
-STRONG_FACTORS = {"quiet": 1.0, "against": 3.0, "with": 0.0}
-CASES          = tuple(FACTORS)
+# Neighbour cases, the switching ones timed from decoupled SPEF
+CASES        = ("quiet",) + SWITCHING
+QUIET_FACTOR = 1.0
+
+# buf_8 neighbour beside a nand2_1 path (design review R10)
+STRONG_MODULE = "pair_strong"
 
 # Neighbour's near-end crossing after the path's, in the slower line's slew
 OFFSETS         = (-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0)
@@ -102,20 +106,8 @@ def output_pins(liberty):
 
 
 # ----------------------------------------------------------------------------
-# Roles of each pair
+# Stages and lines of each pair
 # ----------------------------------------------------------------------------
-
-def pair_roles(setting, lines):
-    """Pairs of the design, each marked strong where its neighbour outdrives its driver."""
-    arcs = read_arcs(setting.liberty)
-    found = []
-    for pair in pairs(setting.design, setting.liberty, lines):
-        driver, neighbour = pair.path[1], pair.beside[1]
-        own = resistance(stage_arc(arcs, driver.cell, driver.input, driver.ties))
-        other = resistance(stage_arc(arcs, neighbour.cell, neighbour.input, neighbour.ties))
-        found.append({"pair": pair, "strong": not no_stronger(other, own), "driver": own, "neighbour": other})
-    return found
-
 
 def stage_pins(pair, outputs):
     pins = []
@@ -124,23 +116,53 @@ def stage_pins(pair, outputs):
     return pins
 
 
+def line_ends(pair, outputs):
+    """Driver output and receiver input of each line."""
+    return {net: (f"{chain[1].instance}/{outputs[chain[1].cell]}", f"{chain[2].instance}/{chain[2].input}")
+            for net, chain in ((pair.line, pair.path), (pair.neighbour, pair.beside))}
+
+
+def line_edge(pair, functions, endpoint_edge):
+    """Edge of the path's line under an edge of its endpoint."""
+    for level in (0, 1):
+        levels = chain_levels(pair.path, functions, level)
+        if ("rise" if levels[2] else "fall") == endpoint_edge:
+            return "rise" if levels[1] else "fall"
+    raise PathError(f"{pair.module}: no input level gives a {endpoint_edge} edge at the endpoint")
+
+
+def run_label(key):
+    return key if isinstance(key, str) else " ".join(key)
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA side
 # ----------------------------------------------------------------------------
 
-def sta_runs(setting, cell, length, cells, folder, pairs_found, factors=(0.0, 1.0, 2.0, 3.0)):
-    outputs = output_pins(setting.liberty)
+def module_runs(liberty, design, pair, module, cell, length, cells, folder):
+    """The quiet run from line.spef, then one run for each decoupled file of its line slews."""
+    outputs = output_pins(liberty)
+    pins = stage_pins(pair, outputs)
+    lines = [pair.line, pair.neighbour]
+    quiet = module_spef(cell, length, cells, module, liberty, folder)
+    spefs = {"quiet": quiet}
+    timings = {"quiet": timed(liberty, design, pair.module, pins, lines, INPUT_TRANSITION, spef=quiet,
+                              factor=QUIET_FACTOR)}
+    slews = line_slews(timings["quiet"].slew, line_ends(pair, outputs))
+    factors = edge_factors(slews, pair.line, pair.neighbour)
+    for (case, edge), found in factors.items():
+        spef = module_spef(cell, length, cells, module, liberty, folder, Decoupling(case, edge, pair.line, found))
+        spefs[(case, edge)] = spef
+        timings[(case, edge)] = timed(liberty, design, pair.module, pins, lines, INPUT_TRANSITION, spef=spef,
+                                      factor=None)
+    return {"timings": timings, "factors": factors, "slews": slews, "spefs": spefs}
+
+
+def sta_runs(setting, cell, length, cells, folder, pairs_found):
     modules = read_design(setting.design)
-    results = {}
-    for entry in pairs_found:
-        pair = entry["pair"]
-        spef = module_spef(cell, length, cells, modules[pair.module], setting.liberty, Path(folder) / "spef")
-        pins = stage_pins(pair, outputs)
-        results[pair.module] = {factor: timed(setting.liberty, setting.design, pair.module, pins,
-                                              [pair.line, pair.neighbour], INPUT_TRANSITION, spef=spef,
-                                              factor=factor)
-                                for factor in factors}
-    return results
+    return {pair.module: module_runs(setting.liberty, setting.design, pair, modules[pair.module], cell, length,
+                                     cells, Path(folder) / "spef")
+            for pair in pairs_found}
 
 
 def table_misses(setting, pairs_found, sta):
@@ -149,13 +171,12 @@ def table_misses(setting, pairs_found, sta):
     caps = pin_caps(setting.liberty)
     modules = read_design(setting.design)
     misses = []
-    for entry in pairs_found:
-        pair = entry["pair"]
+    for pair in pairs_found:
         end = pair.path[2]
         sinks = [(i.cell, pin) for i in modules[pair.module].instances.values() if i.name != end.instance
                  for pin, net in i.pins.items() if net == "out_path"]
         end_load = sum(caps[s] for s in sinks)
-        for factor, timing in sta[pair.module].items():
+        for key, timing in sta[pair.module]["timings"].items():
             chain = pair.path
             for position, item in enumerate(chain):
                 arc = stage_arc(arcs, item.cell, item.input, item.ties)
@@ -169,7 +190,7 @@ def table_misses(setting, pairs_found, sta):
                     slew = timing.slew[(f"{item.instance}/{item.input}", edge)]
                     for kind in ("cell_rise", "cell_fall"):
                         if not inside(arc.tables[kind], slew, load):
-                            misses.append(f"{pair.module} factor {factor:g}: {item.instance} ({item.cell}) at "
+                            misses.append(f"{pair.module} {run_label(key)}: {item.instance} ({item.cell}) at "
                                           f"slew {slew:g} ns and load {load:g} pF lies outside its table")
     return sorted(set(misses))
 
@@ -327,13 +348,24 @@ def window_of(timings, pair, outputs, transition, thresholds_found):
     return {"full": full, "first": first, "second": second, "stop": second + settle}
 
 
-def pair_case(setting, entry, case, sta, ladder, folder, kit, corner, functions, shape, offset=0.0):
-    pair = entry["pair"]
-    factors = STRONG_FACTORS if entry["strong"] else FACTORS
-    timing = sta[pair.module][factors[case]]
+def sta_arrivals(pair, case, runs, functions, endpoint):
+    """OpenSTA's arrival and the line's factor of each endpoint edge, from the run of its line edge."""
+    arrivals, factors, edges = {}, {}, {}
+    for edge in ("rise", "fall"):
+        edges[edge] = line_edge(pair, functions, edge)
+        key = "quiet" if case == "quiet" else (case, edges[edge])
+        if key not in runs["timings"]:
+            raise PathError(f"{pair.module}: no OpenSTA run of {run_label(key)}")
+        arrivals[edge] = runs["timings"][key].arrival[(endpoint, edge)] * 1e-9
+        factors[edge] = QUIET_FACTOR if case == "quiet" else runs["factors"][key][pair.line]
+    return arrivals, factors, edges
+
+
+def pair_case(setting, pair, case, sta, ladder, folder, kit, corner, functions, shape, offset=0.0):
+    runs = sta[pair.module]
     # lines aligned where each would cross alone, so by the quiet arrivals
-    plan = edge_plan(pair, functions, case, sta[pair.module][FACTORS["quiet"]], shape, offset)
-    window = window_of(sta[pair.module], pair, shape["outputs"], INPUT_TRANSITION, shape["thresholds"])
+    plan = edge_plan(pair, functions, case, runs["timings"]["quiet"], shape, offset)
+    window = window_of(runs["timings"], pair, shape["outputs"], INPUT_TRANSITION, shape["thresholds"])
     deck, vectors = render_deck(setting, pair, case, plan, window, ladder, shape["names"], corner.vdd,
                                 corner.temp, kit, corner)
     run_folder = Path(folder) / "runs" / f"{pair.module}_{case}" / f"offset{OFFSETS.index(offset)}"
@@ -344,9 +376,9 @@ def pair_case(setting, entry, case, sta, ladder, folder, kit, corner, functions,
     except PathError as error:
         raise PathError(f"{pair.module} {case}: {error}; run {run_folder}") from None
     endpoint = f"{pair.path[2].instance}/{shape['outputs'][pair.path[2].cell]}"
-    opensta = {edge: timing.arrival[(endpoint, edge)] * 1e-9 for edge in ("rise", "fall")}
+    opensta, factors, edges = sta_arrivals(pair, case, runs, functions, endpoint)
     (run_folder / "paths.txt").unlink()
-    return {"module": pair.module, "case": case, "strong": entry["strong"], "factor": factors[case],
+    return {"module": pair.module, "case": case, "factor": factors, "line_edge": edges,
             "offset": offset, "opensta": opensta, "ngspice": spice}
 
 
@@ -366,7 +398,7 @@ def run_pairs(setting, cell, length, cells, ladder, folder, workers):
     if setting.corner not in corners:
         raise PathError(f"corner {setting.corner} is not in {setting.limits}")
     corner = corners[setting.corner]
-    found = pair_roles(setting, list(cell["names"]))
+    found = pairs(setting.design, setting.liberty, list(cell["names"]))
     sta = sta_runs(setting, cell, length, cells, folder, found)
     misses = table_misses(setting, found, sta)
     if misses:
@@ -374,18 +406,18 @@ def run_pairs(setting, cell, length, cells, ladder, folder, workers):
     shape = {"outputs": output_pins(setting.liberty), "thresholds": thresholds(setting.liberty),
              "names": list(cell["names"])}
     functions = functions_of(setting.liberty)
-    jobs = [(entry, case, offset) for entry in found for case in CASES
+    jobs = [(pair, case, offset) for pair in found for case in CASES
             for offset in (OFFSETS if case != "quiet" else (0.0,))]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(pair_case, setting, entry, case, sta, ladder, folder, kit, corner, functions, shape,
+        futures = [pool.submit(pair_case, setting, pair, case, sta, ladder, folder, kit, corner, functions, shape,
                                offset)
-                   for entry, case, offset in jobs]
+                   for pair, case, offset in jobs]
         runs = [future.result() for future in futures]
     rows = []
-    for entry in found:
+    for pair in found:
         for case in CASES:
-            rows.append(worst_offset([r for r in runs if r["module"] == entry["pair"].module and r["case"] == case]))
-    return found, rows, runs
+            rows.append(worst_offset([r for r in runs if r["module"] == pair.module and r["case"] == case]))
+    return found, sta, rows, runs
 
 
 # ----------------------------------------------------------------------------
@@ -400,76 +432,110 @@ def error(row, edge):
 PATH_LIMIT = 0.10
 
 
-def read_left_out(path, modules):
-    """(module, case) pairings whose coupling factor misses the limit, kept out of the rows."""
+# A row of signoff/pending that lists a pairing as a miss of the paths rows
+MISSED = re.compile(r"^plan:paths:(\w+):(\w+)\s+(.*)$")
+ERROR  = re.compile(r"-?[0-9]+(?:\.[0-9]+)? %")
+
+
+def read_missed(path, modules):
+    """Pairings that signoff/pending lists by name, each with its error, as misses of their row."""
     path = Path(path)
     if not path.is_file():
-        raise PathError(f"left-out list {path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            entries = tomllib.load(handle).get("left_out", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PathError(f"left-out list {path} is garbled: {error}")
+        raise PathError(f"pending list {path} is missing")
     found = set()
-    for entry in entries:
-        module, case = entry.get("module"), entry.get("case")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if not key.startswith("plan:paths:") or key.count(":") != 3:
+            continue
+        matched = MISSED.match(line)
+        if not matched:
+            raise PathError(f"{path} line {number} is not plan:paths:MODULE:CASE with a reason")
+        module, case, reason = matched.groups()
         if module not in modules:
-            raise PathError(f"{path}: module {module!r} is not a path of the design")
-        if case not in FACTORS:
-            raise PathError(f"{path}: {module} names case {case!r}, not one of {', '.join(FACTORS)}")
-        if not str(entry.get("reason", "")).strip():
-            raise PathError(f"{path}: {module} {case} gives no reason")
+            raise PathError(f"{path} line {number}: {module} is not a module of the path design")
+        if case not in CASES:
+            raise PathError(f"{path} line {number}: {module} names case {case!r}, not one of {', '.join(CASES)}")
+        if not ERROR.search(reason):
+            raise PathError(f"{path} line {number}: {module} {case} gives no error in %")
         found.add((module, case))
     return found
 
 
-def figures(rows, left_out=frozenset()):
-    """Worst relative error of each case and edge, and the strong neighbour's own figures.
+def figures(rows, missed=frozenset()):
+    """Worst relative error of each case and edge, over the pairings not listed as misses.
 
-    A left-out pairing is printed on its own and must still miss the limit, so
-    that one that passes again is taken back into the rows."""
+    A listed pairing is printed on its own and must still miss the limit, so
+    that one that passes again goes back into its row."""
     found = {}
-    for module, case in sorted(left_out):
+    for module, case in sorted(missed):
         kept = [r for r in rows if r["module"] == module and r["case"] == case]
         if not kept:
-            raise PathError(f"left-out pairing {module} {case} was not run")
+            raise PathError(f"listed miss {module} {case} was not run")
         value = max(abs(error(r, edge)) for r in kept for edge in ("rise", "fall"))
         if value <= PATH_LIMIT:
-            raise PathError(f"left-out pairing {module} {case} now meets the limit at {100 * value:.2f} %; "
-                            f"take it out of the left-out list")
-        found[f"left_out_{module}_{case}_error_pct"] = 100 * value
+            raise PathError(f"listed miss {module} {case} now meets the limit at {100 * value:.2f} %; "
+                            f"take its row out of signoff/pending")
+        found[f"missed_{module}_{case}_error_pct"] = 100 * value
     for case in CASES:
-        chosen = [r for r in rows if r["case"] == case and not r["strong"]
-                  and (r["module"], case) not in left_out]
+        chosen = [r for r in rows if r["case"] == case and (r["module"], case) not in missed]
         if not chosen:
-            raise PathError(f"no path of a neighbour no stronger than its driver in case {case}")
+            raise PathError(f"no pairing of case {case} is left in its row")
         for edge in ("rise", "fall"):
             found[f"{case}_{edge}_error_pct"] = 100 * max(abs(error(r, edge)) for r in chosen)
         found[f"{case}_error_pct"] = max(found[f"{case}_{edge}_error_pct"] for edge in ("rise", "fall"))
-        strong = [r for r in rows if r["case"] == case and r["strong"]]
-        if not strong:
-            raise PathError(f"no path beside a stronger neighbour in case {case}")
-        found[f"strong_{case}_error_pct"] = 100 * max(abs(error(r, e)) for r in strong for e in ("rise", "fall"))
-        found[f"strong_{case}_fast_pct"] = 100 * max(-error(r, e) for r in strong for e in ("rise", "fall"))
+        if case == "against":
+            every = [r for r in rows if r["case"] == case]
+            found["against_optimistic_pct"] = 100 * max(-error(r, e) for r in every for e in ("rise", "fall"))
+    strong = [r for r in rows if r["module"] == STRONG_MODULE and r["case"] == "against"]
+    if not strong:
+        raise PathError(f"{STRONG_MODULE} was not run against its neighbour")
+    found["strong_against_error_pct"] = 100 * max(abs(error(r, e)) for r in strong for e in ("rise", "fall"))
+    found["strong_against_fast_pct"] = 100 * max(-error(r, e) for r in strong for e in ("rise", "fall"))
     return found
 
 
-def capacitance_error(spef, cell, length):
-    """Worst error of each net's total SPEF capacitance against cell.json times the length."""
+def capacitance_error(spef, cell, length, factors=None):
+    """Worst error of each net's total SPEF capacitance against Cox + k Cm of cell.json times the length."""
     written = read_spef(spef)
     names = list(cell["names"])
     worst = 0.0
     for index, net in enumerate(names):
         if net not in written:
             raise PathError(f"{spef} has no net {net}")
+        if factors is not None and net not in factors:
+            raise PathError(f"no coupling factor for net {net} of {spef}")
+        factor = 1.0 if factors is None else factors[net]
         total = written[net].ground + sum(written[net].coupling.values())
-        expected = (cell["shunt"][f"Cox{index + 1}"] + cell["shunt"]["Cm"] * (len(names) - 1)) * length
+        expected = (cell["shunt"][f"Cox{index + 1}"] + factor * cell["shunt"]["Cm"] * (len(names) - 1)) * length
         worst = max(worst, abs(total - expected) / expected)
     return 100 * worst
 
 
-def write_rows(path, found, rows):
-    entries = [{**r, "driver": next(e["pair"].path[1].cell for e in found if e["pair"].module == r["module"]),
-                "neighbour": next(e["pair"].beside[1].cell for e in found if e["pair"].module == r["module"]),
-                "line": next(e["pair"].line for e in found if e["pair"].module == r["module"])} for r in rows]
-    Path(path).write_text(json.dumps(entries, indent=1))
+def spef_error(cell, length, sta):
+    """Worst capacitance error over every module's line.spef and decoupled files."""
+    worst = 0.0
+    for runs in sta.values():
+        for key, spef in runs["spefs"].items():
+            worst = max(worst, capacitance_error(spef, cell, length, None if key == "quiet" else runs["factors"][key]))
+    return worst
+
+
+def results(found, sta, rows, runs, printed, missed):
+    """Everything the report of the bench needs, as JSON."""
+    modules = {}
+    for pair in found:
+        own = sta[pair.module]
+        modules[pair.module] = {
+            "driver":    pair.path[1].cell,
+            "receiver":  pair.path[2].cell,
+            "neighbour": pair.beside[1].cell,
+            "line":      pair.line,
+            "slews":     {f"{net} {edge}": value for (net, edge), value in own["slews"].items()},
+            "factors":   {run_label(key): value for key, value in own["factors"].items()},
+        }
+    return {"modules": modules, "rows": rows, "runs": len(runs), "figures": printed,
+            "missed": sorted(f"{module} {case}" for module, case in missed)}
+
+
+def write_results(path, found):
+    Path(path).write_text(json.dumps(found, indent=1))

@@ -50,7 +50,9 @@ class Timing:
 
 def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0, sdf_read=None,
             sdf_write=None, wire_loads=None):
-    """Runs tcl/paths.tcl on one module and returns OpenSTA's exit code and log."""
+    """Runs tcl/paths.tcl on one module and returns OpenSTA's exit code and log.
+
+    A factor of None reads the SPEF without -keep_capacitive_coupling."""
     sta = shutil.which("sta")
     if not sta:
         raise StaError("OpenSTA (sta) is not on PATH")
@@ -63,7 +65,7 @@ def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0,
                    "WIRELADDER_DESIGN":            str(design),
                    "WIRELADDER_TOP":               top,
                    "WIRELADDER_SPEF":              str(spef or ""),
-                   "WIRELADDER_FACTOR":            f"{factor:g}",
+                   "WIRELADDER_FACTOR":            "" if factor is None else f"{factor:g}",
                    "WIRELADDER_SDF_READ":          str(sdf_read or ""),
                    "WIRELADDER_SDF_WRITE":         str(sdf_write or ""),
                    "WIRELADDER_WIRE_LOADS":        loads,

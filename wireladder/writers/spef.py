@@ -14,16 +14,38 @@ from .nets import nets
 
 HEADER = """\
 // ============================================================================
-// line.spef  RC part of the {cells}-cell ladder of {case}
+// {name}  {title} of the {cells}-cell ladder of {case}
 // ============================================================================
 // SPEF holds resistors and capacitors alone. This file carries Rdc of each
 // line per cell, Cox of each line as capacitance to ground and Cm as
-// coupling capacitance at each cell node. The inductances L0, the substrate
+// {coupling} at each cell node. The inductances L0, the substrate
 // loops Ls and Rs with their coupling, the controlled sources of the mutual
 // impedance z12 and the silicon branches Csi, Gsi and Cf have no place in
 // SPEF and are left out. Cox is grounded on its silicon side, which is the
 // low-frequency limit. The full model is ladder.sp of the same cell.
 """
+
+DECOUPLED = """\
+// Every Cm is split into two grounded capacitors, k Cm at the node of each
+// line, for {victim} making a {edge} edge while its neighbour switches
+// {case} it. Each k is 1 {sign} min(2, t_v / t_a), with t_v the line's own
+// slew and t_a the other line's slew in the quiet OpenSTA run.
+// Here k is {factors}.
+// A k below 0 is written as a negative grounded part. OpenSTA reads this
+// file without -keep_capacitive_coupling.
+"""
+
+
+@dataclass(frozen=True)
+class Decoupling:
+    case:    str
+    edge:    str
+    victim:  str
+    factors: dict
+
+    @property
+    def name(self):
+        return f"line_{self.case}_{self.edge}.spef"
 
 
 class SpefError(Exception):
@@ -99,13 +121,30 @@ def number(value):
     return f"{value:.9g}"
 
 
-def render_spef(cell, length, cells, ends, design):
+def header(cell, cells, decoupling):
+    if decoupling is None:
+        return HEADER.format(name="line.spef", title="RC part", cells=cells, case=cell["case"],
+                             coupling="coupling capacitance")
+    if decoupling.case not in ("against", "with") or decoupling.edge not in ("rise", "fall"):
+        raise SpefError(f"decoupling for {decoupling.case} {decoupling.edge} is not a switching case and edge")
+    factors = " and ".join(f"{decoupling.factors[net]:.4f} on {net}" for net in cell["names"])
+    text = HEADER.format(name=decoupling.name, title="Decoupled RC part", cells=cells, case=cell["case"],
+                         coupling="grounded capacitance")
+    return text + DECOUPLED.format(victim=decoupling.victim, edge=decoupling.edge, case=decoupling.case,
+                                   sign="+" if decoupling.case == "against" else "-", factors=factors)
+
+
+def render_spef(cell, length, cells, ends, design, decoupling=None):
     if not (isinstance(cells, int) and cells >= 1):
         raise SpefError(f"cell count {cells!r} is not a whole number of 1 or more")
     wired = nets(cell["names"])
     missing = [net for net, _ in wired if net not in ends]
     if missing:
         raise SpefError(f"no driver and load for net {', '.join(missing)}")
+    if decoupling is not None:
+        unset = [net for net, _ in wired if net not in decoupling.factors]
+        if unset or decoupling.victim not in decoupling.factors:
+            raise SpefError(f"no coupling factor for net {', '.join(unset or [decoupling.victim])}")
     step = length / cells
     shunt = cell["shunt"]
 
@@ -119,7 +158,7 @@ def render_spef(cell, length, cells, ends, design):
     def share(k):
         return 0.5 if k in (0, cells) else 1.0
 
-    lines = HEADER.format(cells=cells, case=cell["case"]).splitlines()
+    lines = header(cell, cells, decoupling).splitlines()
     lines += ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE ""', '*VENDOR "wireladder"',
               '*PROGRAM "wireladder.writers.spef"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
               "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
@@ -128,7 +167,8 @@ def render_spef(cell, length, cells, ends, design):
         others = [(n, i) for n, i in wired if n != net]
         ground = [shunt[f"Cox{index + 1}"] * step * share(k) * 1e12 for k in range(cells + 1)]
         coupling = [shunt["Cm"] * step * share(k) * 1e12 for k in range(cells + 1)] if others else []
-        total = sum(ground) + sum(coupling) * len(others)
+        factor = 1.0 if decoupling is None else decoupling.factors[net]
+        total = sum(ground) + factor * sum(coupling) * len(others)
         driver, load = ends[net]
         lines += [f"*D_NET {net} {number(total)}", "*CONN",
                   f"*I {driver.name} O *D {driver.cell}", f"*I {load.name} I *D {load.cell}", "*CAP"]
@@ -139,7 +179,10 @@ def render_spef(cell, length, cells, ends, design):
         for other, _ in others:
             for k in range(cells + 1):
                 entry += 1
-                lines.append(f"{entry} {node(net, k)} {node(other, k)} {number(coupling[k])}")
+                if decoupling is None:
+                    lines.append(f"{entry} {node(net, k)} {node(other, k)} {number(coupling[k])}")
+                else:
+                    lines.append(f"{entry} {node(net, k)} {number(factor * coupling[k])}")
         lines.append("*RES")
         resistance = cell["series"][f"{index + 1}{index + 1}"]["Rdc"] * step
         for k in range(1, cells + 1):

@@ -46,7 +46,7 @@ The design was reviewed three times, and the second review's cases are numbered 
      - Built. The ``geometry_swap`` fault swaps the indices in ``wireladder/writers/nets.py``, and ``tests/test_nets.py`` catches it in ``signoff run``. The stage bench is not named as a catch.
    * - R10
      - With buf_8 driving the neighbour of a nand2_1 path, the factor 2 for setup was 15 % optimistic and the factor 0 for hold 31 % pessimistic, while a bench with equal neighbours passes within 7.2 %.
-     - Built, with misses. The ``paths`` bench holds sg13g2_buf_8 beside an sg13g2_nand2_1 path at factor 3 to 2.22 % and not faster than ngspice. The strong neighbour switching with the path reads 41.23 % at factor 0 and stands in ``signoff/pending``. Four pairings of equal or weaker neighbours missed 10 % against or with the path (up to 19.45 %) and are kept out of the rows by ``benches/paths_left_out.toml`` and listed in ``signoff/pending`` by name (``reports/paths.md``).
+     - Built. The strength rule is gone and the ``paths`` bench times pair_strong like every other pairing, from decoupled SPEF with per-edge factors (design review T3). Against the path it holds 2.22 % and is not faster than ngspice on either edge, and with the path k = -1 gives -6.23 % where factor 0 gave 41.23 % (``reports/paths.md``).
    * - R11
      - OpenSTA ignores ``-coupling_reduction_factor`` unless ``-keep_capacitive_coupling`` is also given, so the setup factor 2 silently acts as 1.
      - Built. ``tcl/paths.tcl`` gives both options, and ``tests/test_paths.py::test_factor_two_adds_exactly_cm`` holds the wire capacitance at factors 2, 0 and 3 to the SPEF's Cm within 2e-6 pF.
@@ -64,10 +64,13 @@ The design was reviewed three times, and the second review's cases are numbered 
      - Built. Every silicon branch carries a fitted Cf. On the 50 ohm-cm pair the written cell meets the shunt rows at 0.030 % (C) and 0.161 % (G), and the same fit with every Cf forced to zero misses them at 1.93 % and 11.4 % (``reports/fit.md``).
    * - S2
      - With the neighbour quiet the path bench passes while a nand2_1 stage whose neighbour switches against it is about 20 % slower than OpenSTA reports from a SPEF that holds Cm once.
-     - Built, with misses. The ``paths`` bench runs every path with the neighbour quiet, against and with it at factors 1, 2 and 0. Quiet holds 10 % at 9.31 %. The against and with rows hold on every pairing but the four of ``benches/paths_left_out.toml``, which are listed in ``signoff/pending`` with their errors.
+     - Built, with misses. The ``paths`` bench runs every path with the neighbour quiet, against and with it. Quiet holds 10 % at 9.31 % and against at 9.50 % on every pairing. With the path, pair_xor2_1 (16.54 %) and pair_a21oi_1 (10.64 %) miss and are listed in ``signoff/pending`` with their errors, and the row holds the other five at 9.86 %.
    * - S3
      - Writing the supply integral of a rising output at 0.3 pF as internal energy would include the load's 0.35 pJ, and a power tool would count that energy twice. Swapped rise and fall energies or leakage under the wrong state would have passed every row.
      - Built. ``tests/test_energy.py`` holds the rise and fall internal energy of sg13g2_inv_2 at 0.3294 ns and 0.3 pF to a separate transient whose supply integral is ngspice's own ``.meas`` INTEG, with the load's C V^2 taken off by hand, within 5 %. It also fails when the load energy is left in or taken twice and when rise and fall are swapped. ``tests/test_leakage.py`` holds every state to its own ``.op`` deck and rejects a state whose inputs sit off their levels, and ``tests/test_second.py`` holds one pin capacitance to an AC run within 5 %.
+   * - T3
+     - On pair_xor2_1 against the path, the rising endpoint needs k >= 2.09 and the falling one k <= 1.69 to stay within 10 %, so no one factor per net holds both edges.
+     - Built. ``make formats`` and the ``paths`` bench write one decoupled SPEF per case and edge of the path's line, and read each endpoint edge from the run of its line edge. pair_xor2_1 against the path gets k = 2.123 on its rising line and 1.594 on its falling one, and reads -9.50 % and +8.30 %. ``tests/test_coupling.py`` holds the factors, the files and OpenSTA's reading of a negative part (``reports/paths.md``, commit 577634d).
 
 2. Checked and not a fault
 --------------------------

@@ -39,7 +39,7 @@ def test_report_names_its_run_and_rows(tmp_path):
     path.write_text(json.dumps(results()))
     text = render(read_results(path), read_rows(ROOT / "signoff" / "wireladder.toml"))
     assert "on the tree of commit abc1234. The run made 19 ngspice runs with 1 worker" in text
-    assert "as the `paths` bench of a `signoff run`" in text
+    assert "run by signoff as its `paths` bench" in text
     assert "| against_error_pct | 7.5 % | `paths_against`, at most 10 % |" in text
     assert "| missed_pair_xor2_1_with_error_pct | 11.2 % | no row, listed in signoff/pending |" in text
     # rise endpoint 4.3 against 4.0 ns, offset -0.25 of the worst alignment

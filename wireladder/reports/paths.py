@@ -81,12 +81,12 @@ def read_rows(config):
 def run_section(run, runs):
     if run.get("commit") is None:
         raise ReportError("the results name no commit, since git did not answer in the bench's run")
-    who = "as the `paths` bench of a `signoff run`" if run["by_signoff"] else "alone, outside signoff"
+    who = "by signoff as its `paths` bench" if run["by_signoff"] else "alone, outside signoff"
     tree = f"commit {run['commit']}" + (" with changes not committed" if run["changed"] else "")
     return [f"The figures come from `{run['command']}`, run {who} on the tree of {tree}. The run made {runs} "
             f"ngspice runs with {run['workers']} worker{'s' if run['workers'] != 1 else ''} in {run['wall_s']} s "
             f"of wall time and {run['processor_s']} s of processor time. `make paths-report` wrote this file from "
-            f"the run's `build/benches/paths/paths.json`, and is its only author."]
+            f"that run's `build/benches/paths/paths.json`."]
 
 
 def design_section(modules):
@@ -195,7 +195,8 @@ def figure_section(printed, limits, missed):
         "",
     ] + table(["figure", "value", "row"], rows)
     if missed:
-        lines += ["", f"The pairings {', '.join(missed)} stand in `signoff/pending` with their errors. A listed "
+        named = " and ".join(f"{pair.split()[0]} ({pair.split()[1]})" for pair in missed)
+        lines += ["", f"The pairings {named} stand in `signoff/pending` with their errors. A listed "
                   "pairing that meets 10 % again stops the bench, so the list holds misses alone."]
     else:
         lines += ["", "No pairing is listed as a miss, so every row holds every pairing."]
@@ -205,10 +206,9 @@ def figure_section(printed, limits, missed):
 LIMITS = [
     "The arrivals of the switching cases depend on the alignment of the two lines, and the bench takes the "
     "worst of nine offsets. A worst alignment between the grid's points is not searched. The factor rule is a "
-    "first design. It takes the neighbour's swing within half the victim's slew at the worst alignment and "
-    "knows nothing of the drivers' strengths, so a pairing can still miss where the lines' waveforms are far "
-    "from ramps.",
-    "",
+    "first design. It counts the neighbour's swing within half the victim's slew at the worst alignment, "
+    "from the two lines' slews alone and as if both waveforms were ramps, so a pairing can still miss where "
+    "the waveforms are far from ramps.",
 ]
 
 
@@ -225,7 +225,7 @@ FORMATS = [
      "timing"],
     ["`tests/test_coupling.py::test_opensta_reads_a_negative_part_exactly`",
      "a decoupled file with k = -1, -0.5 and 0 on the victim reads with no warning, its wire capacitance is "
-     "Cox + k Cm within the 1e-6 pF that OpenSTA prints, and the arrival falls with k"],
+     "Cox + k Cm within the 1e-6 pF that OpenSTA prints, and the arrival grows with k"],
     ["`tests/test_coupling.py::test_decoupled_total_of_each_net_by_hand`",
      "each net's total capacitance in a decoupled file equals (Cox + k Cm) times the length from cell.json"],
     ["`tests/test_paths.py::test_factor_two_adds_exactly_cm`",

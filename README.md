@@ -38,15 +38,27 @@ The line cases sit in `lines/`. The paper gives no metal resistivity for its lin
 
 ## 4. Coupled lines in OpenSTA
 
-OpenSTA reads `line.spef` with `read_spef -keep_capacitive_coupling -coupling_reduction_factor F`. This OpenSTA ignores the factor without `-keep_capacitive_coupling`, and `tests/test_paths.py` checks that factor 2 adds exactly Cm to each net's load. The factors below were measured by the `paths` bench (`reports/paths.md`), which times whole paths of `tests/cases/pair_paths.v` in OpenSTA and in ngspice with every cell as its extracted netlist and the full ladder.
+A SPEF holds each coupling capacitance Cm once, while a neighbour that switches adds to or takes from the load a line sees. `make formats` therefore writes, for each module of `tests/cases/pair_paths.v`, a folder `build/paths/MODULE/` with the quiet `line.spef`, four decoupled files and the module's SDF. In a decoupled file every Cm is split into two grounded capacitors, k Cm at the node of each line. With the neighbour switching against the line k = 1 + min(2, t_v / t_a), and with the neighbour switching with it k = 1 - min(2, t_v / t_a). Here t_v is the line's own slew and t_a the other line's slew on the edge it makes, each the mean of the line's near-end and far-end slews in a quiet OpenSTA run of `line.spef`. Equal slews give 2 and 0, and a much faster neighbour gives 3 and -1. A k below 0 is written as a negative grounded part, which OpenSTA reads with no warning and adds exactly (`tests/test_coupling.py`). Each file is named by its case and by the edge of the timed line, and its header comment gives both factors.
 
-| neighbour | setup | hold |
-|---|---|---|
-| quiet | F = 1 | F = 1 |
-| no stronger than the path's driver | F = 2 | F = 0 |
-| stronger than the path's driver | F = 3 | none |
+The table below gives the file to read for each check. An arrival whose transition on the coupled line is a rise is read from the rise file, and one whose transition is a fall from the fall file, each in an OpenSTA run of its own.
 
-The specification holds each case to 10 % over whole paths. The factors hold it on every path of the design but the four pairings of `benches/paths_left_out.toml`, which are kept out of the rows and listed in `signoff/pending` with their errors. Beside a weaker neighbour (sg13g2_nand2_1 beside an sg13g2_inv_2 path) factor 2 was 19.45 % pessimistic. Beside an equal sg13g2_xor2_1 whose opposing edge is the stronger one, factor 2 was 11.43 % optimistic for setup and factor 0 was 11.66 % pessimistic, so a hold check there was optimistic. A neighbour counts as no stronger when, on each output edge, the slope of its delay against load is at least that of the driver. That rule does not see an opposing edge that is stronger. With sg13g2_buf_8 switching with an sg13g2_nand2_1 path, OpenSTA at factor 0 was 41 % slower than ngspice, and one Cm in SPEF has no factor below 0 that could express it, so no factor serves hold beside a stronger neighbour.
+| check | neighbour | files | `read_spef` options |
+|---|---|---|---|
+| setup | switching against the line | `line_against_rise.spef`, `line_against_fall.spef` | none |
+| hold | switching with the line | `line_with_rise.spef`, `line_with_fall.spef` | none |
+| either | quiet | `line.spef` | `-keep_capacitive_coupling -coupling_reduction_factor 1` |
+
+This OpenSTA ignores `-coupling_reduction_factor` without `-keep_capacitive_coupling`, and `tests/test_paths.py` checks that factor 2 then adds exactly Cm to each net's load. The decoupled files hold no coupling capacitance, so they are read with no option.
+
+The `paths` bench times whole paths of all seven modules in OpenSTA and in ngspice, with every cell as its extracted netlist and the full ladder, and `reports/paths.md` gives every arrival. The specification holds each case to 10 % over whole paths. The table below gives what `signoff sim signoff/wireladder.toml paths` measured on the tree of commit 577634d, as (OpenSTA - ngspice) / ngspice.
+
+| case | files | worst error in the row | most optimistic error | pairings listed as misses |
+|---|---|---|---|---|
+| quiet | `line.spef` | +9.31 % (pair_xor2_1, falling endpoint) | none, OpenSTA is slower on every path | none |
+| against | `line_against_*.spef` | -9.50 % (pair_xor2_1, rising endpoint) | -9.50 % (pair_xor2_1) | none |
+| with | `line_with_*.spef` | +9.86 % (pair_mux2_1, rising endpoint) | -6.23 % (pair_strong) | pair_xor2_1 at +16.54 %, pair_a21oi_1 at +10.64 % |
+
+For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.50 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold five of the seven pairings. On pair_xor2_1 and pair_a21oi_1 OpenSTA is 16.54 % and 10.64 % slower than ngspice on one endpoint edge, so a hold check there is optimistic by that much. Both pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once either meets 10 % again.
 
 ## 5. Commands
 
@@ -54,7 +66,7 @@ Two commands do all set-up and work. Both run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make models` | Checks the tools, installs the pinned Python packages, extracts the driver cells' netlists with `signoff extract`, chooses the index grids anew, characterises every cell, writes `lib/slow_1p08V_125C/wireladder.lib`, then runs the three line stages of the default case into `build/paper_pair/`, and writes the path design's SPEF and SDF into `build/paths/` |
+| `make models` | Checks the tools, installs the pinned Python packages, extracts the driver cells' netlists with `signoff extract`, chooses the index grids anew, characterises every cell, writes `lib/slow_1p08V_125C/wireladder.lib`, then runs the three line stages of the default case into `build/paper_pair/`, and writes the path design's SPEF files and SDF into `build/paths/` |
 | `make test` | Checks the tools, installs the pinned Python packages, extracts the netlists and runs the pytest tests |
 
 Both commands first check that ngspice, Magic and `signoff` are on PATH and that `PDK_ROOT` names the folder that holds `ihp-sg13g2`, and stop naming whatever is missing. They then compare the installed packages with `requirements.txt` and call pip only when one is missing or at another version.
@@ -78,12 +90,13 @@ Other targets serve CI and study.
 | `make sample` | characterises the CI sample, sg13g2_inv_2 and sg13g2_nand2_1, on the committed grids into `build/lib/` |
 | `make bench-char` | times one ngspice session per arc against one ngspice process per point, in turn, for sg13g2_inv_2 three times and for sg13g2_a21oi_1 once, into `build/bench_char.txt` |
 | `make line` | runs the three line stages of `CASE` |
-| `make formats` | writes the SPEF and SDF of each module of `tests/cases/pair_paths.v` into `build/paths/` |
+| `make formats` | writes `line.spef`, its four decoupled files and the SDF of each module of `tests/cases/pair_paths.v` into `build/paths/MODULE/` |
 | `make solve` | runs stage 1 of `CASE` alone |
 | `make figures` | draws the interconnect paper's figures 2, 3, 6, 7 and 10 to 13 into `build/figures/` |
 | `make solver-report` | rewrites `reports/solver.md` |
 | `make fit-report` | rewrites `reports/fit.md` |
 | `make cells-report` | rewrites `reports/cells.md` |
+| `make paths-report` | rewrites `reports/paths.md` from the results of the last `paths` bench run in `build/benches/paths/` |
 | `make bench-solver` | times one `paper_pair` sweep of each solver side against the finite-difference solver |
 | `make signoff` | runs `signoff run signoff/wireladder.toml` |
 | `make report` | reads the last signoff run in `build/signoff/wireladder/`, draws one error histogram per figure kind into `build/reports/`, writes `reports/accuracy.md` and fails naming any input that is missing, garbled or of another run |
@@ -172,7 +185,7 @@ The reports below are each written by a generator that is committed with it, and
 | `reports/fit.md` | the shunt elements, the fit errors at held-out frequencies, the shunt fit without Cf, and the comparison with scikit-rf |
 | `reports/cells.md` | S error, step error and ladder size of `paper_pair` against the cell count from 2 to 40 |
 | `reports/stages.md` | the `stage` bench's points with the ten-cell ladder against 40 cells, and the stage figures against the cell count |
-| `reports/paths.md` | every path's OpenSTA and ngspice arrival in each neighbour case, the misses and the formats read back |
+| `reports/paths.md` | the coupling factors of every module, every path's OpenSTA and ngspice arrival in each neighbour case, the bench's figures and the formats read back |
 | `reports/accuracy.md` | per figure kind of architecture section 7, the count of points, the median and worst error with the point that set it and a text histogram on bins fixed at shares of the limit, from one signoff run |
 | `reports/characterisation.md` | the driver cells, as below |
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..cascade import LIBERTY, cell_count, highest_frequency, read_cell
 from ..solver.cases import load_case
-from .design import module_spef, pairs, read_design
+from .design import pairs, read_design
 from .paths import INPUT_TRANSITION, module_runs, output_pins, stage_pins
 from .sta_paths import read_timing, run_sta, timed
 
@@ -29,14 +29,6 @@ def line_of(case, build, liberty):
     cell = read_cell(Path(build) / found.name / "cell.json")
     cells = found.cells or cell_count(found.name, cell, found.length, highest_frequency(liberty))
     return cell, found.length, cells
-
-
-def module_files(case, build, liberty, design, out):
-    """line.spef of every pair module from the case's cell, each in a folder of its own."""
-    cell, length, cells = line_of(case, build, liberty)
-    modules = read_design(design)
-    return {name: module_spef(cell, length, cells, module, liberty, out)
-            for name, module in modules.items()}, list(cell["names"])
 
 
 def edge_files(case, build, liberty, design, out):

@@ -214,7 +214,7 @@ def build(case_name, folder="build", liberty=LIBERTY, design=DESIGN):
         ends = design_ends(design, liberty, cell["names"])
     else:
         ends = port_ends(cell["names"])
-    spef_text = render_spef(cell, case.length, cells, ends, Path(design).stem, cell["sources"]["case"])
+    spef_text = render_spef(cell, case.length, cells, ends, Path(design).stem, source=cell["sources"]["case"])
     ladder, spef = publish({Path(folder) / case.name / "ladder.sp": ladder_text,
                             Path(folder) / case.name / "line.spef": spef_text})
     return {"case": case.name, "f_max": f_max, "rule": rule, "cells": cells, "band": top,

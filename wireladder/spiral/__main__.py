@@ -1,0 +1,121 @@
+# ============================================================================
+# __main__.py  Stages 1 and 2 of a spiral case
+# ============================================================================
+
+import argparse
+import json
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..characterise.publish import publish
+from ..solver import frequencies
+from ..solver.itf import read_itf
+from ..writers.touchstone import render_s2p
+from . import capacitance
+from .cases import DEFAULT, SpiralError, load_spiral
+from .geometry import network, read_segments, write_segments
+from .solution import quality, series_inductance, series_resistance, solve
+
+COLUMNS = ("frequency_hz", "set", "y11_re", "y11_im", "y21_re", "y21_im", "y12_re", "y12_im",
+           "y22_re", "y22_im", "l_h", "r_ohm", "q")
+
+
+# ----------------------------------------------------------------------------
+# Stage 1, segments
+# ----------------------------------------------------------------------------
+
+def geometry_stage(case, folder):
+    net = network(case)
+    write_segments(folder / "segments.csv", net,
+                   f"Segments of every level of {case.name}, written by stage 1 of wireladder.spiral. "
+                   f"Lengths in um, nodes joined by the vias of the outline.")
+    return net
+
+
+# ----------------------------------------------------------------------------
+# Stage 2, field solution
+# ----------------------------------------------------------------------------
+
+def reference_rows(grid, training, solution):
+    admittance = solution.admittance
+    inductance = series_inductance(grid, admittance)
+    resistance = series_resistance(admittance)
+    factor = quality(admittance)
+    rows = [",".join(COLUMNS)]
+    for k, frequency in enumerate(grid):
+        y = admittance[k]
+        rows.append(",".join([f"{frequency:.9e}", "training" if training[k] else "held_out",
+                              *(f"{v:.12e}" for entry in (y[0, 0], y[1, 0], y[0, 1], y[1, 1])
+                                for v in (entry.real, entry.imag)),
+                              f"{inductance[k]:.9e}", f"{resistance[k]:.9e}", f"{factor[k]:.9e}"]))
+    return rows
+
+
+def field_stage(case, folder):
+    net = read_segments(folder / "segments.csv")
+    try:
+        shunt, note = capacitance.shunt(net, read_itf()), "segment capacitances from the layered shunt solver"
+    except capacitance.ShuntPending as pending:
+        shunt, note = None, str(pending)
+    grid, training = frequencies.sweep()
+    start = time.process_time()
+    solution = solve(net, case.filaments, grid, case.silicon_conductivity, shunt)
+    seconds = time.process_time() - start
+    memory = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
+
+    factor = quality(solution.admittance)
+    peak = int(np.argmax(factor))
+    summary = {
+        "case": case.name,
+        "filaments": solution.filaments,
+        "dc_inductance_h": solution.dc_inductance,
+        "dc_resistance_ohm": solution.dc_resistance,
+        "q_peak": float(factor[peak]),
+        "q_peak_hz": float(grid[peak]),
+        "q_at_highest": float(factor[-1]),
+        "self_resonance": capacitance.PENDING,
+        "shunt": note,
+        "processor_s": seconds,
+        "peak_memory_mib": memory,
+        "frequencies": int(grid.size),
+    }
+    notes = [f"Field solution of {case.name} by wireladder.spiral stage 2, {solution.filaments} filaments.",
+             ("RL network only: " if shunt is None else "") + note + "."]
+    rows = [f"# {n}" for n in notes] + reference_rows(grid, training, solution)
+    publish({folder / "reference.csv": "\n".join(rows) + "\n",
+             folder / "reference.s2p": render_s2p(grid, solution.admittance, notes),
+             folder / "summary.json": json.dumps(summary, indent=2) + "\n"})
+    return summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wireladder.spiral")
+    parser.add_argument("case", nargs="?", default=DEFAULT)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--stage", choices=("segments", "solve", "all"), default="all")
+    args = parser.parse_args(argv)
+    try:
+        case = load_spiral(args.case)
+        folder = Path(args.build) / case.name
+        if args.stage in ("segments", "all"):
+            net = geometry_stage(case, folder)
+            print(f"{case.name}: {len(net.segments)} segments, {net.nodes} nodes, written to {folder}")
+        if args.stage in ("solve", "all"):
+            summary = field_stage(case, folder)
+            print(f"{case.name}: DC {summary['dc_inductance_h'] * 1e12:.3f} pH, "
+                  f"{summary['dc_resistance_ohm'] * 1e3:.1f} mohm, Q peak {summary['q_peak']:.2f} at "
+                  f"{summary['q_peak_hz'] / 1e9:.3g} GHz, {summary['processor_s']:.1f} s of processor time, "
+                  f"{summary['peak_memory_mib']:.0f} MiB peak, written to {folder}")
+            print(f"{case.name}: {summary['shunt']}")
+    except SpiralError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+# ============================================================================
+# solution.py  Filament field solution of a spiral network
+# ============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.constants import mu_0
+
+from .cases import Filaments
+from .geometry import TURN_STEP
+from .partial import FAR, inclined_filaments, parallel_bars, parallel_filaments
+
+MICRON = 1e-6
+
+
+@dataclass(frozen=True)
+class Grid:
+    segment:   np.ndarray
+    axis:      np.ndarray
+    sense:     np.ndarray
+    lateral:   np.ndarray
+    width:     np.ndarray
+    bottom:    np.ndarray
+    thickness: np.ndarray
+    axial:     np.ndarray
+    length:    np.ndarray
+    start:     np.ndarray
+    direction: np.ndarray
+    area:      np.ndarray
+    resistance: np.ndarray
+
+    @property
+    def count(self):
+        return self.segment.size
+
+    @property
+    def height(self):
+        return self.bottom + self.thickness / 2
+
+
+# ----------------------------------------------------------------------------
+# Filament grid
+# ----------------------------------------------------------------------------
+
+def graded(size, count, ratio):
+    # Edges finest, each step towards the middle ratio times the last
+    weights = ratio ** np.minimum(np.arange(count), np.arange(count)[::-1])
+    edges = np.concatenate(([0.0], np.cumsum(weights))) / weights.sum() * size
+    return edges[:-1], np.diff(edges)
+
+
+def filaments(network, counts):
+    rows = []
+    for index, s in enumerate(network.segments):
+        turn = round(np.arctan2(s.end[1] - s.start[1], s.end[0] - s.start[0]) / TURN_STEP) % 8
+        axis, sense = turn % 4, (1.0 if turn < 4 else -1.0)
+        unit = np.array([np.cos(axis * TURN_STEP), np.sin(axis * TURN_STEP)])
+        normal = np.array([-unit[1], unit[0]])
+        start, end = np.array(s.start) / MICRON, np.array(s.end) / MICRON
+        axial = min(start @ unit, end @ unit)
+        centre = start @ normal
+        lefts, widths = graded(s.width / MICRON, counts.width, counts.ratio)
+        bottoms, thicknesses = graded(s.thickness / MICRON, counts.thickness, counts.ratio)
+        for left, width in zip(lefts, widths):
+            offset = left + width / 2 - s.width / MICRON / 2
+            for bottom, thickness in zip(bottoms, thicknesses):
+                rows.append((index, axis, sense, centre - s.width / MICRON / 2 + left, width,
+                             s.bottom / MICRON + bottom, thickness, axial, s.length / MICRON,
+                             *(start + offset * normal), *(sense * unit),
+                             width * thickness, s.resistivity * s.length / (width * thickness * MICRON**2)))
+    table = np.array(rows, dtype=float)
+    return Grid(table[:, 0].astype(int), table[:, 1].astype(int), table[:, 2], table[:, 3],
+                     table[:, 4], table[:, 5], table[:, 6], table[:, 7], table[:, 8],
+                     table[:, 9:11], table[:, 11:13], table[:, 13], table[:, 14])
+
+
+# ----------------------------------------------------------------------------
+# Partial inductance matrices
+# ----------------------------------------------------------------------------
+
+def pair_classes(f):
+    i, j = np.triu_indices(f.count)
+    turn = (f.axis[j] - f.axis[i]) % 4
+    return i, j, turn == 0, (turn == 1) | (turn == 3)
+
+
+def free_space(f):
+    i, j, parallel, inclined = pair_classes(f)
+    values = np.zeros(i.size)
+    a, b = i[parallel], j[parallel]
+    values[parallel] = f.sense[a] * f.sense[b] * parallel_bars(
+        f.lateral[b] - f.lateral[a], f.width[a], f.width[b], f.bottom[b] - f.bottom[a],
+        f.thickness[a], f.thickness[b], f.axial[b] - f.axial[a], f.length[a], f.length[b])
+    a, b = i[inclined], j[inclined]
+    values[inclined] = inclined_filaments(f.start[a], f.direction[a], f.length[a], f.start[b],
+                                          f.direction[b], f.length[b], f.height[a] - f.height[b])
+    return symmetric(f.count, i, j, values)
+
+
+def image(f, omega, conductivity, lines=None):
+    # Complex image of the lossy silicon at depth h + 2 / sqrt(j w mu0 sigma)
+    # below its surface, carrying the reversed current.
+    if conductivity == 0.0:
+        return np.zeros((f.count, f.count), complex)
+    depth = 2.0 / np.sqrt(1j * omega * mu_0 * conductivity) / MICRON
+    if lines is not None and abs(depth) > FAR * lines.size:
+        # Far below every segment the image sees each segment as one filament
+        coarse = image(lines.filaments, omega, conductivity)
+        return coarse[np.ix_(f.segment, f.segment)]
+    i, j, parallel, inclined = pair_classes(f)
+    values = np.zeros(i.size, complex)
+    a, b = i[parallel], j[parallel]
+    centre = (f.lateral[b] + f.width[b] / 2) - (f.lateral[a] + f.width[a] / 2)
+    vertical = f.height[a] + f.height[b] + depth
+    values[parallel] = -f.sense[a] * f.sense[b] * parallel_filaments(
+        np.sqrt(centre**2 + vertical**2), f.axial[b] - f.axial[a], f.length[a], f.length[b])
+    a, b = i[inclined], j[inclined]
+    values[inclined] = -inclined_filaments(f.start[a], f.direction[a], f.length[a], f.start[b],
+                                           f.direction[b], f.length[b], f.height[a] + f.height[b] + depth)
+    return symmetric(f.count, i, j, values)
+
+
+def symmetric(count, i, j, values):
+    matrix = np.zeros((count, count), values.dtype)
+    matrix[i, j] = values
+    matrix[j, i] = values
+    return matrix
+
+
+# ----------------------------------------------------------------------------
+# Modified nodal analysis
+# ----------------------------------------------------------------------------
+
+def incidence(network, f):
+    matrix = np.zeros((network.nodes, f.count))
+    first = np.array([network.segments[k].nodes[0] for k in f.segment])
+    second = np.array([network.segments[k].nodes[1] for k in f.segment])
+    matrix[first, np.arange(f.count)] = 1.0
+    matrix[second, np.arange(f.count)] = -1.0
+    return matrix
+
+
+def reduce(nodal, ports):
+    inner = np.setdiff1d(np.arange(nodal.shape[0]), ports)
+    outer = np.asarray(ports)
+    kept = nodal[np.ix_(outer, outer)]
+    if inner.size == 0:
+        return kept
+    coupling = nodal[np.ix_(inner, outer)]
+    return kept - nodal[np.ix_(outer, inner)] @ np.linalg.solve(nodal[np.ix_(inner, inner)], coupling)
+
+
+@dataclass(frozen=True)
+class Solution:
+    frequencies:   np.ndarray
+    admittance:    np.ndarray
+    dc_resistance: float
+    dc_inductance: float
+    filaments:     int
+
+
+def dc_values(network, f, inductance, nodes):
+    # Direct current divides by conductance alone, so the DC inductance is
+    # the energy of that distribution in the partial inductance matrix.
+    conductance = nodes @ np.diag(1.0 / f.resistance) @ nodes.T
+    port_1, port_2 = network.ports
+    inner = np.setdiff1d(np.arange(network.nodes), [port_2])
+    injection = np.zeros(network.nodes)
+    injection[port_1] = 1.0
+    potential = np.zeros(network.nodes)
+    potential[inner] = np.linalg.solve(conductance[np.ix_(inner, inner)], injection[inner])
+    currents = (nodes.T @ potential) / f.resistance
+    return potential[port_1] - potential[port_2], float(currents @ inductance @ currents)
+
+
+@dataclass(frozen=True)
+class CentreLines:
+    filaments: Grid
+    size:      float
+
+
+def centre_lines(network):
+    single = filaments(network, Filaments(1, 1, 1.0))
+    size = max(max(s.width, s.thickness) for s in network.segments) / MICRON
+    return CentreLines(single, size)
+
+
+def solve(network, counts, frequencies, conductivity, shunt=None):
+    f = filaments(network, counts)
+    lines = centre_lines(network)
+    inductance = free_space(f)
+    nodes = incidence(network, f)
+    dc_resistance, dc_inductance = dc_values(network, f, inductance, nodes)
+    result = np.zeros((len(frequencies), 2, 2), complex)
+    for k, frequency in enumerate(frequencies):
+        omega = 2 * np.pi * frequency
+        impedance = np.diag(f.resistance).astype(complex) + 1j * omega * (inductance + image(f, omega, conductivity, lines))
+        nodal = nodes @ np.linalg.solve(impedance, nodes.T)
+        if shunt is not None:
+            nodal = nodal + shunt(omega)
+        result[k] = reduce(nodal, network.ports)
+    return Solution(np.asarray(frequencies, float), result, dc_resistance, dc_inductance, f.count)
+
+
+# ----------------------------------------------------------------------------
+# Spiral paper eqs 1 to 3
+# ----------------------------------------------------------------------------
+
+def series_inductance(frequencies, admittance):
+    return np.imag(-1.0 / admittance[:, 1, 0]) / (2 * np.pi * frequencies)
+
+
+def series_resistance(admittance):
+    return -np.real(1.0 / admittance[:, 1, 0])
+
+
+def quality(admittance):
+    return -np.imag(admittance[:, 0, 0]) / np.real(admittance[:, 0, 0])

@@ -72,7 +72,7 @@ def test_closed_form_against_filament_limits():
     assert bars(0.0, w, w, 0.0, t, t, 0.0, length, length) == pytest.approx(
         parallel_filaments(gmd, 0.0, length, length), rel=1e-3, abs=0)
     thin = 0.1
-    assert bars(5 - thin / 2, thin, thin, 3 - thin / 2, thin, thin, 7.0, 30.0, 20.0) == pytest.approx(
+    assert bars(5.0, thin, thin, 3.0, thin, thin, 7.0, 30.0, 20.0) == pytest.approx(
         parallel_filaments(np.hypot(5, 3), 7.0, 30.0, 20.0), rel=1e-3, abs=0)
 
 

@@ -22,7 +22,8 @@ MODELS := build/lib/subset
 endif
 
 .PHONY: models line formats sample setup tools packages netlists test bench-char signoff report clean \
-        solve figures solver-report fit-report bench-solver cells-report
+        solve figures solver-report fit-report bench-solver cells-report \
+        spiral spiral-fixtures spiral-report
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -120,6 +121,27 @@ fit-report: packages
 
 bench-solver: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.solver.bench
+
+# ----------------------------------------------------------------------------
+# Spiral inductors
+# ----------------------------------------------------------------------------
+
+SPIRAL ?= sg13g2_inductor2
+
+# Stages 1 and 2 of one spiral case into build/SPIRAL/
+spiral: packages
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.spiral $(SPIRAL)
+
+# The klayout module of $PYTHON_EXE draws the kit's pcells
+spiral-fixtures:
+	@if [ -z "$$PYTHON_EXE" ]; then echo "PYTHON_EXE must name the python that holds the klayout module" >&2; exit 1; fi
+	for device in inductor2 inductor3; do \
+	    "$$PYTHON_EXE" wireladder/spiral/pcell.py $$device --out tests/fixtures/pcell_$$device.csv || exit 1; \
+	done
+
+spiral-report: packages
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.spiral \
+	    --run "Every figure below comes from \`make spiral-report\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- wireladder spirals tests/fixtures || echo ' with changes not committed'), one thread on one core."
 
 clean:
 	rm -rf build

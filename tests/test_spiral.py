@@ -17,7 +17,7 @@ from wireladder.solver.itf import ITFError, read_itf
 from wireladder.solver.series import series
 from wireladder.spiral.__main__ import main
 from wireladder.spiral.cases import SPIRALS, Filaments, SpiralError, load_spiral
-from wireladder.spiral.geometry import Network, Segment, network
+from wireladder.spiral.geometry import Network, Segment, modified_wheeler, network
 from wireladder.spiral.partial import bars, inclined_filaments, parallel_filaments
 from wireladder.spiral.solution import quality, series_inductance, series_resistance, solve
 from wireladder.writers.touchstone import render_s2p, scattering
@@ -125,12 +125,6 @@ def test_dc_resistance_of_levels_in_shunt(name):
     hand = hand_resistance(name, net)
     assert solution.dc_resistance == pytest.approx(hand, rel=1e-3, abs=0)
     assert series_resistance(solution.admittance)[0] == pytest.approx(hand, rel=1e-3, abs=0)
-
-
-def modified_wheeler(case):
-    outer = case.inner_diameter + 2 * case.turns * case.width + 2 * (case.turns - 1) * case.spacing
-    fill = (outer - case.inner_diameter) / (outer + case.inner_diameter)
-    return 2.34 * mu_0 * case.turns**2 * (outer + case.inner_diameter) / 2 / (1 + 2.75 * fill)
 
 
 def test_wheeler_formula_by_hand():

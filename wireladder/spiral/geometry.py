@@ -7,6 +7,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.constants import mu_0
+
+from ..files import write_atomically
 from .cases import MICRON, SpiralError
 
 TURN_STEP = math.pi / 4
@@ -45,6 +48,21 @@ class Network:
     segments: tuple
     nodes:    int
     ports:    tuple
+
+
+# ----------------------------------------------------------------------------
+# Outline figures
+# ----------------------------------------------------------------------------
+
+def outer_diameter(case):
+    return case.inner_diameter + 2 * case.turns * case.width + 2 * (case.turns - 1) * case.spacing
+
+
+def modified_wheeler(case):
+    # Square coefficients K1 = 2.34 and K2 = 2.75 of the modified Wheeler formula
+    outer = outer_diameter(case)
+    fill = (outer - case.inner_diameter) / (outer + case.inner_diameter)
+    return 2.34 * mu_0 * case.turns**2 * (outer + case.inner_diameter) / 2 / (1 + 2.75 * fill)
 
 
 # ----------------------------------------------------------------------------
@@ -212,8 +230,6 @@ def write_segments(path, net, note):
             f"{s.resistivity:.6g}", str(s.nodes[0]), str(s.nodes[1])]))
     for number, node in enumerate(net.ports, 1):
         rows.append(",".join(["port", f"port{number}"] + [""] * 9 + [str(node), ""]))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    from ..files import write_atomically
     write_atomically(Path(path), "\n".join(rows) + "\n")
 
 

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..solver.cases import CaseError, Reader as LineReader
 from ..solver.itf import ITFError, read_itf
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -18,7 +19,7 @@ OUTLINES = ("octagonal", "square")
 NONE     = "none"
 
 
-class SpiralError(Exception):
+class SpiralError(CaseError):
     pass
 
 
@@ -61,10 +62,8 @@ BY_SHAPE = {"octagonal": {"centre_lines"}, "square": {"lead_um"}}
 TABLES   = {"case": COMMON, "filaments": {"width", "thickness", "ratio"}}
 
 
-class Reader:
-    def __init__(self, path):
-        self.path = path
-
+class Reader(LineReader):
+    # Line-case checks of numbers and texts, with the spiral's own tables
     def fail(self, key, message):
         raise SpiralError(f"{self.path}: '{key}' {message}")
 
@@ -77,28 +76,6 @@ class Reader:
         for key in sorted(allowed):
             if key not in data:
                 self.fail(f"{table}.{key}", "is missing")
-
-    def positive(self, data, key, table):
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
-            self.fail(f"{table}.{key}", f"is not a number ({value!r})")
-        if not 0.0 < value < math.inf:
-            self.fail(f"{table}.{key}", f"must be above zero and finite ({value:g})")
-        return float(value)
-
-    def count(self, data, key, table):
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, int):
-            self.fail(f"{table}.{key}", f"is not a whole number ({value!r})")
-        if value < 1:
-            self.fail(f"{table}.{key}", f"must be 1 or more ({value})")
-        return value
-
-    def text(self, data, key, table):
-        value = data[key]
-        if not isinstance(value, str) or not value.strip():
-            self.fail(f"{table}.{key}", "is not a text")
-        return value
 
 
 # ----------------------------------------------------------------------------

@@ -175,5 +175,21 @@ The reports below are each written by a generator that is committed with it, and
 | `reports/paths.md` | every path's OpenSTA and ngspice arrival in each neighbour case, the misses and the formats read back |
 | `reports/accuracy.md` | per figure kind of architecture section 7, the count of points, the median and worst error with the point that set it and a text histogram on bins fixed at shares of the limit, from one signoff run |
 | `reports/characterisation.md` | the driver cells, as below |
+| `reports/spiral.md` | each spiral case's DC inductance and resistance beside the kit pcell's estimates, its greatest Q, the self-resonance and the cost of its field solution |
 
 `reports/characterisation.md` gives, for each cell, the kit-median and arcs errors, the number of side states and table points, the pin capacitance, leakage per state and internal energy against their second simulations, each beside its limit, and the session benchmark, and names its run. `doc/design_review.rst` states the failing case of each finding of the design reviews and names the test or run that shows its fix, or the part of the plan that will build it.
+
+## 12. Spiral inductors
+
+The spiral half follows "A Simple Equivalent Circuit Model for CMOS Multi-Level Spiral Inductors", section II. Its reference is the project's own field solution of the drawn spiral, built in two stages that write to `build/CASE/`. The table below names them.
+
+| stage | command | output |
+|---|---|---|
+| 1 segments | `python3 -m wireladder.spiral CASE --stage segments` | `segments.csv` |
+| 2 field solution | `python3 -m wireladder.spiral CASE --stage solve` | `reference.csv`, `reference.s2p`, `summary.json` |
+
+`make spiral SPIRAL=CASE` runs both, and `make spiral-report` runs every case and writes `reports/spiral.md`. The cases sit in `spirals/`. `sg13g2_inductor2` and `sg13g2_inductor3` take their outlines from the centre lines of the polygons that the kit's pcells draw at their default parameters. `wireladder/spiral/pcell.py` draws them with the klayout module of `$PYTHON_EXE`, and `make spiral-fixtures` writes them to `tests/fixtures/`. The two outermost pins are the ports, and the centre tap of `inductor3` is left open. `sg13g2_stacked` is a three-turn square spiral on TopMetal2 and TopMetal1 in shunt with a Metal5 underpass. Metal thickness, sheet resistance and height come from the kit's ITF through `wireladder/solver/itf.py`, and the substrate is 50 ohm-cm after the process specification, section 2.13.
+
+Each segment is divided into filaments graded towards its edges, with the counts in the case file. Parallel filaments couple by the Hoer and Love form for rectangular bars, filaments at 45 degrees by the closed form for inclined filaments, and perpendicular ones not at all. The lossy silicon adds a complex image at depth h + 2 / sqrt(j w mu0 sigma). Nodal analysis of the whole network gives the two-port Y at the 41 training and 60 held-out frequencies, and L, R and Q follow the spiral paper's eqs 1 to 3.
+
+The solution runs as an RL network. Segment capacitances come from the layered 2-D shunt solver of architecture 3.5, which is not built yet, so no capacitance enters the solution and the self-resonance is not computed. `wireladder/spiral/capacitance.py` takes that solver's per-unit-length values when it exists. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`, as are stages 3 and 4, the fitted model and its writers.

@@ -57,19 +57,15 @@ def bars(lateral, width_1, width_2, vertical, thickness_1, thickness_2, axial, l
 def parallel_bars(lateral, width_1, width_2, vertical, thickness_1, thickness_2, axial, length_1, length_2):
     # Far apart the bars act as filaments at their centres, which also spares
     # the Hoer and Love sum its cancellation between large terms.
-    lateral, vertical, axial = np.broadcast_arrays(*(np.asarray(v, float) for v in (lateral, vertical, axial)))
-    width_1, width_2, thickness_1, thickness_2 = np.broadcast_arrays(
-        *(np.asarray(v, float) for v in (width_1, width_2, thickness_1, thickness_2)))
+    values = np.broadcast_arrays(*(np.asarray(v, float) for v in (
+        lateral, width_1, width_2, vertical, thickness_1, thickness_2, axial, length_1, length_2)))
+    lateral, width_1, width_2, vertical, thickness_1, thickness_2, axial, length_1, length_2 = values
     centre = np.hypot(lateral + (width_2 - width_1) / 2, vertical + (thickness_2 - thickness_1) / 2)
-    size = np.maximum.reduce([width_1, width_2, thickness_1, thickness_2])
-    far = centre > FAR * size
-    result = np.empty(lateral.shape)
-    result[far] = parallel_filaments(centre[far], axial[far], length_1[far] if np.ndim(length_1) else length_1,
-                                     length_2[far] if np.ndim(length_2) else length_2).real
+    far = centre > FAR * np.maximum.reduce([width_1, width_2, thickness_1, thickness_2])
     near = ~far
-    result[near] = bars(lateral[near], width_1[near], width_2[near], vertical[near], thickness_1[near],
-                        thickness_2[near], axial[near], length_1[near] if np.ndim(length_1) else length_1,
-                        length_2[near] if np.ndim(length_2) else length_2)
+    result = np.empty(lateral.shape)
+    result[far] = parallel_filaments(centre[far], axial[far], length_1[far], length_2[far]).real
+    result[near] = bars(*(v[near] for v in values))
     return result
 
 

@@ -16,18 +16,18 @@ MICRON = 1e-6
 
 @dataclass(frozen=True)
 class Grid:
-    segment:   np.ndarray
-    axis:      np.ndarray
-    sense:     np.ndarray
-    lateral:   np.ndarray
-    width:     np.ndarray
-    bottom:    np.ndarray
-    thickness: np.ndarray
-    axial:     np.ndarray
-    length:    np.ndarray
-    start:     np.ndarray
-    direction: np.ndarray
-    area:      np.ndarray
+    segment:    np.ndarray
+    axis:       np.ndarray
+    sense:      np.ndarray
+    lateral:    np.ndarray
+    width:      np.ndarray
+    bottom:     np.ndarray
+    thickness:  np.ndarray
+    axial:      np.ndarray
+    length:     np.ndarray
+    start:      np.ndarray
+    direction:  np.ndarray
+    area:       np.ndarray
     resistance: np.ndarray
 
     @property

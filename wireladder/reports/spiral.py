@@ -121,8 +121,9 @@ def render(summaries, grid, run):
     lines += ["", "## 4. Filament grid", "",
               f"The table below compares {GRID_RUN} on its case grid ({coarse_n} filaments) with a grid "
               f"twice as fine in width and thickness ({fine_n} filaments). The bound is 2 %. The other two "
-              "cases are held on their cross-sections by `tests/test_spiral.py`, because their finer grids "
-              "need several gigabytes.", ""]
+              "cases are held on the cross-sections of their levels by `tests/test_spiral.py`. Their finer "
+              "grids of four times the filaments were not run, since the pair tables alone would hold 13 to "
+              "18 million entries each.", ""]
     rows = [[f"{f / 1e9:g}", f"{coarse_r[k]:.4f}", f"{fine_r[k]:.4f}", f"{100 * (coarse_r[k] / fine_r[k] - 1):+.2f}",
              f"{coarse_l[k] * 1e12:.3f}", f"{fine_l[k] * 1e12:.3f}", f"{100 * (coarse_l[k] / fine_l[k] - 1):+.3f}"]
             for k, f in enumerate(CHECKED)]

@@ -4,6 +4,8 @@
 
 import dataclasses
 import json
+import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -339,6 +341,17 @@ def test_fixture_centre_lines_of_inductor2():
     net = network(load_spiral("sg13g2_inductor2"))
     assert len(net.segments) == 13
     assert sum(s.length for s in net.segments) == pytest.approx(117.829e-6, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("device", ["inductor2", "inductor3"])
+def test_fixture_is_what_the_kit_pcell_draws(tmp_path, device):
+    python = os.environ.get("PYTHON_EXE", "")
+    assert python, "PYTHON_EXE must name the python that holds the klayout module"
+    out = tmp_path / f"{device}.csv"
+    done = subprocess.run([python, str(ROOT / "wireladder" / "spiral" / "pcell.py"), device, "--out", str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (ROOT / "tests" / "fixtures" / f"pcell_{device}.csv").read_text()
 
 
 def test_missing_case_fails():

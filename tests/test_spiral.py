@@ -21,7 +21,7 @@ from wireladder.spiral.__main__ import main
 from wireladder.spiral.cases import SPIRALS, Filaments, SpiralError, load_spiral
 from wireladder.spiral.geometry import Network, Segment, modified_wheeler, network
 from wireladder.spiral.partial import bars, inclined_filaments, parallel_filaments
-from wireladder.spiral.solution import quality, series_inductance, series_resistance, solve
+from wireladder.spiral.solution import greatest, quality, series_inductance, series_resistance, solve
 from wireladder.writers.touchstone import render_s2p, scattering
 
 NAMES     = ["sg13g2_inductor2", "sg13g2_inductor3", "sg13g2_stacked"]
@@ -266,6 +266,15 @@ def test_readouts_of_a_series_branch():
     assert series_inductance(frequencies, admittance) == pytest.approx([1e-9, 1e-9], rel=1e-12, abs=0)
     assert series_resistance(admittance) == pytest.approx([2.0, 2.0], rel=1e-12, abs=0)
     assert quality(admittance) == pytest.approx(2 * np.pi * frequencies * 1e-9 / 2.0, rel=1e-12, abs=0)
+
+
+def test_greatest_q_in_both_orders():
+    frequencies = np.array([1e9, 2e9, 3e9])
+    assert greatest(frequencies, [1.0, 3.0, 2.0]) == (3.0, 2e9)
+    assert greatest(frequencies, [2.0, 1.0, 3.0]) == (3.0, 3e9)
+    assert greatest(frequencies, [3.0, 2.0, 1.0]) == (3.0, 1e9)
+    with pytest.raises(ValueError, match="not finite"):
+        greatest(frequencies, [1.0, np.nan, 2.0])
 
 
 def test_scattering_of_a_series_branch():

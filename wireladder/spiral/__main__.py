@@ -9,7 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 from ..characterise.publish import publish
 from ..solver import frequencies
@@ -18,7 +17,7 @@ from ..writers.touchstone import render_s2p
 from . import capacitance
 from .cases import DEFAULT, SpiralError, load_spiral
 from .geometry import network, read_segments, write_segments
-from .solution import quality, series_inductance, series_resistance, solve
+from .solution import greatest, quality, series_inductance, series_resistance, solve
 
 COLUMNS = ("frequency_hz", "set", "y11_re", "y11_im", "y21_re", "y21_im", "y12_re", "y12_im",
            "y22_re", "y22_im", "l_h", "r_ohm", "q")
@@ -68,14 +67,14 @@ def field_stage(case, folder):
     memory = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
 
     factor = quality(solution.admittance)
-    peak = int(np.argmax(factor))
+    peak, where = greatest(grid, factor)
     summary = {
         "case": case.name,
         "filaments": solution.filaments,
         "dc_inductance_h": solution.dc_inductance,
         "dc_resistance_ohm": solution.dc_resistance,
-        "q_peak": float(factor[peak]),
-        "q_peak_hz": float(grid[peak]),
+        "q_peak": peak,
+        "q_peak_hz": where,
         "q_at_highest": float(factor[-1]),
         "self_resonance": capacitance.PENDING,
         "shunt": note,
@@ -111,7 +110,7 @@ def main(argv=None):
                   f"{summary['q_peak_hz'] / 1e9:.3g} GHz, {summary['processor_s']:.1f} s of processor time, "
                   f"{summary['peak_memory_mib']:.0f} MiB peak, written to {folder}")
             print(f"{case.name}: {summary['shunt']}")
-    except SpiralError as error:
+    except (SpiralError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -217,3 +217,11 @@ def series_resistance(admittance):
 
 def quality(admittance):
     return -np.imag(admittance[:, 0, 0]) / np.real(admittance[:, 0, 0])
+
+
+def greatest(frequencies, values):
+    values = np.asarray(values, float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("Q holds a value that is not finite")
+    index = int(np.argmax(values))
+    return float(values[index]), float(frequencies[index])

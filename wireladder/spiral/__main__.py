@@ -9,7 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-
 from ..characterise.publish import publish
 from ..solver import frequencies
 from ..solver.itf import read_itf

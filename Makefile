@@ -22,7 +22,8 @@ MODELS := build/lib/subset
 endif
 
 .PHONY: models line formats sample setup tools packages netlists test bench-char spread signoff report clean \
-        solve figures solver-report fit-report bench-solver cells-report
+        solve figures solver-report fit-report bench-solver cells-report paths-report \
+        spiral spiral-fixtures spiral-report
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -43,7 +44,7 @@ line: packages
 	$(PYTHON) -m wireladder.synth $(CASE)
 	$(PYTHON) -m wireladder.cascade $(CASE) --liberty lib/$(CORNER)/wireladder.lib
 
-# SPEF and SDF of each module of tests/cases/pair_paths.v, into build/paths/
+# line.spef, its four decoupled files and the SDF of each module of tests/cases/pair_paths.v, into build/paths/
 formats: packages
 	$(PYTHON) -m wireladder.verify.formats $(CASE)
 
@@ -98,7 +99,7 @@ signoff: setup
 
 # Reads the last signoff run as it stands in build/signoff/, never starts one
 report: packages
-	$(PYTHON) -m wireladder.verify.accuracy --config $(CONFIG) \
+	$(PYTHON) -m wireladder.reports.accuracy --config $(CONFIG) \
 	    --run "The figures come from the last \`signoff run $(CONFIG)\` in a tree at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports/accuracy.md' || echo ' with changes not committed'), read by \`make report\`."
 
 # ----------------------------------------------------------------------------
@@ -113,17 +114,42 @@ figures: packages
 	$(PYTHON) -m wireladder.verify.paper_figures
 
 cells-report: packages
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.cells_report
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.cells_report
 
 solver-report: packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.solver_report
+	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.solver_report
 
 fit-report: packages
-	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.verify.fit_report \
+	OMP_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.fit_report \
 	    --run "The figures come from \`make fit-report\` on the tree of commit $$(git rev-parse --short HEAD)."
+
+# Reads the paths bench's last results in build/benches/paths/, never starts a run
+paths-report: packages
+	$(PYTHON) -m wireladder.reports.paths
 
 bench-solver: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.solver.bench
+
+# ----------------------------------------------------------------------------
+# Spiral inductors
+# ----------------------------------------------------------------------------
+
+SPIRAL ?= sg13g2_inductor2
+
+# Stages 1 and 2 of one spiral case into build/SPIRAL/
+spiral: packages
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.spiral $(SPIRAL)
+
+# The klayout module of $PYTHON_EXE draws the kit's pcells
+spiral-fixtures:
+	@if [ -z "$$PYTHON_EXE" ]; then echo "PYTHON_EXE must name the python that holds the klayout module" >&2; exit 1; fi
+	for device in inductor2 inductor3; do \
+	    "$$PYTHON_EXE" wireladder/spiral/pcell.py $$device --out tests/fixtures/pcell_$$device.csv || exit 1; \
+	done
+
+spiral-report: packages
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.spiral \
+	    --run "Every figure below comes from \`make spiral-report\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- wireladder spirals tests/fixtures || echo ' with changes not committed'), one thread on one core."
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+from ..files import stage_entry
+from ..sources import write_solved
 from . import frequencies, tables
 from .cases import DEFAULT, CaseError, load_case
 from .difference import DifferenceError
@@ -47,10 +49,11 @@ def main(argv=None):
     tables.write(folder / "params.csv", case.names, grid, training,
                  {"R": impedance.resistance, "L": impedance.inductance,
                   "G": admittance.conductance, "C": admittance.capacitance})
+    write_solved(folder, case.path, folder / "params.csv")
     print(f"{case.name}: {grid.size} frequencies, shunt {middle - start:.2f} s, "
           f"series {end - middle:.2f} s of processor time, written to {folder}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(stage_entry(main, "solve"))

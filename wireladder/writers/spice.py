@@ -118,6 +118,14 @@ def ports(names):
     return [f"{net}_{end}" for net, _ in wired for end in ("near", "far")] + [GROUND]
 
 
+def port_rows(names):
+    rows = []
+    for net, _ in nets(names):
+        rows += [f"*   {net + '_near':<20} near end of conductor {net}",
+                 f"*   {net + '_far':<20} far end of conductor {net}"]
+    return rows + [f"*   {GROUND:<20} reference of every shunt branch and loop"]
+
+
 def render(cell, length, cells, notes):
     if not (isinstance(cells, int) and cells >= 1):
         raise LadderError(f"cell count {cells!r} is not a whole number of 1 or more")
@@ -128,11 +136,37 @@ def render(cell, length, cells, notes):
     body = []
     for k in range(1, cells + 1):
         body += cell_lines(cell, wired, k, cells, step)
+    source = (cell.get("sources") or {}).get("case") or {"path": "not recorded", "sha256": "not recorded"}
     template = Template((DECKS / "ladder.sp").read_text())
     return template.substitute(
         case=cell["case"], length_um=f"{length * 1e6:g}", cells=cells, step_um=f"{step * 1e6:g}",
+        case_file=source["path"], case_sha256=source["sha256"], port_rows="\n".join(port_rows(cell["names"])),
         subckt=subcircuit_name(cell["case"]), ports=" ".join(ports(cell["names"])),
         body="\n".join(body), **notes)
+
+
+# ----------------------------------------------------------------------------
+# Ports of a written ladder
+# ----------------------------------------------------------------------------
+
+def subcircuit(path):
+    """Name and ports of the one .subckt of a written ladder."""
+    path = Path(path)
+    if not path.is_file():
+        raise LadderError(f"ladder {path} is missing")
+    heads = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    if len(heads) != 1 or len(heads[0]) < 3:
+        raise LadderError(f"ladder {path} holds {len(heads)} .subckt lines, not one with ports")
+    return heads[0][1], heads[0][2:]
+
+
+def port_nodes(path, names):
+    """Near and far port of each net, in the order the ladder lists them."""
+    name, found = subcircuit(path)
+    expected = [f"{net}_{end}" for net in names for end in ("near", "far")] + [GROUND]
+    if found != expected:
+        raise LadderError(f"ladder {path}: ports {' '.join(found)} are not {' '.join(expected)}")
+    return name, found
 
 
 def write_ladder(path, text):

@@ -12,9 +12,13 @@ from pathlib import Path
 from ..characterise.publish import publish
 from ..solver import frequencies
 from ..solver.itf import read_itf
+from ..sources import mismatch, record
+from ..writers import spiral as writer
 from ..writers.touchstone import render_s2p
 from . import capacitance
 from .cases import DEFAULT, SpiralError, load_spiral
+from .fit import FitMiss, branch_words, choose, read_reference
+from .model import admittance, misses
 from .geometry import network, read_segments, write_segments
 from .solution import greatest, quality, series_inductance, series_resistance, solve
 
@@ -61,7 +65,7 @@ def field_stage(case, folder):
         shunt, note = None, str(pending)
     grid, training = frequencies.sweep()
     start = time.process_time()
-    solution = solve(net, case.filaments, grid, case.silicon_conductivity, shunt)
+    solution = solve(net, case.filaments, grid, case.silicon_conductivity, shunt, case.levels)
     seconds = time.process_time() - start
     memory = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
 
@@ -80,6 +84,9 @@ def field_stage(case, folder):
         "processor_s": seconds,
         "peak_memory_mib": memory,
         "frequencies": int(grid.size),
+        "levels": solution.levels or {"names": ["+".join(case.levels)],
+                                      "resistance_ohm": [[solution.dc_resistance]],
+                                      "inductance_h": [[solution.dc_inductance]]},
     }
     notes = [f"Field solution of {case.name} by wireladder.spiral stage 2, {solution.filaments} filaments.",
              ("RL network only: " if shunt is None else "") + note + "."]
@@ -90,26 +97,85 @@ def field_stage(case, folder):
     return summary
 
 
+# ----------------------------------------------------------------------------
+# Stage 3, fit
+# ----------------------------------------------------------------------------
+
+MODEL_FILES = ("spiral.json", "spiral.sp", "model.s2p")
+
+
+def fit_stage(case, folder):
+    # A miss leaves no model of an earlier run behind
+    for name in MODEL_FILES:
+        (folder / name).unlink(missing_ok=True)
+    grid, training, reference, summary = read_reference(folder)
+    model, tried = choose(grid, training, reference, summary)
+    chosen = tried[-1]
+    model = {"case": case.name, **model, "shunt": None,
+             "shunt_note": summary.get("shunt", "not recorded"),
+             "fit": {**chosen, "training_points": int(training.sum()), "tried": tried},
+             "reference": {"dc_inductance_h": summary["dc_inductance_h"],
+                           "dc_resistance_ohm": summary["dc_resistance_ohm"]},
+             "sources": {"case": record(case.path), "reference": record(folder / "reference.csv")}}
+    publish({folder / "spiral.json": json.dumps(model, indent=2) + "\n"})
+    return model
+
+
+# ----------------------------------------------------------------------------
+# Stage 4, spiral.sp and model.s2p
+# ----------------------------------------------------------------------------
+
+def write_stage(case, folder):
+    path = folder / "spiral.json"
+    if not path.is_file():
+        raise SpiralError(f"{path} does not exist, run stage 3 first")
+    model = json.loads(path.read_text())
+    for what, file in (("case file", case.path), ("reference", folder / "reference.csv")):
+        why = mismatch(model.get("sources", {}).get("case" if what == "case file" else "reference"), file, what)
+        if why:
+            raise SpiralError(f"{path} is stale, {why}; rerun stage 3")
+    broken = misses(model)
+    if broken:
+        raise SpiralError(f"{path}: {broken[0]}")
+    grid, _, _, _ = read_reference(folder)
+    notes = [f"RL-branch model of {case.name} by wireladder.spiral stage 4, "
+             f"{branch_words(model['fit']['branches'])}.",
+             "Written from spiral.json at the frequencies of reference.csv."]
+    publish({folder / "spiral.sp": writer.render(model),
+             folder / "model.s2p": render_s2p(grid, admittance(model, grid), notes)})
+    return model
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wireladder.spiral")
     parser.add_argument("case", nargs="?", default=DEFAULT)
     parser.add_argument("--build", default="build")
-    parser.add_argument("--stage", choices=("segments", "solve", "all"), default="all")
+    parser.add_argument("--stage", choices=("segments", "solve", "fit", "write", "field", "all"), default="all")
     args = parser.parse_args(argv)
     try:
         case = load_spiral(args.case)
         folder = Path(args.build) / case.name
-        if args.stage in ("segments", "all"):
+        if args.stage in ("segments", "field", "all"):
             net = geometry_stage(case, folder)
             print(f"{case.name}: {len(net.segments)} segments, {net.nodes} nodes, written to {folder}")
-        if args.stage in ("solve", "all"):
+        if args.stage in ("solve", "field", "all"):
             summary = field_stage(case, folder)
             print(f"{case.name}: DC {summary['dc_inductance_h'] * 1e12:.3f} pH, "
                   f"{summary['dc_resistance_ohm'] * 1e3:.1f} mohm, Q peak {summary['q_peak']:.2f} at "
                   f"{summary['q_peak_hz'] / 1e9:.3g} GHz, {summary['processor_s']:.1f} s of processor time, "
                   f"{summary['peak_memory_mib']:.0f} MiB peak, written to {folder}")
             print(f"{case.name}: {summary['shunt']}")
-    except (SpiralError, ValueError) as error:
+        if args.stage in ("fit", "all"):
+            model = fit_stage(case, folder)
+            print(f"{case.name}: {branch_words(model['fit']['branches'])}, training errors "
+                  f"L {model['fit']['l_pct']:.3f} % and R {model['fit']['r_pct']:.3f} %, written to {folder}")
+        if args.stage in ("write", "all"):
+            write_stage(case, folder)
+            print(f"{case.name}: spiral.sp and model.s2p written to {folder}")
+    except FitMiss as miss:
+        print(f"error: {args.case}: {miss}; no model written", file=sys.stderr)
+        return 1
+    except (SpiralError, writer.SpiralWriteError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

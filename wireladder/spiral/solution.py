@@ -158,6 +158,7 @@ class Solution:
     dc_resistance: float
     dc_inductance: float
     filaments:     int
+    levels:        dict | None = None
 
 
 def dc_values(network, f, inductance, nodes):
@@ -174,6 +175,39 @@ def dc_values(network, f, inductance, nodes):
     return potential[port_1] - potential[port_2], float(currents @ inductance @ currents)
 
 
+def level_split(network, f, inductance, levels):
+    # Each level gets a node of its own at port 1, so that direct current can
+    # enter one level alone. Port 2 is the reference, and whatever the levels
+    # share on the way there (vias, underpass) stays in every entry.
+    port_1, port_2 = network.ports
+    touching = [name for name in levels
+                if any(s.level == name and port_1 in s.nodes for s in network.segments)]
+    if len(touching) < 2:
+        return None
+    first = np.array([network.segments[k].nodes[0] for k in f.segment])
+    second = np.array([network.segments[k].nodes[1] for k in f.segment])
+    level = np.array([network.segments[k].level for k in f.segment])
+    for index, name in enumerate(touching):
+        own = network.nodes + index
+        first = np.where((level == name) & (first == port_1), own, first)
+        second = np.where((level == name) & (second == port_1), own, second)
+    size = network.nodes + len(touching)
+    nodes = np.zeros((size, f.count))
+    nodes[first, np.arange(f.count)] = 1.0
+    nodes[second, np.arange(f.count)] = -1.0
+    conductance = nodes @ np.diag(1.0 / f.resistance) @ nodes.T
+    inner = np.setdiff1d(np.arange(size), [port_1, port_2])
+    entries = network.nodes + np.arange(len(touching))
+    injection = np.zeros((size, len(touching)))
+    injection[entries, np.arange(len(touching))] = 1.0
+    potential = np.zeros((size, len(touching)))
+    potential[inner] = np.linalg.solve(conductance[np.ix_(inner, inner)], injection[inner])
+    currents = (nodes.T @ potential) / f.resistance[:, None]
+    return {"names": touching,
+            "resistance_ohm": potential[entries].tolist(),
+            "inductance_h": (currents.T @ inductance @ currents).tolist()}
+
+
 @dataclass(frozen=True)
 class CentreLines:
     filaments: Grid
@@ -186,12 +220,13 @@ def centre_lines(network):
     return CentreLines(single, size)
 
 
-def solve(network, counts, frequencies, conductivity, shunt=None):
+def solve(network, counts, frequencies, conductivity, shunt=None, levels=()):
     f = filaments(network, counts)
     lines = centre_lines(network)
     inductance = free_space(f)
     nodes = incidence(network, f)
     dc_resistance, dc_inductance = dc_values(network, f, inductance, nodes)
+    split = level_split(network, f, inductance, levels)
     result = np.zeros((len(frequencies), 2, 2), complex)
     for k, frequency in enumerate(frequencies):
         omega = 2 * np.pi * frequency
@@ -200,7 +235,7 @@ def solve(network, counts, frequencies, conductivity, shunt=None):
         if shunt is not None:
             nodal = nodal + shunt(omega)
         result[k] = reduce(nodal, network.ports)
-    return Solution(np.asarray(frequencies, float), result, dc_resistance, dc_inductance, f.count)
+    return Solution(np.asarray(frequencies, float), result, dc_resistance, dc_inductance, f.count, split)
 
 
 # ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ endif
 
 .PHONY: models line formats sample setup tools packages netlists test bench-char signoff report clean \
         solve figures solver-report fit-report bench-solver cells-report paths-report \
-        spiral spiral-fixtures spiral-report
+        spiral spiral-fixtures spiral-report spiral-figures
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -108,6 +108,7 @@ solve: packages
 figures: packages
 	$(MAKE) --no-print-directory line CASE=paper_pair
 	$(PYTHON) -m wireladder.verify.paper_figures
+	$(MAKE) --no-print-directory spiral-figures
 
 cells-report: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.cells_report
@@ -132,7 +133,7 @@ bench-solver: packages
 
 SPIRAL ?= sg13g2_inductor2
 
-# Stages 1 and 2 of one spiral case into build/SPIRAL/
+# Stages 1 to 4 of one spiral case into build/SPIRAL/
 spiral: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.spiral $(SPIRAL)
 
@@ -145,7 +146,11 @@ spiral-fixtures:
 
 spiral-report: packages
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.reports.spiral \
-	    --run "Every figure below comes from \`make spiral-report\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- wireladder spirals tests/fixtures || echo ' with changes not committed'), one thread on one core."
+	    --run "Every figure below comes from \`make spiral-report\` on the tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- wireladder spirals decks tests/fixtures || echo ' with changes not committed'), one thread on one core."
+
+# The spiral paper's figures 5 to 8 for sg13g2_stacked, into build/figures/
+spiral-figures: packages
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wireladder.spiral.figures sg13g2_stacked
 
 clean:
 	rm -rf build

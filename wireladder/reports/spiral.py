@@ -1,5 +1,5 @@
 # ============================================================================
-# spiral.py  Spiral field solution report in reports/spiral.md
+# spiral.py  Spiral field solution and model report
 # ============================================================================
 
 import argparse
@@ -9,7 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from wireladder.spiral.__main__ import fit_stage, write_stage
 from wireladder.spiral.cases import SpiralError, load_spiral
+from wireladder.spiral.check import held_out
+from wireladder.spiral.fit import FitMiss, branch_words
 from wireladder.spiral.geometry import modified_wheeler, network, outer_diameter
 from wireladder.spiral.solution import series_inductance, series_resistance, solve
 
@@ -35,7 +38,7 @@ def table(header, rows):
 def run_case(name, build):
     # One process per case, so that its peak memory is its own
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run([sys.executable, "-m", "wireladder.spiral", name, "--build", build],
+    done = subprocess.run([sys.executable, "-m", "wireladder.spiral", name, "--build", build, "--stage", "field"],
                           capture_output=True, text=True, env=environment)
     if done.returncode != 0:
         raise ReportError(f"stage run of {name} failed: {done.stderr.strip()}")
@@ -43,6 +46,18 @@ def run_case(name, build):
     if not path.is_file():
         raise ReportError(f"stage run of {name} wrote no {path}")
     return json.loads(path.read_text())
+
+
+def model_case(name, build):
+    # A case whose fit misses keeps its error in place of a model
+    case = load_spiral(name)
+    folder = Path(build) / name
+    try:
+        fit_stage(case, folder)
+    except FitMiss as miss:
+        return {"miss": str(miss)}
+    write_stage(case, folder)
+    return held_out(folder)
 
 
 def kit_estimates(case):
@@ -73,8 +88,59 @@ def grid_study(name):
 # Sections
 # ----------------------------------------------------------------------------
 
-def render(summaries, grid, run):
-    lines = ["# Spiral field solution report", "",
+def model_sections(models):
+    lines = ["", "## 5. RL-branch model", "",
+             "Each case is fitted by stage 3 of `wireladder.spiral` to -1 / Y21 of its field solution at the "
+             "41 training frequencies, with the least branch count from one to three that meets 2 % on L "
+             "and 5 % on R there. The table below gives the fitted elements of every level. The K of a "
+             "pair of levels couples their L0.", ""]
+    rows = []
+    for name, found in models:
+        if "miss" in found:
+            continue
+        model = found["model"]
+        coupling = {frozenset((p["first"], p["second"])): p["K"] for p in model["coupling"]}
+        for level in model["levels"]:
+            branches = ", ".join(f"{b['R']:.4g} ohm with {b['L'] * 1e12:.4g} pH" for b in level["branches"])
+            others = [f"{k:.4f}" for pair, k in coupling.items() if level["name"] in pair]
+            rows.append([name, level["name"], f"{level['L0'] * 1e12:.2f}", f"{level['R0']:.4g}", branches,
+                         ", ".join(others) or "none"])
+    lines += table(["case", "level", "L0 (pH)", "R0 (ohm)", "RL branches in parallel with R0", "K"], rows)
+
+    lines += ["", "The table below gives the worst errors of each fit, at the training frequencies that chose "
+              "the branch count and at the 60 held-out frequencies, which took no part in the fit. The "
+              "held-out figures are those that the `spiral` bench holds to 2 % and 5 %. The field solution "
+              "has no self-resonance yet, so they run over every held-out frequency up to 50 GHz rather "
+              "than up to 0.8 of the self-resonance.", ""]
+    rows = []
+    for name, found in models:
+        if "miss" in found:
+            rows.append([name, "no model", found["miss"], "", "", ""])
+            continue
+        fit = found["model"]["fit"]
+        (l_worst, l_at), (r_worst, r_at) = found["l"], found["r"]
+        rows.append([name, branch_words(fit["branches"]), f"{fit['l_pct']:.3f}", f"{fit['r_pct']:.3f}",
+                     f"{100 * l_worst:.3f} at {l_at / 1e9:.4g} GHz", f"{100 * r_worst:.3f} at {r_at / 1e9:.4g} GHz"])
+    lines += table(["case", "branches", "L training (%)", "R training (%)", "L held out (%)", "R held out (%)"],
+                   rows)
+
+    lines += ["", "## 6. Shunt part and feed-through capacitance", "",
+              "The shunt part of architecture 12.3 (Cox at each port, Rsub || Csub at each substrate node "
+              "and between the two, and the feed-through capacitance between the ports) is not fitted. The "
+              "field solution carries no capacitance until the layered 2-D shunt solver exists, so its "
+              "Y11 + Y21 is zero and holds nothing to fit. The written `spiral.sp` therefore holds the "
+              "series part alone, its substrate contact joins no element, and no feed-through capacitance "
+              "is reported. The model and the writer take the nine shunt elements once they are fitted, "
+              "which `tests/test_spiral_model.py` shows on test values of no spiral."]
+    misses = [name for name, found in models if "miss" in found]
+    if misses:
+        lines += ["", f"The fit of {', '.join(misses)} misses its rows, so no model is written for it and it "
+                  "stands in `signoff/pending` by name with its error."]
+    return lines
+
+
+def render(summaries, grid, run, models=()):
+    lines = ["# Spiral field solution and model report", "",
              "Generated by `wireladder/reports/spiral.py` through `make spiral-report`. Rerun the generator "
              "to change it.", "",
              "## 1. Run", "", run, "",
@@ -129,6 +195,8 @@ def render(summaries, grid, run):
             for k, f in enumerate(CHECKED)]
     lines += table(["f (GHz)", "R case (ohm)", "R fine (ohm)", "R error (%)", "L case (pH)", "L fine (pH)",
                     "L error (%)"], rows)
+    if models:
+        lines += model_sections(models)
     return "\n".join(lines) + "\n"
 
 
@@ -140,12 +208,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         summaries = [(name, run_case(name, args.build), load_spiral(name)) for name in CASES]
+        models = [(name, model_case(name, args.build)) for name in CASES]
         grid = grid_study(GRID_RUN)
     except (ReportError, SpiralError, OSError, KeyError, ValueError) as error:
         print(f"spiral report: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(render(summaries, grid, args.run))
+    Path(args.out).write_text(render(summaries, grid, args.run, models))
     print(f"wrote {args.out}")
     return 0
 

@@ -188,21 +188,27 @@ The reports below are each written by a generator that is committed with it, and
 | `reports/paths.md` | the coupling factors of every module, every path's OpenSTA and ngspice arrival in each neighbour case, the bench's figures and the formats read back |
 | `reports/accuracy.md` | per figure kind of architecture section 7, the count of points, the median and worst error with the point that set it and a text histogram on bins fixed at shares of the limit, from one signoff run |
 | `reports/characterisation.md` | the driver cells, as below |
-| `reports/spiral.md` | each spiral case's DC inductance and resistance beside the kit pcell's estimates, its greatest Q, the self-resonance and the cost of its field solution |
+| `reports/spiral.md` | each spiral case's DC inductance and resistance beside the kit pcell's estimates, its greatest Q, the self-resonance and the cost of its field solution, and the fitted RL-branch elements with their errors at training and held-out frequencies |
 
 `reports/characterisation.md` gives, for each cell, the kit-median and arcs errors, the number of side states and table points, the pin capacitance, leakage per state and internal energy against their second simulations, each beside its limit, and the session benchmark, and names its run. `doc/design_review.rst` states the failing case of each finding of the design reviews and names the test or run that shows its fix, or the part of the plan that will build it.
 
 ## 12. Spiral inductors
 
-The spiral half follows "A Simple Equivalent Circuit Model for CMOS Multi-Level Spiral Inductors", section II. Its reference is the project's own field solution of the drawn spiral, built in two stages that write to `build/CASE/`. The table below names them.
+The spiral half follows "A Simple Equivalent Circuit Model for CMOS Multi-Level Spiral Inductors", section II. Its reference is the project's own field solution of the drawn spiral, and a model of ideal R, L and K is fitted to it. Four stages write to `build/CASE/`, as the table below gives.
 
 | stage | command | output |
 |---|---|---|
 | 1 segments | `python3 -m wireladder.spiral CASE --stage segments` | `segments.csv` |
 | 2 field solution | `python3 -m wireladder.spiral CASE --stage solve` | `reference.csv`, `reference.s2p`, `summary.json` |
+| 3 fit | `python3 -m wireladder.spiral CASE --stage fit` | `spiral.json` |
+| 4 write | `python3 -m wireladder.spiral CASE --stage write` | `spiral.sp`, `model.s2p` |
 
-`make spiral SPIRAL=CASE` runs both, and `make spiral-report` runs every case and writes `reports/spiral.md`. The cases sit in `spirals/`. `sg13g2_inductor2` and `sg13g2_inductor3` take their outlines from the centre lines of the polygons that the kit's pcells draw at their default parameters. `wireladder/spiral/pcell.py` draws them with the klayout module of `$PYTHON_EXE`, and `make spiral-fixtures` writes them to `tests/fixtures/`. The two outermost pins are the ports, and the centre tap of `inductor3` is left open. `sg13g2_stacked` is a three-turn square spiral on TopMetal2 and TopMetal1 in shunt with a Metal5 underpass. Metal thickness, sheet resistance and height come from the kit's ITF through `wireladder/solver/itf.py`, and the substrate is 50 ohm-cm after the process specification, section 2.13.
+`--stage field` runs stages 1 and 2. `make spiral SPIRAL=CASE` runs all four, and `make spiral-report` runs every case and writes `reports/spiral.md`. The cases sit in `spirals/`. `sg13g2_inductor2` and `sg13g2_inductor3` take their outlines from the centre lines of the polygons that the kit's pcells draw at their default parameters. `wireladder/spiral/pcell.py` draws them with the klayout module of `$PYTHON_EXE`, and `make spiral-fixtures` writes them to `tests/fixtures/`. The two outermost pins are the ports, and the centre tap of `inductor3` is left open. `sg13g2_stacked` is a three-turn square spiral on TopMetal2 and TopMetal1 in shunt with a Metal5 underpass. Metal thickness, sheet resistance and height come from the kit's ITF through `wireladder/solver/itf.py`, and the substrate is 50 ohm-cm after the process specification, section 2.13.
 
 Each segment is divided into filaments graded towards its edges, with the counts in the case file. Parallel filaments couple by the Hoer and Love form for rectangular bars, filaments at 45 degrees by the closed form for inclined filaments, and perpendicular ones not at all. The lossy silicon adds a complex image at depth h + 2 / sqrt(j w mu0 sigma). Nodal analysis of the whole network gives the two-port Y at the 41 training and 60 held-out frequencies, and L, R and Q follow the spiral paper's eqs 1 to 3.
 
-The solution runs as an RL network. Segment capacitances come from the layered 2-D shunt solver of architecture 3.5, which is not built yet, so no capacitance enters the solution and the self-resonance is not computed. `wireladder/spiral/capacitance.py` takes that solver's per-unit-length values when it exists. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`, as are stages 3 and 4, the fitted model and its writers.
+The solution runs as an RL network. Segment capacitances come from the layered 2-D shunt solver of architecture 3.5, which is not built yet, so no capacitance enters the solution and the self-resonance is not computed. `wireladder/spiral/capacitance.py` takes that solver's per-unit-length values when it exists. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`.
+
+Each level of the model is L0 in series with R0, and one to three RL branches stand in parallel with R0. The levels stand in shunt between the ports, and K couples the L0 of each pair of levels. Stage 3 fits the elements to -1 / Y21 at the 41 training frequencies by bounded least squares on their logarithms, with K a logistic function, so every element is positive and every K lies in (0, 1) by construction. The branch count is the least that meets 2 % on L and 5 % on R at the training frequencies. -1 / Y21 does not decide how two levels in shunt share the current, so stage 2 also solves each level fed alone at DC, and stage 3 pulls the levels' DC resistance and inductance softly towards that split. A case that no count fits writes no model and stage 3 exits 1 with its error.
+
+`spiral.sp` holds one subcircuit with the ports `port1`, `port2` and `substrate`, and `model.s2p` is the model's two-port at the reference's 101 frequencies, Touchstone version 1 at 50 ohm. The shunt part of architecture 12.3 (Cox, Rsub and Csub, the feed-through capacitance) is written when present but is not fitted, since the RL field solution holds no capacitance. Each case's `spiral` bench holds L and R at the 60 held-out frequencies to 2 % and 5 %, and the S of `spiral.sp` in ngspice to the model's own two-port within 0.01. `make spiral-figures`, also run by `make figures`, draws the spiral paper's figures 5 to 8 for `sg13g2_stacked` into `build/figures/`.

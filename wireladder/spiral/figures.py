@@ -73,13 +73,8 @@ def draw(case, folder, out):
         axis.set_xlabel("frequency (GHz)")
         axis.set_ylabel(label)
         axis.grid(True, which="both", alpha=0.3)
-    grid_axes[0, 0].legend(fontsize=8)
     figure.suptitle(f"{case} at 50 ohm, spiral paper figure 7", fontsize=10)
-    figure.tight_layout()
-    path = out / "spiral_fig7_s.png"
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-    written.append(path)
+    save(figure, grid_axes[0, 0], "fig7_s")
     return written
 
 

@@ -209,6 +209,6 @@ Each segment is divided into filaments graded towards its edges, with the counts
 
 The solution runs as an RL network. Segment capacitances come from the layered 2-D shunt solver of architecture 3.5, which is not built yet, so no capacitance enters the solution and the self-resonance is not computed. `wireladder/spiral/capacitance.py` takes that solver's per-unit-length values when it exists. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`.
 
-Each level of the model is L0 in series with R0, and one to three RL branches stand in parallel with R0. The levels stand in shunt between the ports, and K couples the L0 of each pair of levels. Stage 3 fits the elements to -1 / Y21 at the 41 training frequencies by bounded least squares on their logarithms, with K a logistic function, so every element is positive and every K lies in (0, 1) by construction. The branch count is the least that meets 2 % on L and 5 % on R at the training frequencies. -1 / Y21 does not decide how two levels in shunt share the current, so stage 2 also solves each level fed alone at DC, and stage 3 pulls the levels' DC resistance and inductance softly towards that split. A case that no count fits writes no model and stage 3 exits 1 with its error.
+Each level of the model is L0 in series with R0, and one to three RL branches stand in parallel with R0. The levels stand in shunt between the ports, and K couples the L0 of each pair of levels. Stage 3 fits the elements to -1 / Y21 at the 41 training frequencies by least squares on their logarithms, with K a logistic function, so every element is positive and every K lies in (0, 1) by construction. The branch count is the least that meets 2 % on L and 5 % on R at the training frequencies. -1 / Y21 does not decide how two levels in shunt share the current, so stage 2 also solves each level fed alone at DC, and stage 3 pulls the levels' DC resistance and inductance softly towards that split. A case that no count fits writes no model and stage 3 exits 1 with its error.
 
-`spiral.sp` holds one subcircuit with the ports `port1`, `port2` and `substrate`, and `model.s2p` is the model's two-port at the reference's 101 frequencies, Touchstone version 1 at 50 ohm. The shunt part of architecture 12.3 (Cox, Rsub and Csub, the feed-through capacitance) is written when present but is not fitted, since the RL field solution holds no capacitance. Each case's `spiral` bench holds L and R at the 60 held-out frequencies to 2 % and 5 %, and the S of `spiral.sp` in ngspice to the model's own two-port within 0.01. `make spiral-figures`, also run by `make figures`, draws the spiral paper's figures 5 to 8 for `sg13g2_stacked` into `build/figures/`.
+`spiral.sp` holds one subcircuit with the ports `port1`, `port2` and `substrate`, and `model.s2p` is the model's two-port at the reference's 101 frequencies, Touchstone version 1 at 50 ohm. The shunt part of architecture 12.3 (Cox, Rsub and Csub, the feed-through capacitance) is written when present but is not fitted, since the RL field solution holds no capacitance. Each case's `spiral` bench holds L and R at the 60 held-out frequencies to 2 % and 5 %, and the S of `spiral.sp` in ngspice to the model's own two-port within 0.01. `make spiral-figures`, also run by `make figures`, draws the spiral paper's figures 5 to 8 for `sg13g2_stacked` into `build/figures/`. `doc/spiral.rst` gives the model, its files, rows and results.

@@ -235,7 +235,8 @@ def solve(network, counts, frequencies, conductivity, shunt=None, levels=()):
         if shunt is not None:
             nodal = nodal + shunt(omega)
         result[k] = reduce(nodal, network.ports)
-    return Solution(np.asarray(frequencies, float), result, dc_resistance, dc_inductance, f.count, split)
+    return Solution(np.asarray(frequencies, float), result, dc_resistance, dc_inductance, f.count,
+                    split)
 
 
 # ----------------------------------------------------------------------------

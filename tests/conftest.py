@@ -38,6 +38,21 @@ def edge_fits():
 
 
 @pytest.fixture(scope="session")
+def series_fits():
+    # The same for the series extensions, each two more finite-difference solves
+    from wireladder.solver.cases import load_case
+    from wireladder.solver.edges import series_fit
+    fits = {}
+
+    def fitted(name):
+        if name not in fits:
+            fits[name] = series_fit(load_case(name))
+        return fits[name]
+
+    return fitted
+
+
+@pytest.fixture(scope="session")
 def paper_pair_line(tmp_path_factory):
     # Stages 1 to 3 of paper_pair once per session, into a folder of its own
     from wireladder.cascade import build

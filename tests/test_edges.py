@@ -96,10 +96,10 @@ def test_zero_thickness_needs_no_fit(tmp_path):
     case = load_case("paper_fig3_pair")
     outcome, status = edges.extensions(case, tmp_path)
     assert status == "fitted"
-    assert outcome.extensions == ((0.0, 0.0), (0.0, 0.0))
+    assert outcome.shunt.extensions == outcome.series.extensions == ((0.0, 0.0), (0.0, 0.0))
     data = json.loads((tmp_path / "paper_fig3_pair" / "edges.json").read_text())
     assert "zero thickness" in data["note"]
-    assert data["extensions_m"] == [[0.0, 0.0], [0.0, 0.0]]
+    assert data["extensions_m"] == data["series_extensions_m"] == [[0.0, 0.0], [0.0, 0.0]]
 
 
 # ----------------------------------------------------------------------------
@@ -107,9 +107,10 @@ def test_zero_thickness_needs_no_fit(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture
-def cached(tmp_path, edge_fits, monkeypatch):
+def cached(tmp_path, edge_fits, series_fits, monkeypatch):
     # The fit is taken from the session, so these tests see the cache alone
     monkeypatch.setattr(edges, "fit", lambda case, **_: edge_fits(case.name))
+    monkeypatch.setattr(edges, "series_fit", lambda case, **_: series_fits(case.name))
     case = load_case()
     outcome, status = edges.extensions(case, tmp_path)
     assert status == "fitted"
@@ -120,10 +121,13 @@ def test_cache_is_reused(tmp_path, cached):
     case, path, outcome = cached
     again, status = edges.extensions(case, tmp_path)
     assert status == "reused"
-    assert again.extensions == outcome.extensions
+    assert again.shunt.extensions == outcome.shunt.extensions
+    assert again.series.extensions == outcome.series.extensions
+    assert again.shunt.extensions != again.series.extensions
 
 
-@pytest.mark.parametrize("change", ["text", "truncated", "extension", "residual", "names", "count"])
+@pytest.mark.parametrize("change", ["text", "truncated", "extension", "residual", "names", "count",
+                                    "series extension", "series residual", "series count", "format"])
 def test_garbled_cache_is_refitted(tmp_path, cached, change):
     case, path, outcome = cached
     text = path.read_text()
@@ -141,11 +145,22 @@ def test_garbled_cache_is_refitted(tmp_path, cached, change):
             data["conductors"] = ["victim", "aggressor"]
         elif change == "count":
             data["extensions_m"] = data["extensions_m"][:1]
+        elif change == "series extension":
+            data["series_extensions_m"][1][0] = -1e-7
+        elif change == "series residual":
+            data["series_residual"] = 1.01 * edges.SERIES
+        elif change == "series count":
+            del data["series_extensions_m"]
+        elif change == "format":
+            data["format"] = 1
         path.write_text(json.dumps(data))
     again, status = edges.extensions(case, tmp_path)
     assert status == "refitted, the file was garbled"
-    assert again.extensions == outcome.extensions
-    assert json.loads(path.read_text())["extensions_m"] == [list(p) for p in outcome.extensions]
+    assert again.shunt.extensions == outcome.shunt.extensions
+    assert again.series.extensions == outcome.series.extensions
+    written = json.loads(path.read_text())
+    assert written["extensions_m"] == [list(p) for p in outcome.shunt.extensions]
+    assert written["series_extensions_m"] == [list(p) for p in outcome.series.extensions]
 
 
 def test_changed_case_file_is_refitted(tmp_path, cached, monkeypatch):
@@ -184,10 +199,12 @@ def test_missing_difference_result_fails(reference):
         fit(case, reference=reference)
 
 
-def test_failed_fit_stops_the_command_line(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("side", ["fit", "series_fit"])
+def test_failed_fit_stops_the_command_line(tmp_path, monkeypatch, capsys, edge_fits, side):
     def refuse(case, **_):
         raise EdgeError(f"{case.name}: edge fit leaves a residual of 1.234 %, above the 1 % bound")
-    monkeypatch.setattr(edges, "fit", refuse)
+    monkeypatch.setattr(edges, "fit", lambda case, **_: edge_fits(case.name))
+    monkeypatch.setattr(edges, side, refuse)
     assert main(["paper_pair", "--build", str(tmp_path)]) == 1
     assert "residual of 1.234 %" in capsys.readouterr().err
     assert not (tmp_path / "paper_pair" / "params.csv").exists()

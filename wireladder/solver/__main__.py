@@ -30,15 +30,17 @@ def main(argv=None):
     except (EdgeError, DifferenceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    widened = ", ".join(f"{name} {left * 1e6:.4f} / {right * 1e6:.4f} um"
-                        for name, (left, right) in zip(case.names, edges.extensions))
-    print(f"{case.name}: edge extensions {status}, {widened}, residual {100 * edges.residual:.3f} %")
+    for side, outcome in (("shunt", edges.shunt), ("series", edges.series)):
+        widened = ", ".join(f"{name} {left * 1e6:.4f} / {right * 1e6:.4f} um"
+                            for name, (left, right) in zip(case.names, outcome.extensions))
+        print(f"{case.name}: {side} edge extensions {status}, {widened}, "
+              f"residual {100 * outcome.residual:.3f} %")
     grid, training = frequencies.sweep()
 
     start = time.process_time()
-    admittance = shunt(case, grid, extensions=edges.extensions)
+    admittance = shunt(case, grid, extensions=edges.shunt.extensions)
     middle = time.process_time()
-    impedance = series(case, grid, extensions=edges.extensions)
+    impedance = series(case, grid, extensions=edges.series.extensions)
     end = time.process_time()
 
     folder = Path(args.build) / case.name

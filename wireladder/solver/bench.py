@@ -35,8 +35,8 @@ def main(argv=None):
     count = grid.size
 
     # Spectral sweeps, each from an empty Galerkin cache
-    shunt_seconds = timed(lambda: shunt(case, grid, extensions=edges.extensions))
-    series_seconds = timed(lambda: series(case, grid, extensions=edges.extensions))
+    shunt_seconds = timed(lambda: shunt(case, grid, extensions=edges.shunt.extensions))
+    series_seconds = timed(lambda: series(case, grid, extensions=edges.series.extensions))
 
     # Finite-difference points over the case's own silicon
     layers, strips = cross_section(case, CONDUCTOR)

@@ -307,10 +307,7 @@ def labels(layers, strips, enclosure, x, y, scale):
     return label.ravel()
 
 
-def charge_matrix(layers, strips, enclosure, frequency, x, y, scale):
-    label = labels(layers, strips, enclosure, x, y, scale)
-    matrix = operator(x, y, cell_permittivity(layers, y, frequency))
-    count = len(strips)
+def terminal_matrix(matrix, label, count):
     free = np.flatnonzero(label == 0)
     fixed = np.flatnonzero(label > 0)
     owner = sparse.csc_matrix((np.ones(len(fixed)), (fixed, label[fixed] - 1)), shape=(len(label), count))
@@ -321,7 +318,13 @@ def charge_matrix(layers, strips, enclosure, frequency, x, y, scale):
     potential = -factors.solve(drive)
     charge = (owner[fixed].T @ (matrix[fixed][:, fixed] @ owner[fixed])).toarray()
     charge = charge + owner[fixed].T @ (matrix[fixed][:, free] @ potential)
-    return np.asarray(charge, dtype=complex), len(label)
+    return np.asarray(charge, dtype=complex)
+
+
+def charge_matrix(layers, strips, enclosure, frequency, x, y, scale):
+    label = labels(layers, strips, enclosure, x, y, scale)
+    matrix = operator(x, y, cell_permittivity(layers, y, frequency))
+    return terminal_matrix(matrix, label, len(strips)), len(label)
 
 
 # ----------------------------------------------------------------------------
@@ -346,29 +349,41 @@ def extrapolate(coarse, middle, fine):
     return value, error, order
 
 
-def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None):
+def prepared(layers, strips, refinements, enclosure):
     layers = check_layers(layers)
     strips = check_strips(strips)
-    check_frequency(frequency, layers)
     if not isinstance(refinements, int) or refinements < 2:
         raise DifferenceError(f"refinements is {refinements!r}; Richardson extrapolation needs at least 2")
     surface = sum(layer.thickness for layer in layers)
     enclosure = enclosure or default_enclosure(layers, strips)
     check_enclosure(enclosure, strips, surface)
-    x, y, scale = base_grid(layers, strips, enclosure)
+    return layers, strips, enclosure
 
+
+def refined(layers, strips, enclosure, refinements, assemble):
+    # One terminal matrix per grid, each spacing halved from the grid before
+    x, y, scale = base_grid(layers, strips, enclosure)
     levels, nodes = [], []
     for level in range(refinements + 1):
-        charge, count = charge_matrix(layers, strips, enclosure, frequency,
-                                      halve(x, level), halve(y, level), scale)
-        levels.append(charge)
+        matrix, count = assemble(halve(x, level), halve(y, level), scale)
+        levels.append(matrix)
         nodes.append(count)
+    return levels, nodes
 
+
+def extrapolate_complex(levels):
     coarse, middle, fine = levels[-3:]
     real = extrapolate(coarse.real, middle.real, fine.real)
     imaginary = extrapolate(coarse.imag, middle.imag, fine.imag)
-    return Solution(float(frequency), real[0] + 1j * imaginary[0], real[1] + 1j * imaginary[1],
-                    real[2], imaginary[2], tuple(levels), tuple(nodes))
+    return real[0] + 1j * imaginary[0], real[1] + 1j * imaginary[1], real[2], imaginary[2]
+
+
+def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None):
+    layers, strips, enclosure = prepared(layers, strips, refinements, enclosure)
+    check_frequency(frequency, layers)
+    levels, nodes = refined(layers, strips, enclosure, refinements,
+                            lambda x, y, scale: charge_matrix(layers, strips, enclosure, frequency, x, y, scale))
+    return Solution(float(frequency), *extrapolate_complex(levels), tuple(levels), tuple(nodes))
 
 
 def admittance(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None):

@@ -11,16 +11,20 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
+from scipy.constants import epsilon_0, mu_0
 
 from ..files import write_atomically
 from . import difference
+from .series import air_inductance
 from .shunt import CONDUCTOR, DIELECTRIC, static_capacitance
 
-RESIDUAL = 0.01       # largest relative error a fit may leave
+RESIDUAL = 0.01       # largest relative error a shunt fit may leave
+SERIES   = 0.02       # the same for a series fit, the bound of the R and L rows
 FILE     = "edges.json"
-FORMAT   = 1
+FORMAT   = 2
 LIMITS   = (CONDUCTOR, DIELECTRIC)
+PLANES   = ("bottom", "top")        # ground plane at the silicon's bottom and top
 SOURCES  = ("spectral.py", "shunt.py", "series.py", "difference.py", "edges.py")
 HERE     = Path(__file__).resolve().parent
 
@@ -51,32 +55,42 @@ class Fit:
         return tuple(f / r - 1.0 for f, r in zip(self.fitted, self.reference))
 
 
+@dataclass(frozen=True)
+class Edges:
+    shunt:  Fit
+    series: Fit
+
+
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
 
-def labels(count):
-    own = [f"C{i + 1}{i + 1}" for i in range(count)]
-    mutual = [f"Cm{i + 1}{j + 1}" for i in range(count) for j in range(i + 1, count)]
-    return tuple(f"{limit} {name}" for limit in LIMITS for name in own + mutual)
+def labels(count, limits=LIMITS, symbol="C", mutual_symbol="Cm"):
+    own = [f"{symbol}{i + 1}{i + 1}" for i in range(count)]
+    mutual = [f"{mutual_symbol}{i + 1}{j + 1}" for i in range(count) for j in range(i + 1, count)]
+    return tuple(f"{limit} {name}" for limit in limits for name in own + mutual)
 
 
-def entries(matrix):
-    # Self terms of the Maxwell matrix, then the coupling capacitances Cm = -C_ij
+def series_labels(count):
+    return labels(count, PLANES, "L", "L")
+
+
+def entries(matrix, sign=-1.0):
+    # Self terms, then the coupling terms: Cm = -C_ij of the Maxwell matrix, or L_ij
     count = matrix.shape[0]
     own = [matrix[i, i] for i in range(count)]
-    mutual = [-matrix[i, j] for i in range(count) for j in range(i + 1, count)]
+    mutual = [sign * matrix[i, j] for i in range(count) for j in range(i + 1, count)]
     return own + mutual
 
 
-def vector(matrices):
-    return np.array([value for limit in LIMITS for value in entries(np.asarray(matrices[limit]))])
+def vector(matrices, limits=LIMITS, sign=-1.0):
+    return np.array([value for limit in limits for value in entries(np.asarray(matrices[limit]), sign)])
 
 
-def checked(reference, count):
+def checked(reference, count, limits=LIMITS, sign=-1.0, quantity="capacitance"):
     if not isinstance(reference, dict):
         raise EdgeError("finite-difference reference is not a table of static limits")
-    for limit in LIMITS:
+    for limit in limits:
         if limit not in reference or reference[limit] is None:
             raise EdgeError(f"finite-difference result of the '{limit}' limit is missing")
         matrix = np.asarray(reference[limit], dtype=float)
@@ -85,9 +99,9 @@ def checked(reference, count):
                             f"not {count} x {count}")
         if not np.all(np.isfinite(matrix)):
             raise EdgeError(f"finite-difference result of the '{limit}' limit is not finite")
-    values = vector(reference)
+    values = vector(reference, limits, sign)
     if not np.all(values > 0.0):
-        raise EdgeError("finite-difference result holds a self or coupling capacitance that is not above zero")
+        raise EdgeError(f"finite-difference result holds a self or coupling {quantity} that is not above zero")
     return values
 
 
@@ -111,6 +125,27 @@ def solved(layers, strips, frequency, refinements):
 
 def static_solutions(case, refinements=difference.REFINEMENTS):
     return {limit: solved(*cross_section(case, limit), 0.0, refinements) for limit in LIMITS}
+
+
+def depth(case, plane):
+    stack = case.stack
+    if plane == "bottom":
+        return stack.oxide_thickness + stack.silicon_thickness
+    if plane == "top":
+        return stack.oxide_thickness
+    raise ValueError(f"ground plane '{plane}' is neither 'bottom' nor 'top'")
+
+
+def air_solutions(case, refinements=difference.REFINEMENTS):
+    strips = tuple(difference.Strip(c.left, c.width, c.thickness) for c in case.conductors)
+    return {plane: solved((difference.Layer(depth(case, plane), 1.0),), strips, 0.0, refinements)
+            for plane in PLANES}
+
+
+def air_inductances(case, refinements=difference.REFINEMENTS):
+    # mu0 eps0 C_air^-1 of the thick strips, architecture 3.3
+    return {plane: mu_0 * epsilon_0 * np.linalg.inv(solution.capacitance)
+            for plane, solution in air_solutions(case, refinements).items()}
 
 
 # ----------------------------------------------------------------------------
@@ -153,14 +188,7 @@ def slots(case, single):
     return sides, parameters
 
 
-def fit(case, reference=None, single=False, limit=RESIDUAL, refinements=difference.REFINEMENTS):
-    count = len(case.conductors)
-    if all(c.thickness == 0.0 for c in case.conductors):
-        return Fit(tuple((0.0, 0.0) for _ in range(count)), 0.0, note=ZERO_NOTE)
-    if reference is None:
-        reference = {k: s.capacitance for k, s in static_solutions(case, refinements).items()}
-    target = checked(reference, count)
-
+def fitted(case, target, model, names, single, limit, largest, what):
     sides, parameters = slots(case, single)
     upper = bounds(case)
     top = np.full(parameters, np.inf)
@@ -176,31 +204,71 @@ def fit(case, reference=None, single=False, limit=RESIDUAL, refinements=differen
         values = x * scale
         return [tuple(0.0 if s is None else float(values[s]) for s in pair) for pair in sides]
 
-    def model(x):
-        pairs = unpack(x)
-        return vector({name: static_capacitance(case, name, pairs) for name in LIMITS})
+    def errors(x):
+        return model(unpack(x)) / target - 1.0
 
     start = np.minimum(np.full(top.size, START), 0.5 * top)
-    result = least_squares(lambda x: model(x) / target - 1.0, start, bounds=(np.zeros(top.size), top),
-                           x_scale=np.full(top.size, START), xtol=1e-12, ftol=1e-12, gtol=1e-12,
-                           max_nfev=200)
-    fitted = model(result.x)
-    errors = fitted / target - 1.0
-    outcome = Fit(tuple(unpack(result.x)), float(np.max(np.abs(errors))), labels(count),
-                  tuple(float(v) for v in target), tuple(float(v) for v in fitted), single)
+    floor = np.zeros(top.size)
+    result = least_squares(errors, start, bounds=(floor, top), x_scale=np.full(top.size, START),
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+    best = result.x
+    if largest:
+        # Least largest error, from the least-squares point
+        search = minimize(lambda x: float(np.max(np.abs(errors(x)))), best, method="Nelder-Mead",
+                          bounds=list(zip(floor, top)),
+                          options={"xatol": 1e-7, "fatol": 1e-9, "maxfev": 2000})
+        if search.fun < np.max(np.abs(errors(best))):
+            best = search.x
+    values = model(unpack(best))
+    misses = values / target - 1.0
+    outcome = Fit(tuple(unpack(best)), float(np.max(np.abs(misses))), names,
+                  tuple(float(v) for v in target), tuple(float(v) for v in values), single)
     if limit is not None and not outcome.residual <= limit:
-        worst = int(np.argmax(np.abs(errors)))
-        raise EdgeError(f"{case.name}: edge fit leaves a residual of {100 * outcome.residual:.3f} %, "
+        worst = int(np.argmax(np.abs(misses)))
+        raise EdgeError(f"{case.name}: {what} leaves a residual of {100 * outcome.residual:.3f} %, "
                         f"above the {100 * limit:g} % bound ({outcome.labels[worst]} "
-                        f"{100 * errors[worst]:+.3f} %)")
+                        f"{100 * misses[worst]:+.3f} %)")
     return outcome
+
+
+def zero_fit(case):
+    return Fit(tuple((0.0, 0.0) for _ in case.conductors), 0.0, note=ZERO_NOTE)
+
+
+def fit(case, reference=None, single=False, limit=RESIDUAL, refinements=difference.REFINEMENTS):
+    count = len(case.conductors)
+    if all(c.thickness == 0.0 for c in case.conductors):
+        return zero_fit(case)
+    if reference is None:
+        reference = {k: s.capacitance for k, s in static_solutions(case, refinements).items()}
+    target = checked(reference, count)
+
+    def model(pairs):
+        return vector({name: static_capacitance(case, name, pairs) for name in LIMITS})
+
+    return fitted(case, target, model, labels(count), single, limit, False, "edge fit")
+
+
+def series_fit(case, reference=None, limit=SERIES, refinements=difference.REFINEMENTS):
+    # Every R and L row is a worst-entry bound, so the fit seeks the least
+    # largest error over the six targets rather than the least squares.
+    count = len(case.conductors)
+    if all(c.thickness == 0.0 for c in case.conductors):
+        return zero_fit(case)
+    if reference is None:
+        reference = air_inductances(case, refinements)
+    target = checked(reference, count, PLANES, 1.0, "inductance")
+
+    def model(pairs):
+        return vector({plane: air_inductance(case, depth(case, plane), pairs) for plane in PLANES}, PLANES, 1.0)
+
+    return fitted(case, target, model, series_labels(count), False, limit, True, "series edge fit")
 
 
 def single_width(case, reference=None, refinements=difference.REFINEMENTS):
     # Design review R13 form, one symmetric widening per conductor. Returns
     # the least-squares fit and the least largest error that a Nelder-Mead
     # search finds from it, with its widening a side.
-    from scipy.optimize import minimize
     if reference is None:
         reference = {k: s.capacitance for k, s in static_solutions(case, refinements).items()}
     target = checked(reference, len(case.conductors))
@@ -230,22 +298,39 @@ def key(case, refinements=difference.REFINEMENTS):
     return digest.hexdigest()
 
 
+def targets(outcome, unit):
+    return [{"target": label, f"difference_{unit}": target, f"spectral_{unit}": value,
+             "error": value / target - 1.0}
+            for label, target, value in zip(outcome.labels, outcome.reference, outcome.fitted)]
+
+
 def record(case, outcome, stamp, refinements):
-    data = {
-        "format":        FORMAT,
-        "key":           stamp,
-        "case":          case.name,
-        "conductors":    list(case.names),
-        "refinements":   refinements,
-        "extensions_m":  [list(pair) for pair in outcome.extensions],
-        "residual":      outcome.residual,
-        "note":          outcome.note,
-        "targets":       [],
+    return {
+        "format":               FORMAT,
+        "key":                  stamp,
+        "case":                 case.name,
+        "conductors":           list(case.names),
+        "refinements":          refinements,
+        "extensions_m":         [list(pair) for pair in outcome.shunt.extensions],
+        "residual":             outcome.shunt.residual,
+        "series_extensions_m":  [list(pair) for pair in outcome.series.extensions],
+        "series_residual":      outcome.series.residual,
+        "note":                 outcome.shunt.note,
+        "targets":              targets(outcome.shunt, "F_per_m"),
+        "series_targets":       targets(outcome.series, "H_per_m"),
     }
-    for label, target, value in zip(outcome.labels, outcome.reference, outcome.fitted):
-        data["targets"].append({"target": label, "difference_F_per_m": target,
-                                "spectral_F_per_m": value, "error": value / target - 1.0})
-    return data
+
+
+def read_pairs(pairs, count):
+    if not isinstance(pairs, list) or len(pairs) != count:
+        return None
+    extensions = []
+    for pair in pairs:
+        if not (isinstance(pair, list) and len(pair) == 2
+                and all(isinstance(v, float) and math.isfinite(v) and v >= 0.0 for v in pair)):
+            return None
+        extensions.append(tuple(pair))
+    return tuple(extensions)
 
 
 def read(path, case, stamp):
@@ -260,20 +345,17 @@ def read(path, case, stamp):
         return None, "garbled"
     if data.get("key") != stamp:
         return None, "stale"
-    pairs, residual = data.get("extensions_m"), data.get("residual")
     if data.get("case") != case.name or data.get("conductors") != list(case.names):
         return None, "garbled"
-    if not isinstance(pairs, list) or len(pairs) != len(case.conductors):
-        return None, "garbled"
-    extensions = []
-    for pair in pairs:
-        if not (isinstance(pair, list) and len(pair) == 2
-                and all(isinstance(v, float) and math.isfinite(v) and v >= 0.0 for v in pair)):
+    note = str(data.get("note", ""))
+    fits = []
+    for prefix, bound in (("", RESIDUAL), ("series_", SERIES)):
+        pairs = read_pairs(data.get(f"{prefix}extensions_m"), len(case.conductors))
+        residual = data.get(f"{prefix}residual")
+        if pairs is None or not (isinstance(residual, float) and 0.0 <= residual <= bound):
             return None, "garbled"
-        extensions.append(tuple(pair))
-    if not (isinstance(residual, float) and 0.0 <= residual <= RESIDUAL):
-        return None, "garbled"
-    return Fit(tuple(extensions), residual, note=str(data.get("note", ""))), "reused"
+        fits.append(Fit(pairs, residual, note=note))
+    return Edges(*fits), "reused"
 
 
 def write(path, data):
@@ -286,6 +368,6 @@ def extensions(case, build="build", refinements=difference.REFINEMENTS):
     outcome, status = read(path, case, stamp)
     if outcome is not None:
         return outcome, status
-    outcome = fit(case, refinements=refinements)
+    outcome = Edges(fit(case, refinements=refinements), series_fit(case, refinements=refinements))
     write(path, record(case, outcome, stamp, refinements))
     return outcome, "fitted" if status == "absent" else f"refitted, the file was {status}"

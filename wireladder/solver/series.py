@@ -5,10 +5,10 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.constants import mu_0
+from scipy.constants import epsilon_0, mu_0
 
 from .frequencies import check
-from .shunt import conductivity
+from .shunt import air_capacitance, conductivity
 from .spectral import galerkin, strips
 
 
@@ -57,3 +57,8 @@ def series(case, frequencies, extensions=None, counts=None):
     impedance = 1j * omega[:, None, None] * complex_inductance
     impedance += np.diag([c.dc_resistance for c in case.conductors])[None]
     return Series(frequencies, impedance.real, impedance.imag / omega[:, None, None])
+
+
+def air_inductance(case, depth, extensions=None, counts=None):
+    # Perfect conductors in a uniform medium, architecture 3.3
+    return mu_0 * epsilon_0 * np.linalg.inv(air_capacitance(case, depth, extensions, counts))

@@ -48,7 +48,8 @@ class Row:
 # Entry errors
 # ----------------------------------------------------------------------------
 
-def errors(quantity, values, reference):
+def errors(quantity, values, reference, scale=None):
+    # Each entry against its own value, or against a given scale of the same sign
     if reference is None:
         raise ComparisonError(f"finite-difference {quantity} is missing")
     values = np.asarray(values, dtype=float)
@@ -57,13 +58,14 @@ def errors(quantity, values, reference):
         raise ComparisonError(f"{quantity} matrices of shape {values.shape} and {reference.shape} do not match")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(reference))):
         raise ComparisonError(f"a {quantity} entry is not finite")
+    scale = reference if scale is None else np.asarray(scale, dtype=float)
     result = {}
     count = values.shape[0]
     for i in range(count):
         for j in range(i, count):
-            if reference[i, j] == 0.0:
+            if scale[i, j] == 0.0 or not np.isfinite(scale[i, j]):
                 raise ComparisonError(f"finite-difference {quantity}{i + 1}{j + 1} is zero")
-            result[f"{quantity}{i + 1}{j + 1}"] = values[i, j] / reference[i, j] - 1.0
+            result[f"{quantity}{i + 1}{j + 1}"] = (values[i, j] - reference[i, j]) / scale[i, j]
     return result
 
 

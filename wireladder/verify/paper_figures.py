@@ -53,7 +53,7 @@ class FigureError(Exception):
 
 def widened(name, build):
     case = load_case(name)
-    return case, extensions(case, build)[0].extensions
+    return case, extensions(case, build)[0]
 
 
 def with_conductivity(case, value):
@@ -63,8 +63,8 @@ def with_conductivity(case, value):
 def phase_squared(case, frequency, edges):
     # (beta / k0)^2 of the single line, beta = Im sqrt(Z Y)
     omega = 2 * np.pi * frequency
-    admittance = shunt(case, [frequency], extensions=edges)
-    impedance = series(case, [frequency], extensions=edges)
+    admittance = shunt(case, [frequency], extensions=edges.shunt.extensions)
+    impedance = series(case, [frequency], extensions=edges.series.extensions)
     z = impedance.resistance[0, 0, 0] + 1j * omega * impedance.inductance[0, 0, 0]
     y = admittance.conductance[0, 0, 0] + 1j * omega * admittance.capacitance[0, 0, 0]
     return float((np.sqrt(z * y).imag * light / omega) ** 2)
@@ -82,7 +82,8 @@ def sweep(name, build, grid=None):
     case, edges = widened(name, build)
     if grid is None:
         grid, _ = frequencies.sweep()
-    return case, shunt(case, grid, extensions=edges), series(case, grid, extensions=edges)
+    return (case, shunt(case, grid, extensions=edges.shunt.extensions),
+            series(case, grid, extensions=edges.series.extensions))
 
 
 def entries(matrices, mutual_sign=1.0):

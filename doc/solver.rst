@@ -12,7 +12,7 @@ The solver gives the per-unit-length matrices R, L, G and C of strips on the oxi
 
 The charge of the shunt side and the current of the series side are expanded on each strip in T_n(u) / sqrt(1 - u^2), whose transforms are Bessel functions J_n. Galerkin testing uses the same functions. The integral over alpha runs on one Gauss-Legendre panel from zero, logarithmic panels up to 1 / span, and uniform panels up to the tail onset, where the Bessel argument at the narrowest strip reaches ``tail_argument``. Beyond the onset both kernels equal K / alpha to within exp(-2 alpha h_oxide), and the tail is integrated in closed form from the Hankel expansion of J_m J_n to second order, with sine and cosine integrals. The frequency-free part of each Galerkin matrix is built once per geometry, so a frequency costs one matrix product and one small solve.
 
-Strips have zero thickness in the spectral domain. The thickness of a real strip enters through two edge extensions per conductor, which widen the strip on its left and right (section 5). Both sides use the same widened strips.
+Strips have zero thickness in the spectral domain. The thickness of a real strip enters through two edge extensions per conductor, which widen the strip on its left and right. Each side has extensions of its own, the shunt side fitted to capacitance (section 5) and the series side to inductance (section 6), because a strip widened to match its capacitance overstates its inductance.
 
 The shunt side solves for the potential with the silicon's complex permittivity eps_si - j sigma / (w eps0). The matrix C + G / jw is the charge on each strip for a unit potential on one strip. The series side uses the Green's function of eqs 7 and 8, mu0 / (alpha + alpha_1 p). Eq 8 as printed agrees with its derivation from the continuity of A and dA/dy at the oxide-silicon interface and A = 0 on the ground plane. With the total current of each conductor fixed and the flux constant on each strip, L + R / jw is flux over current. The metal's DC resistance rho / (w t) is then added to the diagonal.
 
@@ -69,7 +69,7 @@ The training grid holds 41 points spaced logarithmically from 1 MHz to 50 GHz. T
 4. Outputs
 ----------
 
-``python3 -m wireladder.solver CASE`` (default ``paper_pair``, or ``make solve CASE=...``) first reads or fits the edge extensions of the case (section 5) and then writes two files under ``build/CASE/``, one row a frequency, rising. The table below lists their columns.
+``python3 -m wireladder.solver CASE`` (default ``paper_pair``, or ``make solve CASE=...``) first reads or fits the shunt and series edge extensions of the case (sections 5 and 6) and then writes two files under ``build/CASE/``, one row a frequency, rising. The table below lists their columns.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The training grid holds 41 points spaced logarithmically from 1 MHz to 50 GHz. T
    * - ``Q_A_B_UNIT``
      - entry of matrix Q between conductors A and B, for each pair with A not after B in the case file. Q is R (``ohm_per_m``), L (``H_per_m``), G (``S_per_m``) or C (``F_per_m``)
 
-``shunt.csv`` holds G and C. ``params.csv`` holds R, L, G and C. C is the Maxwell matrix, so its off-diagonal entry is the negative of the coupling capacitance Cm. ``wireladder.solver.tables.read`` reads either file back and fails on a missing column, a field that is not a number, an unknown set or frequencies that do not rise. A case whose edge fit fails writes neither file and the command returns 1 with the residual named.
+``shunt.csv`` holds G and C. ``params.csv`` holds R, L, G and C. C is the Maxwell matrix, so its off-diagonal entry is the negative of the coupling capacitance Cm. ``wireladder.solver.tables.read`` reads either file back and fails on a missing column, a field that is not a number, an unknown set or frequencies that do not rise. G and C come from the strips widened by the shunt extensions, R and L from those widened by the series extensions. A case whose shunt or series edge fit fails writes neither file and the command returns 1 with the residual named.
 
 5. Edge extensions
 ------------------
@@ -93,7 +93,7 @@ Each conductor of nonzero thickness gets a left and a right extension in metres,
 
 A common shift of all strips changes no capacitance. When every conductor is thick, the two outermost sides therefore share one parameter, so that the widened group keeps the centre of the drawn one. A pair thus has three free numbers for its six targets, and a single strip one number for its two. Each extension lies between zero and the conductor's thickness, and a side facing a neighbour takes at most 0.45 of the gap. The fit starts from a quarter of the thickness on each side. A conductor of zero thickness keeps zero extensions. A case whose conductors all have zero thickness makes no fit and no finite-difference run, and its file says so.
 
-The fit is written to ``build/CASE/edges.json`` and reused while its key matches. The key is a SHA-256 hash of the case file's text, the solver counts, the finite-difference refinement count and the source of ``spectral.py``, ``shunt.py``, ``series.py``, ``difference.py`` and ``edges.py``. A file with another key, the wrong case or conductor names, a missing or non-numeric extension, a negative extension, or a residual above 1 % is refitted and rewritten, never used. The table below lists its keys.
+The shunt and series fits are written together to ``build/CASE/edges.json`` and reused while its key matches. The key is a SHA-256 hash of the case file's text, the solver counts, the finite-difference refinement count and the source of ``spectral.py``, ``shunt.py``, ``series.py``, ``difference.py`` and ``edges.py``. A file of another format or key, the wrong case or conductor names, a missing or non-numeric extension, a negative extension, a shunt residual above 1 % or a series residual above 2 % is refitted and rewritten, never used. The table below lists its keys.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ The fit is written to ``build/CASE/edges.json`` and reused while its key matches
    * - key
      - content
    * - ``format``, ``key``
-     - file format 1 and the hash above
+     - file format 2 and the hash above
    * - ``case``, ``conductors``
      - case name and conductor names in case order
    * - ``refinements``
@@ -111,14 +111,42 @@ The fit is written to ``build/CASE/edges.json`` and reused while its key matches
      - one (left, right) pair in metres per conductor, in case order
    * - ``residual``
      - largest relative error over the targets
+   * - ``series_extensions_m``, ``series_residual``
+     - the same for the series extensions of section 6
    * - ``note``
      - text, set where no fit was made
    * - ``targets``
      - per target its name, finite-difference and spectral value in F/m, and relative error
+   * - ``series_targets``
+     - the same for the series targets, in H/m
 
-The series side uses the same extensions. The inductance of perfect conductors in a uniform medium is mu0 eps0 C_air^-1, and ``reports/solver.md``, section 4, compares that inductance of the drawn and the widened strips of ``paper_pair`` with the finite-difference C_air of the thick strips. The widened strips come nearer to the thick ones in every self term, for the ground plane at the silicon's bottom and at its top, while the mutual term moves away from them with the ground plane at the bottom. One geometry for both sides also keeps the identities of architecture section 3.3 exact for the strips that the command line solves, and the identity tests run on the drawn and on the widened strips. The extensions are fitted to dielectric-loaded capacitance, not to C_air, so the inductance of thick strips keeps an error that no check in this release holds. The metal's DC resistance uses the drawn width and thickness.
+The metal's DC resistance uses the drawn width and thickness.
 
-6. Interfaces
+6. Series extensions and the eddy-current solver
+------------------------------------------------
+
+The series side widens each conductor by two extensions of its own, fitted by ``wireladder.solver.edges.series_fit`` to mu0 eps0 C_air^-1 of the real thick strips, with C_air from the finite-difference Laplace solver, once with the ground plane at the silicon's bottom and once at its top. These are the two static limits of the silicon (architecture 3.1 and 3.3). Each limit gives L11, L22 and L12, so a pair has six targets for the same three free numbers as the shunt fit, with the same bounds. The model is ``air_inductance``, mu0 eps0 times the inverse of the spectral C_air of the widened strips. The fit starts from least squares over the relative errors and then seeks the least largest error by a bounded Nelder-Mead search from that point, because every R and L row bounds its worst entry. A series fit whose residual exceeds 2 %, the bound of the R and L rows, is an ``EdgeError`` that names the residual and the worst target. ``reports/solver.md``, section 8, gives the extensions and the residuals.
+
+``wireladder.solver.eddy`` is the second simulation for R and L (architecture 3.4). It solves the magneto-quasistatic equation for A_z on the graded grid of the Laplace solver ``wireladder.solver.difference``, whose grid, strip labels, five-point operator, reduction to the conductors and Richardson extrapolation it reuses. Every conductor is a perfect conductor of its real rectangular shape at one A_z. The silicon carries the eddy current -j w sigma A_z as a diagonal term over each node's share of the silicon area. A_z is zero on the ground plane, on a layer of infinite conductivity and on the box. The terminal matrix maps A_z to the total current of each conductor, and its inverse is L + R / jw. The metal's DC resistance rho / (w t) is added to the diagonal, as on the spectral side. Each entry of L + R / jw is extrapolated over the last three of four grids, and its error is the size of the Richardson correction. At frequency 0 the solver gives mu0 eps0 C_air^-1 of the Laplace solver on the same grid to 1e-9, so the fit's targets are its two static limits.
+
+The table below lists the calls of the eddy-current solver. Layers and strips are those of the Laplace solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - call
+     - result
+   * - ``eddy.solve(layers, strips, frequency, refinements=3, enclosure=None, metal=None)``
+     - ``Solution`` with ``inductance``, ``resistance``, their Richardson errors, ``levels`` and ``nodes``. ``metal`` is one DC resistance per strip in ohm/m
+   * - ``eddy.case_solution(case, frequency, refinements=3, enclosure=None)``
+     - the same for a line case, with its silicon and metal
+   * - ``python -m wireladder.solver.eddy CASE.toml [--refinements N]``
+     - every run of a Laplace-solver case file, printed
+
+A negative or non-finite frequency and a metal list of the wrong length or with a negative or non-finite value are ``DifferenceError`` items that name the input, as are the geometry errors of the Laplace solver.
+
+7. Interfaces
 -------------
 
 The table below lists the calls of the solver. ``extensions`` is one (left, right) pair in metres per conductor, in case order, that widens each strip outwards. It defaults to zero, and a pair that leaves a strip no width or makes two strips meet is a ``GeometryError``. ``counts`` replaces the case's ``[solver]`` counts.
@@ -139,31 +167,41 @@ The table below lists the calls of the solver. ``extensions`` is one (left, righ
      - C_air (n, n) with every dielectric removed and the ground plane ``depth`` metres below the strips
    * - ``series(case, frequencies, extensions=None, counts=None)``
      - ``Series`` with ``frequencies``, ``resistance`` and ``inductance``, each of shape (frequencies, n, n)
+   * - ``air_inductance(case, depth, extensions=None, counts=None)``
+     - mu0 eps0 C_air^-1 (n, n) of the widened strips
    * - ``edges.extensions(case, build="build")``
-     - the ``Fit`` of the case from ``build/CASE/edges.json``, fitted and written where absent, stale or garbled, and a status text
+     - ``Edges`` with the ``shunt`` and ``series`` ``Fit`` of the case from ``build/CASE/edges.json``, fitted and written where absent, stale or garbled, and a status text
    * - ``edges.fit(case, reference=None, single=False, limit=0.01)``
      - ``Fit`` with ``extensions``, ``residual``, ``labels``, ``reference``, ``fitted`` and ``errors``, against the finite-difference matrices or a given ``reference`` of both limits. ``single`` fits one symmetric widening per conductor, and ``limit=None`` returns a fit past the bound
+   * - ``edges.series_fit(case, reference=None, limit=0.02)``
+     - ``Fit`` of the series extensions, against the finite-difference air inductance of both ground planes or a given ``reference``
    * - ``edges.single_width(case)``
      - the single-width least-squares fit and the least largest error that a Nelder-Mead search finds from it
 
-7. Checks
+8. Checks
 ---------
 
 ``tests/test_solver.py`` and ``tests/test_line_cases.py`` hold the solver's checks. They compare the series side with the air capacitance in both identities of architecture section 3.3, the coupled air capacitance with a space-domain moment method on cosine-spaced pulses, the microstrip's C with the closed form of Hammerstad and Jensen, its DC resistance with rho / (w t), its low-frequency inductance with a strip over a ground plane, and C and G of a 400 um plate with the series of oxide and lossy silicon. They also double the panel and basis counts at 50 GHz, and test the symmetry and definiteness of every matrix, the monotone R and L of the substrate skin effect, and the statements of the interconnect paper on its figures 2 and 3.
 
 ``tests/test_edges.py`` holds the checks of the thickness. It holds the edge-fit residual of every thick case below 1 %, a made-up target below the bare strips that must stop with its residual named, a reachable target recovered to 1e-10 m, a shifted pair fitted to its centred twin, and the single equivalent width of design review R13, whose least largest error must exceed 2 %. It compares C and G of every entry with the finite-difference solver within 2 % at 0.3, 3 and 30 GHz over 50 ohm-cm silicon and G at 1, 10 and 50 GHz over 0.01 ohm-cm silicon, none of which the edge fit uses. The comparison function is tested with made-up matrices just inside and just past 2 % in both senses, with the worst entry in both orders, and with a missing, misshapen, non-finite or zero reference. Garbled, truncated, stale and inconsistent cache files must be refitted, and a missing finite-difference limit must fail. The finite-difference solves are shared by one fit per case for the whole session, at the default three refinements.
 
-8. Figures, report and benchmark
+``tests/test_edges.py`` also holds the series fit. Its residual must lie within 2 % on every thick case, a reachable target must be recovered to 1e-9 m, a target above the drawn strips must stop with its residual named, the same fit must pass just above its reached residual and fail just below it, and its largest error may not exceed that of the least-squares point. A missing, misshapen, non-finite or non-positive air inductance must fail, and so must a cache file whose series part is garbled.
+
+``tests/test_eddy.py`` holds the eddy-current solver and the R and L rows, on grids one refinement coarser than the default so that the file runs in about a minute. The solver must agree with the spectral side on the zero-thickness ``paper_fig3_pair`` within 0.5 % on every entry at 1, 10 and 50 GHz, give mu0 h / w within 1 % for a 2 mm strip 1 um over its ground plane at DC, give mu0 eps0 C_air^-1 of the Laplace solver on every grid in both static limits, and move no entry by more than 0.2 % when its box is doubled at 1 MHz and 50 GHz. A missing or garbled case file, a broken line case and bad inputs must fail. The rows compare R and L of every entry of the spectral side with the series extensions against it within 2 % at 1, 10 and 50 GHz on ``paper_pair`` and ``paper_pair_50ohmcm``, with R12 against 1 % of sqrt(R11 R22) where that is larger. The comparison function is tested just inside and just past 2 % above and below the R12 floor in both signs, with the worst entry in both orders, and with a missing or bad reference.
+
+9. Figures, report and benchmark
 --------------------------------
 
-``make figures`` draws figures 2, 3, 6, 7, 10 and 11 of the interconnect paper from the solver, and figures 12 and 13 from the ladder (``doc/benches.rst``), into ``build/figures/`` as PNG files, each with the edge extensions of its case (``wireladder/verify/paper_figures.py``). Figures 6, 7, 10 and 11 draw the fitted model dashed beside the solver, from the cell that ``python3 -m wireladder.synth`` writes for the case. ``make solver-report`` writes ``reports/solver.md`` with the extensions, the single-width figure, the series-side comparison, the C and G comparison, the figures' values at 1, 10 and 50 GHz and the paper's statements, and names the commit it ran at. ``make bench-solver`` times one sweep of ``paper_pair`` on the 101 frequencies for each side, in processor seconds from an empty Galerkin cache, and the finite-difference solver at 1 MHz, 1 GHz and 50 GHz, scaled to the same sweep. It is a benchmark and holds no limit.
+``make figures`` draws figures 2, 3, 6, 7, 10 and 11 of the interconnect paper from the solver, and figures 12 and 13 from the ladder (``doc/benches.rst``), into ``build/figures/`` as PNG files, each with the edge extensions of its case (``wireladder/verify/paper_figures.py``). Figures 6, 7, 10 and 11 draw the fitted model dashed beside the solver, from the cell that ``python3 -m wireladder.synth`` writes for the case. ``make solver-report`` writes ``reports/solver.md`` with the extensions, the single-width figure, the series-side comparison, the C and G comparison, the figures' values at 1, 10 and 50 GHz, the paper's statements, and in its section 8 the series extensions, the checks of the eddy-current solver and its R and L comparison on the default grids, and names the commit it ran at. ``make bench-solver`` times one sweep of ``paper_pair`` on the 101 frequencies for each side, in processor seconds from an empty Galerkin cache, and the finite-difference solver at 1 MHz, 1 GHz and 50 GHz, scaled to the same sweep. It is a benchmark and holds no limit.
 
-9. Special cases and limits
----------------------------
+10. Special cases and limits
+----------------------------
 
 Strips have zero thickness in the spectral domain, and the edge extensions stand in for the thickness. The current on each strip carries the edge weight at every frequency, although a resistive strip at low frequency carries an even current, and the metal's own resistance is its DC value without skin effect.
 
-The edge fit holds the static limits only. At frequencies between them the widened strips are compared with the finite-difference solver by the rows of section 7 alone, and G over 0.01 ohm-cm silicon lies nearest the 2 % bound there.
+The edge fit holds the static limits only. At frequencies between them the widened strips are compared with the finite-difference solver by the rows of section 8 alone, and G over 0.01 ohm-cm silicon lies nearest the 2 % bound there.
+
+The series fit too holds the static limits only, and six targets for three numbers leave a residual of about 1.7 % on ``paper_pair``. Over 50 ohm-cm silicon the series side holds every R and L entry within 2 % of the eddy-current solver. Over 0.01 ohm-cm silicon L12 misses at 1, 10 and 50 GHz and R12 at 50 GHz. Between the two static limits the thick strips and the widened ones part by more than the fit's residual, and the cause has not been studied apart. These rows are listed misses under ``plan:solver:thick_inductance``, and ``reports/solver.md``, section 8, gives every entry with the run that made it. The two-sheet form of architecture 3.1 is the planned remedy. The shunt extensions, used on the series side before, left L22 about 8.5 % high at 1 GHz.
 
 The closed-form tail keeps the Hankel expansion to second order. Between two different strips it errs by up to 1.6e-4 of the largest tail entry at orders 5 and 5 of a six-function test basis, which a test lists as a miss. Moving the tail onset four times further out changes no entry of R, L, G or C of ``paper_pair`` or ``paper_fig3_pair`` at 50 GHz by more than 1e-6 of the largest entry of its matrix, which a test holds.
 

@@ -11,6 +11,7 @@ from wireladder.solver import edges
 from wireladder.solver.__main__ import main
 from wireladder.solver.cases import load_case
 from wireladder.solver.edges import EdgeError, fit
+from wireladder.solver.series import air_inductance
 from wireladder.solver.shunt import CONDUCTOR, DIELECTRIC, static_capacitance
 from wireladder.verify import admittance
 from wireladder.verify.admittance import ComparisonError
@@ -90,6 +91,83 @@ def test_single_equivalent_width_misses(edge_fits):
     assert least > 0.02
     assert squares.residual > least - 1e-9
     assert edge_fits("paper_pair").residual < least / 2
+
+
+# ----------------------------------------------------------------------------
+# Series extensions
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["paper_pair", "paper_microstrip", "paper_fig2_single"])
+def test_series_fit_within_its_bound(series_fits, name):
+    outcome = series_fits(name)
+    print(f"\n{name}: series residual {100 * outcome.residual:.3f} %, extensions "
+          + ", ".join(f"{1e6 * a:.4f} / {1e6 * b:.4f} um" for a, b in outcome.extensions)
+          + ", " + ", ".join(f"{k} {100 * e:+.3f} %" for k, e in zip(outcome.labels, outcome.errors)))
+    assert outcome.residual <= edges.SERIES
+    assert max(abs(e) for e in outcome.errors) == pytest.approx(outcome.residual, rel=1e-6, abs=0)
+    assert all(a > 0.0 and b > 0.0 for a, b in outcome.extensions)
+
+
+def test_series_fit_reproduces_its_targets(series_fits):
+    case = load_case()
+    outcome = series_fits("paper_pair")
+    reference = edges.air_inductances(case)
+    for plane in edges.PLANES:
+        ours = air_inductance(case, edges.depth(case, plane), outcome.extensions)
+        assert np.max(np.abs(ours / reference[plane] - 1)) <= outcome.residual + 1e-9
+
+
+def test_series_fit_no_worse_than_least_squares(series_fits):
+    # The largest error is what the R and L rows bound, so the fit may not
+    # leave it above the least-squares point it starts from
+    case = load_case()
+    reference = edges.air_inductances(case)
+    target = edges.vector(reference, edges.PLANES, 1.0)
+    squares = edges.fitted(case, target, lambda pairs: edges.vector(
+        {p: air_inductance(case, edges.depth(case, p), pairs) for p in edges.PLANES}, edges.PLANES, 1.0),
+        edges.series_labels(2), False, None, False, "least squares")
+    print(f"\nleast squares {100 * squares.residual:.3f} %, least largest error "
+          f"{100 * series_fits('paper_pair').residual:.3f} %")
+    assert series_fits("paper_pair").residual <= squares.residual
+
+
+def test_series_target_just_reached_passes():
+    case = load_case()
+    widened = [(0.4e-6, 0.6e-6), (0.55e-6, 0.4e-6)]
+    target = {p: air_inductance(case, edges.depth(case, p), widened) for p in edges.PLANES}
+    outcome = edges.series_fit(case, reference=target)
+    assert outcome.residual < 1e-5
+    assert np.allclose(outcome.extensions, widened, atol=1e-9)
+
+
+def test_series_fit_just_past_its_bound_fails(series_fits):
+    case = load_case("paper_microstrip")
+    reached = series_fits("paper_microstrip").residual
+    reference = edges.air_inductances(case)
+    assert edges.series_fit(case, reference=reference, limit=reached * 1.001).residual == pytest.approx(reached)
+    with pytest.raises(EdgeError, match=r"paper_microstrip: series edge fit leaves a residual of 1\.\d{3} %"):
+        edges.series_fit(case, reference=reference, limit=reached * 0.999)
+
+
+def test_unreachable_series_target_names_its_residual():
+    # Extensions only widen, and wider strips carry less inductance
+    case = load_case()
+    target = {p: 1.3 * air_inductance(case, edges.depth(case, p)) for p in edges.PLANES}
+    with pytest.raises(EdgeError, match=r"paper_pair: series edge fit leaves a residual of \d+\.\d{3} %"):
+        edges.series_fit(case, reference=target)
+
+
+@pytest.mark.parametrize("reference", [
+    {"bottom": np.eye(2) * 1e-6},
+    {"bottom": np.eye(2) * 1e-6, "top": None},
+    {"bottom": np.eye(2) * 1e-6, "top": np.eye(3) * 1e-6},
+    {"bottom": np.eye(2) * 1e-6, "top": np.full((2, 2), np.nan)},
+    {"bottom": np.eye(2) * 1e-6, "top": -np.ones((2, 2)) * 1e-6},
+    "1.3 1.4 1.0",
+])
+def test_missing_air_inductance_fails(reference):
+    with pytest.raises(EdgeError):
+        edges.series_fit(load_case(), reference=reference)
 
 
 def test_zero_thickness_needs_no_fit(tmp_path):

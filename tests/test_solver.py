@@ -92,20 +92,20 @@ def test_later_tail_moves_nothing(name):
 # Identities of architecture 3.3
 # ----------------------------------------------------------------------------
 
-# The command line widens both sides by the fitted edge extensions, so the
-# identities hold for the drawn strips and for the widened ones.
-WIDTHS = ["drawn", "fitted"]
+# The command line widens the series side by its own extensions, so the
+# identities hold for the drawn strips and for those.
+WIDTHS = ["drawn", "series"]
 
 
-def widening(edge_fits, width):
-    return None if width == "drawn" else edge_fits("paper_pair").extensions
+def widening(series_fits, width):
+    return None if width == "drawn" else series_fits("paper_pair").extensions
 
 
 @pytest.mark.parametrize("width", WIDTHS)
-def test_lossless_silicon_inductance_from_air_capacitance(edge_fits, width):
+def test_lossless_silicon_inductance_from_air_capacitance(series_fits, width):
     case = load_case()
     stack = case.stack
-    extensions = widening(edge_fits, width)
+    extensions = widening(series_fits, width)
     impedance = series(with_conductivity(case, 0.0), [1e9], extensions=extensions)
     reference = mu_0 * epsilon_0 * np.linalg.inv(
         air_capacitance(case, stack.oxide_thickness + stack.silicon_thickness, extensions=extensions))
@@ -114,9 +114,9 @@ def test_lossless_silicon_inductance_from_air_capacitance(edge_fits, width):
 
 
 @pytest.mark.parametrize("width", WIDTHS)
-def test_conducting_silicon_inductance_from_air_capacitance(edge_fits, width):
+def test_conducting_silicon_inductance_from_air_capacitance(series_fits, width):
     case = load_case()
-    extensions = widening(edge_fits, width)
+    extensions = widening(series_fits, width)
     impedance = series(with_conductivity(case, 1e12), [50e9], extensions=extensions)
     reference = mu_0 * epsilon_0 * np.linalg.inv(
         air_capacitance(case, case.stack.oxide_thickness, extensions=extensions))
@@ -127,12 +127,12 @@ def test_conducting_silicon_inductance_from_air_capacitance(edge_fits, width):
     assert abs(resistance[0, 1]) < 0.005 * np.sqrt(metal[0] * metal[1])
 
 
-def test_fitted_extensions_move_the_inductance(edge_fits):
+def test_fitted_extensions_move_the_inductance(series_fits):
     # The identity tests above must not pass through two unwidened sides
     case = load_case()
     drawn = series(case, [1e9]).inductance[0]
-    widened = series(case, [1e9], extensions=edge_fits("paper_pair").extensions).inductance[0]
-    assert np.all(np.diag(widened) < 0.99 * np.diag(drawn))
+    widened = series(case, [1e9], extensions=series_fits("paper_pair").extensions).inductance[0]
+    assert np.all(np.diag(widened) < 0.97 * np.diag(drawn))
 
 
 def test_air_capacitance_depends_on_depth():
@@ -401,7 +401,7 @@ def test_unknown_static_limit_fails():
 # Files
 # ----------------------------------------------------------------------------
 
-def test_command_line_writes_both_files(tmp_path, edge_fits):
+def test_command_line_writes_both_files(tmp_path, edge_fits, series_fits):
     assert main(["paper_pair", "--build", str(tmp_path)]) == 0
     case = load_case()
     names = case.names
@@ -413,7 +413,9 @@ def test_command_line_writes_both_files(tmp_path, edge_fits):
     assert np.array_equal(shunt_matrices["C"], matrices["C"])
     extensions = edge_fits("paper_pair").extensions
     assert np.allclose(matrices["C"][:1], shunt(case, grid[:1], extensions=extensions).capacitance, rtol=1e-9)
-    assert np.allclose(matrices["L"][:1], series(case, grid[:1], extensions=extensions).inductance, rtol=1e-9)
+    widened = series_fits("paper_pair").extensions
+    assert np.allclose(matrices["L"][:1], series(case, grid[:1], extensions=widened).inductance, rtol=1e-9)
+    assert not np.allclose(matrices["L"][:1], series(case, grid[:1], extensions=extensions).inductance, rtol=1e-2)
     assert (tmp_path / "paper_pair" / "edges.json").is_file()
 
 

@@ -10,10 +10,12 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import epsilon_0, mu_0
 
-from wireladder.solver import difference, edges
+from wireladder.solver import difference, eddy, edges
 from wireladder.solver.cases import load_case
+from wireladder.solver.series import air_inductance, series
 from wireladder.solver.shunt import air_capacitance
-from wireladder.verify import admittance, figures
+from wireladder.verify import admittance, impedance
+from wireladder.verify import paper_figures as figures
 
 COMMAND = "PYTHONPATH=. OMP_NUM_THREADS=1 python3 -m wireladder.verify.solver_report"
 TABLED  = (1e9, 10e9, 50e9)
@@ -81,7 +83,7 @@ def section_single(squares, least, widths):
             + " um a side. Design review R13 gave about 2.3 % at best, from unextrapolated figures.", ""]
 
 
-def section_series(case, fit):
+def section_series(case, fit, series_fit):
     stack = case.stack
     rows = []
     strips = tuple(difference.Strip(c.left, c.width, c.thickness) for c in case.conductors)
@@ -89,7 +91,8 @@ def section_series(case, fit):
                           (stack.oxide_thickness, "silicon a conductor")):
         thick = edges.solved((difference.Layer(depth, 1.0),), strips, 0.0, difference.REFINEMENTS).capacitance
         reference = mu_0 * epsilon_0 * np.linalg.inv(thick)
-        for label, extensions in (("drawn", None), ("widened", fit.extensions)):
+        for label, extensions in (("drawn", None), ("widened", fit.extensions),
+                                  ("series extensions", series_fit.extensions)):
             ours = mu_0 * epsilon_0 * np.linalg.inv(air_capacitance(case, depth, extensions=extensions))
             error = ours / reference - 1
             rows.append([f"{depth * 1e6:g} um ({regime})", label,
@@ -97,9 +100,10 @@ def section_series(case, fit):
                          f"{100 * error[0, 1]:+.2f} %"])
     lines = ["## 4. Thickness on the series side", "",
              "The inductance of perfect conductors in a uniform medium is mu0 eps0 C_air^-1 (architecture "
-             "3.3). The table below compares that inductance of paper_pair's strips, drawn and widened by "
-             "the fitted extensions, with the same expression from the finite-difference C_air of the "
-             "1 um thick strips, for a ground plane at the silicon's bottom and at its top.", ""]
+             "3.3). The table below compares that inductance of paper_pair's strips, drawn, widened by "
+             "the shunt extensions and widened by the series extensions of section 8, with the same "
+             "expression from the finite-difference C_air of the 1 um thick strips, for a ground plane at "
+             "the silicon's bottom and at its top.", ""]
     lines += table(["ground plane", "strips", "L11", "L22", "L12"], rows)
     return lines + [""]
 
@@ -194,11 +198,151 @@ def section_statements(build, sweep_two):
 
 
 # ----------------------------------------------------------------------------
+# Series extensions and the eddy-current solver
+# ----------------------------------------------------------------------------
+
+def percent(value):
+    return f"{100 * value:+.3f} %"
+
+
+def series_extension_lines(fits, series_fits):
+    lines = ["### 8.1 Series extensions", "",
+             "The series side widens each conductor by extensions of its own, fitted to mu0 eps0 C_air^-1 "
+             "of the thick strips, with C_air from the finite-difference Laplace solver, once with the ground "
+             "plane at the silicon's bottom and once at its top (architecture 3.1). The fit starts from least "
+             "squares over the relative errors and then seeks the least largest error by a bounded "
+             "Nelder-Mead search, since every R and L row bounds the worst entry. The bound on the residual "
+             "is 2 %, the bound of those rows. The table below gives both sets of extensions.", ""]
+    rows = []
+    for name in THICK:
+        case = load_case(name)
+        for conductor, shunt_pair, series_pair in zip(case.conductors, fits[name].extensions,
+                                                      series_fits[name].extensions):
+            rows.append([name, conductor.name, f"{conductor.width * 1e6:g} x {conductor.thickness * 1e6:g}",
+                         f"{shunt_pair[0] * 1e6:.4f} / {shunt_pair[1] * 1e6:.4f}",
+                         f"{series_pair[0] * 1e6:.4f} / {series_pair[1] * 1e6:.4f}",
+                         f"{100 * series_fits[name].residual:.3f} %"])
+    lines += table(["case", "conductor", "w x t (um)", "shunt, left / right (um)", "series, left / right (um)",
+                    "series residual"], rows)
+    case = load_case("paper_pair")
+    squares = edges.fitted(case, edges.vector(edges.air_inductances(case), edges.PLANES, 1.0),
+                           lambda pairs: edges.vector({p: air_inductance(case, edges.depth(case, p), pairs)
+                                                       for p in edges.PLANES}, edges.PLANES, 1.0),
+                           edges.series_labels(2), False, None, False, "least squares")
+    lines += ["", "The targets of paper_pair and the fitted values are given below in uH/m. The least-squares "
+              f"point alone leaves a largest error of {100 * squares.residual:.3f} %, and the search ends at "
+              f"{100 * series_fits['paper_pair'].residual:.3f} %.", ""]
+    rows = []
+    fit = series_fits["paper_pair"]
+    for label, target, value, start in zip(fit.labels, fit.reference, fit.fitted, squares.errors):
+        rows.append([label, f"{target * 1e6:.5f}", f"{value * 1e6:.5f}", percent(value / target - 1),
+                     percent(start)])
+    lines += table(["target", "finite difference", "spectral, series extensions", "error",
+                    "error at the least-squares point"], rows)
+    return lines + [""]
+
+
+def solver_check_lines():
+    lines = ["### 8.2 Checks of the eddy-current solver", "",
+             "`wireladder.solver.eddy` solves for A_z on the graded grid of the Laplace solver, with every "
+             "conductor a perfect conductor of its rectangular shape at one A_z, the eddy current "
+             "-j w sigma A_z in the silicon and A_z = 0 on the ground plane and the box. The total current of "
+             "each conductor is the residual of the assembled operator over its nodes, so the terminal "
+             "matrix maps A_z to current, and its inverse is L + R / jw. The metal's DC resistance is added "
+             "to the diagonal as on the spectral side. Each entry is extrapolated over the last three of "
+             f"{difference.REFINEMENTS + 1} grids. The table below compares its zero-thickness results on "
+             "paper_fig3_pair with the spectral side, each entry against its own value, with a bound of "
+             "0.5 %.", ""]
+    case = load_case("paper_fig3_pair")
+    rows = []
+    for frequency in TABLED:
+        solution = eddy.case_solution(case, frequency)
+        spectral = series(case, [frequency])
+        found = {**admittance.errors("R", spectral.resistance[0], solution.resistance),
+                 **admittance.errors("L", spectral.inductance[0], solution.inductance)}
+        rows.append([f"{frequency / 1e9:g}", str(solution.nodes[-1])] + [percent(v) for v in found.values()])
+    lines += table(["GHz", "finest nodes"] + list(found), rows)
+
+    height, width = 1e-6, 2e-3
+    plate = eddy.solve([difference.Layer(height, 1.0)], [difference.Strip(0.0, width, 0.0)], 0.0)
+    lines += ["", "A strip of zero thickness and 2 mm width, 1 um over its ground plane, has "
+              f"L = {plate.inductance[0, 0] * 1e9:.5f} nH/m at DC against mu0 h / w = "
+              f"{mu_0 * height / width * 1e9:.5f} nH/m, {percent(plate.inductance[0, 0] / (mu_0 * height / width) - 1)}, "
+              "the strip's fringe.", "",
+              "The box lies 100 times the larger of the stack height and the strip span from the strips. "
+              "Doubling its width and its height above the surface moves the entries as the table below "
+              "gives, R12 against the floor of architecture 7. The bound is 0.2 %.", ""]
+    rows = []
+    for name, frequency in (("paper_pair", 1e6), ("paper_pair", 50e9), ("paper_fig3_pair", 1e9)):
+        case = load_case(name)
+        layers, strips = eddy.cross_section(case)
+        box = difference.default_enclosure(list(layers), list(strips))
+        surface = sum(layer.thickness for layer in layers)
+        middle, half = 0.5 * (box.left + box.right), 0.5 * (box.right - box.left)
+        doubled = difference.Enclosure(middle - 2 * half, middle + 2 * half,
+                                       surface + 2 * (box.top - surface), "ground")
+        base = eddy.case_solution(case, frequency)
+        wide = eddy.case_solution(case, frequency, enclosure=doubled)
+        moved = {**impedance.entry_errors("R", wide.resistance, base.resistance),
+                 **impedance.entry_errors("L", wide.inductance, base.inductance)}
+        label, worst = admittance.worst(moved)
+        rows.append([name, f"{frequency / 1e9:g}", label, f"{100 * worst:+.5f} %"])
+    lines += table(["case", "GHz", "entry moved most", "change"], rows)
+    return lines + [""]
+
+
+def comparison_lines(fits, series_fits):
+    lines = ["### 8.3 R and L against the eddy-current solver", "",
+             "The spectral side with the series extensions is compared entry by entry with the eddy-current "
+             "solver on the real 1 um thick strips. L and the self resistances are held to their own values, "
+             "and R12 to 1 % of sqrt(R11 R22) where that is larger (architecture 7). The bound is 2 %. The "
+             "last column gives the error of the spectral side with the shunt extensions, which it used "
+             "before. R is in kohm/m and L in uH/m.", ""]
+    rows, misses = [], []
+    for name in impedance.CASES:
+        case = load_case(name)
+        for frequency in impedance.GHZ:
+            solution = eddy.case_solution(case, frequency)
+            now = impedance.compare(name, frequency, series_fits[name].extensions, solution=solution)
+            before = impedance.compare(name, frequency, fits[name].extensions, solution=solution)
+            for row, old in zip(now, before):
+                scale = 1e-3 if row.quantity == "R" else 1e6
+                for i in range(2):
+                    for j in range(i, 2):
+                        entry = f"{row.quantity}{i + 1}{j + 1}"
+                        error = row.errors[entry]
+                        if abs(error) > impedance.LIMIT:
+                            misses.append(f"{entry} of {name} at {frequency / 1e9:g} GHz ({percent(error)})")
+                        rows.append([name, f"{frequency / 1e9:g}", entry, f"{row.spectral[i, j] * scale:.5f}",
+                                     f"{row.reference[i, j] * scale:.5f} +- {abs(row.estimate[i, j]) * scale:.1e}",
+                                     percent(error), "within" if abs(error) <= impedance.LIMIT else "miss",
+                                     percent(old.errors[entry])])
+    lines += table(["case", "GHz", "entry", "spectral", "eddy current", "error", "2 %", "shunt extensions"], rows)
+    if misses:
+        lines += ["", "The entries outside 2 % are " + ", ".join(misses) + ". Each stands as a listed miss in "
+                  "`tests/test_eddy.py` and in the row `plan:solver:thick_inductance`. Two extensions per "
+                  "conductor fitted to the static limits do not follow the thick strips through the lossy "
+                  "band, and the two-sheet form of architecture 3.1 is the planned remedy.", ""]
+    else:
+        lines += ["", "Every entry lies within 2 %.", ""]
+    return lines
+
+
+def section_eddy(fits, series_fits):
+    lines = ["## 8. Series extensions and the eddy-current solver", ""]
+    lines += series_extension_lines(fits, series_fits)
+    lines += solver_check_lines()
+    lines += comparison_lines(fits, series_fits)
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
 def render(build):
     fits = {name: edges.fit(load_case(name)) for name in ALL}
+    series_fits = {name: edges.series_fit(load_case(name)) for name in ALL}
     squares, least, widths = edges.single_width(load_case("paper_pair"))
     figure_lines, sweep_two = section_figures(build)
     lines = [
@@ -214,10 +358,11 @@ def render(build):
     ]
     lines += section_edges(fits)
     lines += section_single(squares, least, widths)
-    lines += section_series(load_case("paper_pair"), fits["paper_pair"])
+    lines += section_series(load_case("paper_pair"), fits["paper_pair"], series_fits["paper_pair"])
     lines += section_comparison(fits)
     lines += figure_lines
     lines += section_statements(build, sweep_two)
+    lines += section_eddy(fits, series_fits)
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -21,35 +21,30 @@ def ngspice():
     return path
 
 
-@pytest.fixture(scope="session")
-def edge_fits():
-    # One edge fit per line case for the whole session, since each needs two
+def session_fits(name):
+    # One fit per line case for the whole session, since each needs two
     # finite-difference solves of a few seconds.
+    from wireladder.solver import edges
     from wireladder.solver.cases import load_case
-    from wireladder.solver.edges import fit
+    function = getattr(edges, name)
     fits = {}
 
-    def fitted(name):
-        if name not in fits:
-            fits[name] = fit(load_case(name))
-        return fits[name]
+    def fitted(case):
+        if case not in fits:
+            fits[case] = function(load_case(case))
+        return fits[case]
 
     return fitted
+
+
+@pytest.fixture(scope="session")
+def edge_fits():
+    return session_fits("fit")
 
 
 @pytest.fixture(scope="session")
 def series_fits():
-    # The same for the series extensions, each two more finite-difference solves
-    from wireladder.solver.cases import load_case
-    from wireladder.solver.edges import series_fit
-    fits = {}
-
-    def fitted(name):
-        if name not in fits:
-            fits[name] = series_fit(load_case(name))
-        return fits[name]
-
-    return fitted
+    return session_fits("series_fit")
 
 
 @pytest.fixture(scope="session")

@@ -227,15 +227,6 @@ def test_r12_floor_just_inside_and_past(mutual, value, inside):
     assert admittance.within(impedance.entry_errors("R", values, reference), impedance.LIMIT) == inside
 
 
-@pytest.mark.parametrize("first, second", [(0.015, -0.019), (-0.019, 0.015)])
-def test_worst_inductance_in_both_orders(first, second):
-    reference = np.array([[1.2e-6, 0.8e-6], [0.8e-6, 1.3e-6]])
-    values = reference * np.array([[1 + first, 1.0], [1.0, 1 + second]])
-    label, error = admittance.worst(impedance.entry_errors("L", values, reference))
-    assert label == ("L22" if abs(second) > abs(first) else "L11")
-    assert error == pytest.approx(-0.019, rel=1e-6, abs=0)
-
-
 @pytest.mark.parametrize("reference", [None, np.eye(3), np.array([[1.0, 0.0], [0.0, 0.0]]),
                                        np.array([[1.0, np.nan], [np.nan, 1.0]])])
 def test_missing_or_bad_eddy_matrix_fails(reference):

@@ -2,8 +2,6 @@
 # impedance.py  Spectral R and L against the eddy-current solver
 # ============================================================================
 
-from dataclasses import dataclass
-
 import numpy as np
 
 from wireladder.solver import eddy
@@ -11,7 +9,7 @@ from wireladder.solver.cases import load_case
 from wireladder.solver.difference import REFINEMENTS
 from wireladder.solver.series import series
 from wireladder.synth.rows import R12_FLOOR
-from wireladder.verify.admittance import ComparisonError, errors, worst
+from wireladder.verify.admittance import ComparisonError, Row, errors
 
 LIMIT = 0.02
 CASES = ("paper_pair", "paper_pair_50ohmcm")
@@ -19,21 +17,6 @@ GHZ   = (1e9, 10e9, 50e9)
 
 # Case, frequency and quantity of each row
 POINTS = tuple((name, frequency, quantity) for name in CASES for frequency in GHZ for quantity in "RL")
-
-
-@dataclass(frozen=True)
-class Row:
-    case:      str
-    frequency: float
-    quantity:  str
-    errors:    dict
-    spectral:  np.ndarray
-    reference: np.ndarray
-    estimate:  np.ndarray
-
-    @property
-    def worst(self):
-        return worst(self.errors)
 
 
 def resistance_scale(reference):

@@ -2,6 +2,7 @@
 # test_edges.py  Edge extensions and the finite-difference C and G rows
 # ============================================================================
 
+import dataclasses
 import json
 
 import numpy as np
@@ -97,6 +98,10 @@ def test_single_equivalent_width_misses(edge_fits):
 # Series extensions
 # ----------------------------------------------------------------------------
 
+def with_silicon(case, conductivity):
+    return dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=conductivity))
+
+
 @pytest.mark.parametrize("name", ["paper_pair", "paper_microstrip", "paper_fig2_single"])
 def test_series_fit_within_its_bound(series_fits, name):
     outcome = series_fits(name)
@@ -120,15 +125,18 @@ def test_series_fit_reproduces_its_targets(series_fits):
 def test_series_fit_no_worse_than_least_squares(series_fits):
     # The largest error is what the R and L rows bound, so the fit may not
     # leave it above the least-squares point it starts from
-    case = load_case()
-    reference = edges.air_inductances(case)
-    target = edges.vector(reference, edges.PLANES, 1.0)
-    squares = edges.fitted(case, target, lambda pairs: edges.vector(
-        {p: air_inductance(case, edges.depth(case, p), pairs) for p in edges.PLANES}, edges.PLANES, 1.0),
-        edges.series_labels(2), False, None, False, "least squares")
+    squares = edges.series_search(load_case(), edges.air_inductances(load_case()), largest=False)
     print(f"\nleast squares {100 * squares.residual:.3f} %, least largest error "
           f"{100 * series_fits('paper_pair').residual:.3f} %")
     assert series_fits("paper_pair").residual <= squares.residual
+
+
+def test_series_fit_shared_by_cases_of_one_geometry(series_fits):
+    # paper_pair_50ohmcm differs from paper_pair in its silicon alone
+    assert series_fits("paper_pair") is series_fits("paper_pair_50ohmcm")
+    microstrip = load_case("paper_microstrip")
+    assert edges.geometry(microstrip) != edges.geometry(load_case())
+    assert edges.geometry(microstrip) == edges.geometry(with_silicon(microstrip, 1.0))
 
 
 def test_series_target_just_reached_passes():

@@ -216,18 +216,21 @@ def fitted(case, target, model, names, single, limit, largest, what):
         # Least largest error, from the least-squares point
         search = minimize(lambda x: float(np.max(np.abs(errors(x)))), best, method="Nelder-Mead",
                           bounds=list(zip(floor, top)),
-                          options={"xatol": 1e-7, "fatol": 1e-9, "maxfev": 2000})
+                          options={"xatol": 1e-5, "fatol": 1e-7, "maxfev": 2000})
         if search.fun < np.max(np.abs(errors(best))):
             best = search.x
     values = model(unpack(best))
-    misses = values / target - 1.0
-    outcome = Fit(tuple(unpack(best)), float(np.max(np.abs(misses))), names,
+    outcome = Fit(tuple(unpack(best)), float(np.max(np.abs(values / target - 1.0))), names,
                   tuple(float(v) for v in target), tuple(float(v) for v in values), single)
+    return bounded(case, outcome, limit, what)
+
+
+def bounded(case, outcome, limit, what):
     if limit is not None and not outcome.residual <= limit:
-        worst = int(np.argmax(np.abs(misses)))
+        worst = int(np.argmax(np.abs(outcome.errors)))
         raise EdgeError(f"{case.name}: {what} leaves a residual of {100 * outcome.residual:.3f} %, "
                         f"above the {100 * limit:g} % bound ({outcome.labels[worst]} "
-                        f"{100 * misses[worst]:+.3f} %)")
+                        f"{100 * outcome.errors[worst]:+.3f} %)")
     return outcome
 
 
@@ -252,17 +255,38 @@ def fit(case, reference=None, single=False, limit=RESIDUAL, refinements=differen
 def series_fit(case, reference=None, limit=SERIES, refinements=difference.REFINEMENTS):
     # Every R and L row is a worst-entry bound, so the fit seeks the least
     # largest error over the six targets rather than the least squares.
-    count = len(case.conductors)
     if all(c.thickness == 0.0 for c in case.conductors):
         return zero_fit(case)
     if reference is None:
-        reference = air_inductances(case, refinements)
-    target = checked(reference, count, PLANES, 1.0, "inductance")
+        outcome = series_geometry_fit(geometry(case), refinements)
+    else:
+        outcome = series_search(case, reference)
+    return bounded(case, outcome, limit, "series edge fit")
+
+
+def series_search(case, reference, largest=True):
+    target = checked(reference, len(case.conductors), PLANES, 1.0, "inductance")
 
     def model(pairs):
         return vector({plane: air_inductance(case, depth(case, plane), pairs) for plane in PLANES}, PLANES, 1.0)
 
-    return fitted(case, target, model, series_labels(count), False, limit, True, "series edge fit")
+    return fitted(case, target, model, series_labels(len(case.conductors)), False, None, largest, "series edge fit")
+
+
+def geometry(case):
+    # The series fit sees the strips, the two depths and the counts alone, so
+    # cases that differ in silicon or metal share one fit in a process
+    stack = dataclasses.replace(case.stack, silicon_permittivity=1.0, silicon_conductivity=0.0,
+                                oxide_permittivity=1.0)
+    conductors = tuple(dataclasses.replace(c, name=f"conductor {k}", resistivity=0.0)
+                       for k, c in enumerate(case.conductors))
+    return dataclasses.replace(case, name="", title="", path=Path(), stack=stack, conductors=conductors,
+                               length=None, cells=None, sweep=None)
+
+
+@lru_cache(maxsize=8)
+def series_geometry_fit(strips, refinements):
+    return series_search(strips, air_inductances(strips, refinements))
 
 
 def single_width(case, reference=None, refinements=difference.REFINEMENTS):

@@ -12,7 +12,7 @@ from scipy.constants import epsilon_0, mu_0
 
 from wireladder.solver import difference, eddy, edges
 from wireladder.solver.cases import load_case
-from wireladder.solver.series import air_inductance, series
+from wireladder.solver.series import series
 from wireladder.solver.shunt import air_capacitance
 from wireladder.verify import admittance, impedance
 from wireladder.verify import paper_figures as figures
@@ -225,10 +225,7 @@ def series_extension_lines(fits, series_fits):
     lines += table(["case", "conductor", "w x t (um)", "shunt, left / right (um)", "series, left / right (um)",
                     "series residual"], rows)
     case = load_case("paper_pair")
-    squares = edges.fitted(case, edges.vector(edges.air_inductances(case), edges.PLANES, 1.0),
-                           lambda pairs: edges.vector({p: air_inductance(case, edges.depth(case, p), pairs)
-                                                       for p in edges.PLANES}, edges.PLANES, 1.0),
-                           edges.series_labels(2), False, None, False, "least squares")
+    squares = edges.series_search(case, edges.air_inductances(case), largest=False)
     lines += ["", "The targets of paper_pair and the fitted values are given below in uH/m. The least-squares "
               f"point alone leaves a largest error of {100 * squares.residual:.3f} %, and the search ends at "
               f"{100 * series_fits['paper_pair'].residual:.3f} %.", ""]
@@ -312,7 +309,8 @@ def comparison_lines(fits, series_fits):
                         entry = f"{row.quantity}{i + 1}{j + 1}"
                         error = row.errors[entry]
                         if abs(error) > impedance.LIMIT:
-                            misses.append(f"{entry} of {name} at {frequency / 1e9:g} GHz ({percent(error)})")
+                            misses.append(f"{entry} of {name} at {frequency / 1e9:g} GHz ({percent(error)}, "
+                                          f"{percent(old.errors[entry])} with the shunt extensions)")
                         rows.append([name, f"{frequency / 1e9:g}", entry, f"{row.spectral[i, j] * scale:.5f}",
                                      f"{row.reference[i, j] * scale:.5f} +- {abs(row.estimate[i, j]) * scale:.1e}",
                                      percent(error), "within" if abs(error) <= impedance.LIMIT else "miss",

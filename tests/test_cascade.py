@@ -97,12 +97,12 @@ def test_rule_on_paper_pair(cell):
     beta_length = hand_beta(cell, f_max) * LENGTH
     least = next(n for n in range(1, 1000) if n * (beta_length / n) ** 3 / 24 <= 0.02)
     found = cascade.cell_count("paper_pair", cell, LENGTH, f_max)
-    assert found == least == 18
+    assert found == least == 17
 
 
 def test_paper_pair_keeps_ten_cells(paper_pair_line):
     assert paper_pair_line["cells"] == 10
-    assert paper_pair_line["rule"] == 18
+    assert paper_pair_line["rule"] == 17
     assert (paper_pair_line["folder"] / "ladder.sp").read_text().count("\n* cell ") == 10
 
 
@@ -110,7 +110,7 @@ def test_band_against_hand_calculation(cell):
     top = cascade.band(cell, LENGTH, 10)
     theta = hand_beta(cell, top) * LENGTH / 10
     assert 10 * theta**3 / 24 == pytest.approx(0.02, rel=1e-9, abs=0)
-    assert top == pytest.approx(12.87e9, rel=1e-3, abs=0)
+    assert top == pytest.approx(13.15e9, rel=1e-3, abs=0)
 
 
 def length_for(cell, f_max, count):

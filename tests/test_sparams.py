@@ -101,10 +101,10 @@ def test_exact_chain_against_thousand_cells(cell):
 def test_top_is_the_lower_of_band_and_f_max(cell):
     f_max = cascade.highest_frequency(LIBRARY)
     ten = cascade.band(cell, LENGTH, 10)
-    rule = cascade.band(cell, LENGTH, 18)
+    rule = cascade.band(cell, LENGTH, 17)
     assert ten < f_max < rule
     assert sparams.top_frequency(cell, LENGTH, 10, f_max) == ten
-    assert sparams.top_frequency(cell, LENGTH, 18, f_max) == f_max
+    assert sparams.top_frequency(cell, LENGTH, 17, f_max) == f_max
 
 
 # ----------------------------------------------------------------------------

@@ -113,7 +113,7 @@ The table below lists the checks of stage 3 and their tests. The per-net referen
 3. Results on paper_pair
 ------------------------
 
-The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``python3 -m wireladder.verify.nets paper_pair``, run after stages 1 and 2 at commit 55d5227 with the edge extensions of the finite-difference fit.
+The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``python3 -m wireladder.verify.nets paper_pair``, run after stages 1 and 2 at commit 781d066, with the shunt and series edge extensions of ``doc/solver.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -124,13 +124,13 @@ The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``p
    * - f_max
      - 18.82 GHz
    * - cell count of the rule at f_max
-     - 18
+     - 17
    * - cells written, as the case gives
      - 10
    * - band of the ten-cell ladder
-     - 12.87 GHz
+     - 13.15 GHz
    * - R_dc of aggressor and victim against rho l / (w t)
-     - +0.0111 % and +0.0110 %
+     - +0.0116 % and +0.0125 %
    * - C to ground of aggressor and victim
      - +0.019 % and +0.006 %
    * - C between the nets
@@ -162,7 +162,7 @@ Two faults of architecture section 8 are planted in this stage, each with a patc
 
 A flipped M_i leaves every terminal impedance unchanged, since M_i enters eq 14 squared, so the AC impedance test passes under ``mutual_sign``, and only the structural test catches it.
 
-The rule for paper_pair asks for 18 cells where the case keeps the interconnect paper's 10, so the ten-cell ladder meets the phase bound only up to the band of section 3.
+The rule for paper_pair asks for 17 cells where the case keeps the interconnect paper's 10, so the ten-cell ladder meets the phase bound only up to the band of section 3.
 
 ``cell_count`` with ``paper_pair``'s cell over a length that asks for 201 cells raises the error, and over a length that asks for 200 it does not. No case file in ``lines/`` asks for more than 200.
 

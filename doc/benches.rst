@@ -118,7 +118,7 @@ The tests below hold the two benches' parts and the study's counts to hand calcu
 3. Results
 ----------
 
-The figures below come from ``python3 benches/sparams.py`` and ``python3 benches/step.py`` with ``paper_pair paper_pair_50ohmcm``, run at commit 13135d9. ``reports/cells.md`` gives the same figures of ``paper_pair`` against the cell count from 2 to 40.
+The figures below come from ``signoff sim signoff/wireladder.toml sparams`` and ``signoff sim signoff/wireladder.toml step``, which run ``benches/sparams.py`` and ``benches/step.py`` with ``paper_pair paper_pair_50ohmcm``, at commit e0aeaf3, with the series edge extensions of ``doc/solver.rst``. ``reports/cells.md`` gives the same figures of ``paper_pair`` against the cell count from 2 to 40.
 
 .. list-table::
    :header-rows: 1
@@ -130,22 +130,22 @@ The figures below come from ``python3 benches/sparams.py`` and ``python3 benches
      - where
    * - ``paper_pair``, S
      - 10
-     - 0.00742
-     - S11 at 12.87 GHz, the ten-cell band
+     - 0.00735
+     - S11 at 13.15 GHz, the ten-cell band
    * - ``paper_pair_50ohmcm``, S
      - 10
-     - 0.0100
-     - S11 at 15.69 GHz, the ten-cell band
+     - 0.00994
+     - S33 at 15.89 GHz, the ten-cell band
    * - ``paper_pair``, step
      - 10
-     - 0.414 %
-     - victim far end at 45.3 ps
+     - 0.356 %
+     - victim far end at 43.0 ps
    * - ``paper_pair_50ohmcm``, step
      - 10
-     - 0.614 %
-     - aggressor far end at 45.3 ps
+     - 0.560 %
+     - aggressor far end at 41.9 ps
 
-Each command was timed once on two cores with ``/usr/bin/time taskset -c 4,5``, from an empty ``build/benches/``, at the same commit. ``sparams`` took 19.9 s and ``step`` 32.2 s of wall time, each with a peak of 601 MB.
+Each command was timed once on two cores with ``/usr/bin/time taskset -c 4,5``, from an empty ``build/benches/``, at commit 13135d9 with the shunt extensions on both sides. ``sparams`` took 19.9 s and ``step`` 32.2 s of wall time, each with a peak of 601 MB.
 
 4. Special cases and limits
 ---------------------------

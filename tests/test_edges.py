@@ -2,6 +2,7 @@
 # test_edges.py  Edge extensions and the finite-difference C and G rows
 # ============================================================================
 
+import dataclasses
 import json
 
 import numpy as np
@@ -11,6 +12,7 @@ from wireladder.solver import edges
 from wireladder.solver.__main__ import main
 from wireladder.solver.cases import load_case
 from wireladder.solver.edges import EdgeError, fit
+from wireladder.solver.series import air_inductance
 from wireladder.solver.shunt import CONDUCTOR, DIELECTRIC, static_capacitance
 from wireladder.verify import admittance
 from wireladder.verify.admittance import ComparisonError
@@ -92,14 +94,98 @@ def test_single_equivalent_width_misses(edge_fits):
     assert edge_fits("paper_pair").residual < least / 2
 
 
+# ----------------------------------------------------------------------------
+# Series extensions
+# ----------------------------------------------------------------------------
+
+def with_silicon(case, conductivity):
+    return dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=conductivity))
+
+
+@pytest.mark.parametrize("name", ["paper_pair", "paper_microstrip", "paper_fig2_single"])
+def test_series_fit_within_its_bound(series_fits, name):
+    outcome = series_fits(name)
+    print(f"\n{name}: series residual {100 * outcome.residual:.3f} %, extensions "
+          + ", ".join(f"{1e6 * a:.4f} / {1e6 * b:.4f} um" for a, b in outcome.extensions)
+          + ", " + ", ".join(f"{k} {100 * e:+.3f} %" for k, e in zip(outcome.labels, outcome.errors)))
+    assert outcome.residual <= edges.SERIES
+    assert max(abs(e) for e in outcome.errors) == pytest.approx(outcome.residual, rel=1e-6, abs=0)
+    assert all(a > 0.0 and b > 0.0 for a, b in outcome.extensions)
+
+
+def test_series_fit_reproduces_its_targets(series_fits):
+    case = load_case()
+    outcome = series_fits("paper_pair")
+    reference = edges.air_inductances(case)
+    for plane in edges.PLANES:
+        ours = air_inductance(case, edges.depth(case, plane), outcome.extensions)
+        assert np.max(np.abs(ours / reference[plane] - 1)) <= outcome.residual + 1e-9
+
+
+def test_series_fit_no_worse_than_least_squares(series_fits):
+    # The largest error is what the R and L rows bound, so the fit may not
+    # leave it above the least-squares point it starts from
+    squares = edges.series_search(load_case(), edges.air_inductances(load_case()), largest=False)
+    print(f"\nleast squares {100 * squares.residual:.3f} %, least largest error "
+          f"{100 * series_fits('paper_pair').residual:.3f} %")
+    assert series_fits("paper_pair").residual <= squares.residual
+
+
+def test_series_fit_shared_by_cases_of_one_geometry(series_fits):
+    # paper_pair_50ohmcm differs from paper_pair in its silicon alone
+    assert series_fits("paper_pair") is series_fits("paper_pair_50ohmcm")
+    microstrip = load_case("paper_microstrip")
+    assert edges.geometry(microstrip) != edges.geometry(load_case())
+    assert edges.geometry(microstrip) == edges.geometry(with_silicon(microstrip, 1.0))
+
+
+def test_series_target_just_reached_passes():
+    case = load_case()
+    widened = [(0.4e-6, 0.6e-6), (0.55e-6, 0.4e-6)]
+    target = {p: air_inductance(case, edges.depth(case, p), widened) for p in edges.PLANES}
+    outcome = edges.series_fit(case, reference=target)
+    assert outcome.residual < 1e-5
+    assert np.allclose(outcome.extensions, widened, atol=1e-9)
+
+
+def test_series_fit_just_past_its_bound_fails(series_fits):
+    case = load_case("paper_microstrip")
+    reached = series_fits("paper_microstrip").residual
+    reference = edges.air_inductances(case)
+    assert edges.series_fit(case, reference=reference, limit=reached * 1.001).residual == pytest.approx(reached)
+    with pytest.raises(EdgeError, match=r"paper_microstrip: series edge fit leaves a residual of 1\.\d{3} %"):
+        edges.series_fit(case, reference=reference, limit=reached * 0.999)
+
+
+def test_unreachable_series_target_names_its_residual():
+    # Extensions only widen, and wider strips carry less inductance
+    case = load_case()
+    target = {p: 1.3 * air_inductance(case, edges.depth(case, p)) for p in edges.PLANES}
+    with pytest.raises(EdgeError, match=r"paper_pair: series edge fit leaves a residual of \d+\.\d{3} %"):
+        edges.series_fit(case, reference=target)
+
+
+@pytest.mark.parametrize("reference", [
+    {"bottom": np.eye(2) * 1e-6},
+    {"bottom": np.eye(2) * 1e-6, "top": None},
+    {"bottom": np.eye(2) * 1e-6, "top": np.eye(3) * 1e-6},
+    {"bottom": np.eye(2) * 1e-6, "top": np.full((2, 2), np.nan)},
+    {"bottom": np.eye(2) * 1e-6, "top": -np.ones((2, 2)) * 1e-6},
+    "1.3 1.4 1.0",
+])
+def test_missing_air_inductance_fails(reference):
+    with pytest.raises(EdgeError):
+        edges.series_fit(load_case(), reference=reference)
+
+
 def test_zero_thickness_needs_no_fit(tmp_path):
     case = load_case("paper_fig3_pair")
     outcome, status = edges.extensions(case, tmp_path)
     assert status == "fitted"
-    assert outcome.extensions == ((0.0, 0.0), (0.0, 0.0))
+    assert outcome.shunt.extensions == outcome.series.extensions == ((0.0, 0.0), (0.0, 0.0))
     data = json.loads((tmp_path / "paper_fig3_pair" / "edges.json").read_text())
     assert "zero thickness" in data["note"]
-    assert data["extensions_m"] == [[0.0, 0.0], [0.0, 0.0]]
+    assert data["extensions_m"] == data["series_extensions_m"] == [[0.0, 0.0], [0.0, 0.0]]
 
 
 # ----------------------------------------------------------------------------
@@ -107,9 +193,10 @@ def test_zero_thickness_needs_no_fit(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture
-def cached(tmp_path, edge_fits, monkeypatch):
+def cached(tmp_path, edge_fits, series_fits, monkeypatch):
     # The fit is taken from the session, so these tests see the cache alone
     monkeypatch.setattr(edges, "fit", lambda case, **_: edge_fits(case.name))
+    monkeypatch.setattr(edges, "series_fit", lambda case, **_: series_fits(case.name))
     case = load_case()
     outcome, status = edges.extensions(case, tmp_path)
     assert status == "fitted"
@@ -120,10 +207,13 @@ def test_cache_is_reused(tmp_path, cached):
     case, path, outcome = cached
     again, status = edges.extensions(case, tmp_path)
     assert status == "reused"
-    assert again.extensions == outcome.extensions
+    assert again.shunt.extensions == outcome.shunt.extensions
+    assert again.series.extensions == outcome.series.extensions
+    assert again.shunt.extensions != again.series.extensions
 
 
-@pytest.mark.parametrize("change", ["text", "truncated", "extension", "residual", "names", "count"])
+@pytest.mark.parametrize("change", ["text", "truncated", "extension", "residual", "names", "count",
+                                    "series extension", "series residual", "series count", "format"])
 def test_garbled_cache_is_refitted(tmp_path, cached, change):
     case, path, outcome = cached
     text = path.read_text()
@@ -141,11 +231,22 @@ def test_garbled_cache_is_refitted(tmp_path, cached, change):
             data["conductors"] = ["victim", "aggressor"]
         elif change == "count":
             data["extensions_m"] = data["extensions_m"][:1]
+        elif change == "series extension":
+            data["series_extensions_m"][1][0] = -1e-7
+        elif change == "series residual":
+            data["series_residual"] = 1.01 * edges.SERIES
+        elif change == "series count":
+            del data["series_extensions_m"]
+        elif change == "format":
+            data["format"] = 1
         path.write_text(json.dumps(data))
     again, status = edges.extensions(case, tmp_path)
     assert status == "refitted, the file was garbled"
-    assert again.extensions == outcome.extensions
-    assert json.loads(path.read_text())["extensions_m"] == [list(p) for p in outcome.extensions]
+    assert again.shunt.extensions == outcome.shunt.extensions
+    assert again.series.extensions == outcome.series.extensions
+    written = json.loads(path.read_text())
+    assert written["extensions_m"] == [list(p) for p in outcome.shunt.extensions]
+    assert written["series_extensions_m"] == [list(p) for p in outcome.series.extensions]
 
 
 def test_changed_case_file_is_refitted(tmp_path, cached, monkeypatch):
@@ -184,10 +285,12 @@ def test_missing_difference_result_fails(reference):
         fit(case, reference=reference)
 
 
-def test_failed_fit_stops_the_command_line(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("side", ["fit", "series_fit"])
+def test_failed_fit_stops_the_command_line(tmp_path, monkeypatch, capsys, edge_fits, side):
     def refuse(case, **_):
         raise EdgeError(f"{case.name}: edge fit leaves a residual of 1.234 %, above the 1 % bound")
-    monkeypatch.setattr(edges, "fit", refuse)
+    monkeypatch.setattr(edges, "fit", lambda case, **_: edge_fits(case.name))
+    monkeypatch.setattr(edges, side, refuse)
     assert main(["paper_pair", "--build", str(tmp_path)]) == 1
     assert "residual of 1.234 %" in capsys.readouterr().err
     assert not (tmp_path / "paper_pair" / "params.csv").exists()

@@ -129,14 +129,14 @@ def section_comparison(fits):
 
 
 def matrix_rows(name, build, grid):
-    case, shunt, impedance = figures.sweep(name, build, np.array(grid))
+    case, shunt, line = figures.sweep(name, build, np.array(grid))
     count = len(case.conductors)
     rows = []
     for k, frequency in enumerate(grid):
         cells = [f"{frequency / 1e9:g}"]
         for i in range(count):
             for j in range(i, count):
-                cells += [f"{impedance.resistance[k, i, j] / 1e3:.4f}", f"{impedance.inductance[k, i, j] * 1e6:.4f}",
+                cells += [f"{line.resistance[k, i, j] / 1e3:.4f}", f"{line.inductance[k, i, j] * 1e6:.4f}",
                           f"{shunt.capacitance[k, i, j] * 1e12 * (1 if i == j else -1):.3f}",
                           f"{shunt.conductance[k, i, j]:.4e}"]
         rows.append(cells)

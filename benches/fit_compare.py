@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wireladder.solver.__main__ import main as solve  # noqa: E402
 from wireladder.synth.params import read_params  # noqa: E402
-from wireladder.synth.series import MAX_LOOPS, SeriesError, fit_series  # noqa: E402
+from wireladder.synth.series import SeriesError, fit_series  # noqa: E402
 from wireladder.verify.compare import compare  # noqa: E402
 from wireladder.verify.fit import lossless_rows  # noqa: E402
 from wireladder.cascade import highest_frequency  # noqa: E402
@@ -29,13 +29,14 @@ def main(argv=None):
         solved = read_params(case, BUILD)
         omega, z, _ = solved.part(training=True)
         held, z_held, _ = solved.part(training=False)
-        # the own choice of loop count, or the most where none meets the rows
+        f_max = highest_frequency(f"lib/{CORNER}/wireladder.lib")
         try:
-            loops = len(fit_series(omega, z, case)["poles"])
-        except SeriesError:
-            loops = MAX_LOOPS
-        found = compare(omega, z, held, z_held, loops, highest_frequency(f"lib/{CORNER}/wireladder.lib"))
-        print(f"{case}_poles = {loops}")
+            fit = fit_series(omega, z, case, f_max)
+        except SeriesError as error:
+            print(f"fit_compare: {error}", file=sys.stderr)
+            continue
+        found = compare(omega, z, held, z_held, fit, f_max)
+        print(f"{case}_poles = {found['poles']}")
         for side, result in found.items():
             for row, (value, _) in sorted(result["rows"].items()):
                 print(f"{case}_{side}_{row.lower()}_pct = {100 * value:.6g}")

@@ -55,5 +55,26 @@ def series(name):
     return (np.diag(cell["Rdc"]), np.array(cell["L0"]), 2 * np.pi * np.array(cell["poles"]), residues)
 
 
+def entry_series(name):
+    """Rdc, L0 and per entry its own poles (rad/s) and residues."""
+    cell = DATA["series"][name]
+    if "poles" in cell:
+        rdc, l0, poles, residues = series(name)
+        keys = ["11"] if len(rdc) == 1 else ["11", "22", "12"]
+        return rdc, l0, {key: (poles, residues[:, int(key[0]) - 1, int(key[1]) - 1]) for key in keys}
+    keys = ["11", "22", "12"]
+    return (np.diag(cell["Rdc"]), np.array(cell["L0"]),
+            {key: (2 * np.pi * np.array(cell[f"poles{key}"]), np.array(cell[f"c{key}"])) for key in keys})
+
+
 def impedance(name, omega):
-    return series_impedance(*series(name), omega)
+    if "poles" in DATA["series"][name]:
+        return series_impedance(*series(name), omega)
+    rdc, l0, ports = entry_series(name)
+    s = 1j * np.asarray(omega, dtype=float)
+    z = np.zeros((len(s), 2, 2), complex)
+    for key, (poles, residues) in ports.items():
+        i, j = int(key[0]) - 1, int(key[1]) - 1
+        z[:, i, j] = z[:, j, i] = (rdc[i, j] + s * l0[i, j]
+                                   - sum(c * s**2 / (s + p) for p, c in zip(poles, residues)))
+    return z

@@ -64,7 +64,7 @@ def test_handmade_cell_passes(tmp_path, f_max):
 def test_synthesised_cell_passes(tmp_path, f_max):
     w = synthetic.training()
     cell = synthesise("three", w, synthetic.impedance("three", w),
-                      synthetic.admittance("pair", "light", w), synthetic.rate("light"))
+                      synthetic.admittance("pair", "light", w), synthetic.rate("light"), f_max)
     path = write_cell(tmp_path / "three" / "cell.json", cell)
     assert check_cell(path, synthetic.DATA["silicon"]["light"], EPS_SI, f_max) == []
     assert list(path.parent.iterdir()) == [path]

@@ -19,7 +19,7 @@ from wireladder.verify.structure import CellError, check_cell
 CASE = "paper_pair_50ohmcm"
 
 
-def solved(folder, spoil=None):
+def solved(folder, spoil=None, series="three"):
     """params.csv of the synthetic pair over the case's own 2 S/m silicon."""
     case = load_case(CASE)
     assert case.stack.silicon_conductivity == synthetic.DATA["silicon"]["light"]
@@ -28,7 +28,7 @@ def solved(folder, spoil=None):
     order = np.argsort(omega)
     omega = omega[order]
     marks = np.concatenate([np.ones(train.size, bool), np.zeros(held.size, bool)])[order]
-    z = synthetic.impedance("three", omega)
+    z = synthetic.impedance(series, omega)
     y = synthetic.admittance("pair", "light", omega)
     if spoil:
         y = spoil(y)
@@ -46,7 +46,7 @@ def test_cell_written_from_params(tmp_path, capsys):
     cell = json.loads(path.read_text())
     assert cell["case"] == CASE
     assert cell["names"] == ["aggressor", "victim"]
-    assert cell["fit"]["loops"] == 3
+    assert cell["fit"]["loops"] == {"11": 3, "22": 3, "12": 3}
     assert cell["solver"]["basis"] == load_case(CASE).counts.basis
     assert cell["silicon"]["sigma"] == 2.0
     assert cell["shunt"]["Cf12"] == pytest.approx(5e-12, rel=1e-6, abs=0)
@@ -63,6 +63,15 @@ def test_unfit_shunt_writes_nothing(tmp_path, capsys):
     solved(tmp_path, spoil)
     assert main([CASE, "--build", str(tmp_path)]) == 1
     assert f"{CASE}: the shunt fit misses its rows" in capsys.readouterr().err
+    assert not (tmp_path / CASE / "cell.json").exists()
+
+
+def test_three_loops_short_of_z12_write_nothing(tmp_path, capsys):
+    solved(tmp_path, series="crowded")
+    assert main([CASE, "--build", str(tmp_path)]) == 1
+    said = capsys.readouterr().err
+    assert f"{CASE}: no fit of 1 to 3 loops meets the rows of z12" in said
+    assert "R12 of z12 off by 0.0" in said
     assert not (tmp_path / CASE / "cell.json").exists()
 
 

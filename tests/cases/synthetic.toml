@@ -104,3 +104,29 @@ poles = [2e9]
 c11   = [0.6e-6]
 c22   = [0.6e-6]
 c12   = [0.55e-6]
+
+# ----------------------------------------------------------------------------
+# Series cells whose entries have poles of their own, poles in Hz
+# ----------------------------------------------------------------------------
+
+# z12 has a pole at 3 GHz that z11 and z22 lack
+[series.own]
+Rdc     = [18e3, 36e3]
+L0      = [[1.2e-6, 0.6e-6], [0.6e-6, 1.3e-6]]
+poles11 = [1e9, 20e9]
+c11     = [0.2e-6, 0.2e-6]
+poles22 = [1e9, 20e9]
+c22     = [0.22e-6, 0.2e-6]
+poles12 = [3e9]
+c12     = [0.15e-6]
+
+# z12 with five well parted loops, beyond what three loops can follow
+[series.crowded]
+Rdc     = [18e3, 36e3]
+L0      = [[1.2e-6, 0.8e-6], [0.8e-6, 1.3e-6]]
+poles11 = [2e9]
+c11     = [0.3e-6]
+poles22 = [2e9]
+c22     = [0.3e-6]
+poles12 = [2e6, 20e6, 200e6, 2e9, 20e9]
+c12     = [0.05e-6, 0.05e-6, 0.05e-6, 0.05e-6, 0.05e-6]

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..cascade import LIBERTY, CascadeError, highest_frequency
 from .cell import CellError, synthesise, write_cell
 from .params import ParamsError, read_params
 from .series import SeriesError
@@ -18,19 +19,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wireladder.synth")
     parser.add_argument("case")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--liberty", default=str(LIBERTY))
     args = parser.parse_args(argv)
     try:
+        f_max = highest_frequency(args.liberty)
         solved = read_params(args.case, args.build)
         omega, z, y = solved.part(training=True)
-        cell = synthesise(solved.case, omega, z, y, solved.rate, solver=solved.counts,
+        cell = synthesise(solved.case, omega, z, y, solved.rate, f_max, solver=solved.counts,
                           silicon={"sigma": solved.sigma, "eps_si": solved.eps_si},
                           conductors=solved.names)
-    except (ParamsError, CellError, SeriesError, ShuntError, np.linalg.LinAlgError) as error:
+    except (CascadeError, ParamsError, CellError, SeriesError, ShuntError, np.linalg.LinAlgError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     path = write_cell(Path(args.build) / solved.case / "cell.json", cell)
-    loops = cell["fit"]["loops"]
-    print(f"{solved.case}: {loops} loop{'' if loops == 1 else 's'}, written to {path}")
+    loops = ", ".join(f"z{key} {count}" for key, count in cell["fit"]["loops"].items())
+    print(f"{solved.case}: loops {loops}, written to {path}")
     return 0
 
 

@@ -7,7 +7,7 @@ import json
 import numpy as np
 
 from ..files import write_atomically
-from ..verify.structure import coupling_misses, inductance_misses, positive_misses
+from ..verify.structure import coupling_misses, inductance_misses, passivity_misses, positive_misses
 from . import rows
 from .series import MARGIN, elements, fit_series
 from .shunt import fit_shunt, shunt_rows
@@ -21,10 +21,19 @@ def rounded_rows(found):
     return {row: {"error": float(value), "entry": entry} for row, (value, entry) in sorted(found.items())}
 
 
-def synthesise(case, omega, z, y, rate, solver=None, silicon=None, conductors=None):
+def tried_rows(tried):
+    """Worst training error of each row of each entry at every loop count tried."""
+    return {key: {str(loops): {row: float(value) for row, value in sorted(found.items())}
+                  for loops, found in sorted(counts.items())}
+            for key, counts in tried.items()}
+
+
+def synthesise(case, omega, z, y, rate, f_max, solver=None, silicon=None, conductors=None,
+               shared=0.0):
     """Cell of one case from the training frequencies only.
 
-    omega in rad/s, z and y per unit length shaped (F, n, n), rate = sigma / (eps0 eps_si).
+    omega in rad/s, z and y per unit length shaped (F, n, n), rate = sigma / (eps0 eps_si),
+    f_max in Hz, shared the resistance per unit length of a return both lines share.
     """
     omega = np.asarray(omega, dtype=float)
     z = np.asarray(z, dtype=complex)
@@ -36,6 +45,8 @@ def synthesise(case, omega, z, y, rate, solver=None, silicon=None, conductors=No
         raise CellError(f"{case}: a solver value is not finite")
     if not (np.isfinite(rate) and rate > 0.0):
         raise CellError(f"{case}: silicon rate {rate!r} is not a positive number")
+    if not (np.isfinite(f_max) and f_max > 0.0):
+        raise CellError(f"{case}: f_max {f_max!r} is not a positive number")
 
     shunt, _, evaluations = fit_shunt(omega, y, rate)
     shunt_training = shunt_rows(shunt, omega, y)
@@ -44,7 +55,7 @@ def synthesise(case, omega, z, y, rate, solver=None, silicon=None, conductors=No
         value, entry = shunt_training[row]
         raise CellError(f"{case}: the shunt fit misses its rows; best is {row} of y{entry} "
                         f"off by {value:.4g} at the training frequencies (limit {rows.LIMITS[row]:g})")
-    fit = fit_series(omega, z, case)
+    fit = fit_series(omega, z, case, f_max, shared=shared)
 
     cell = {
         "case":       case,
@@ -53,17 +64,19 @@ def synthesise(case, omega, z, y, rate, solver=None, silicon=None, conductors=No
         "silicon":    {**(silicon or {}), "rate": float(rate)},
         "solver":     dict(solver or {}),
         "fit": {
-            "loops":             len(fit["poles"]),
+            "loops":             dict(fit["loops"]),
+            "tried":             tried_rows(fit["tried"]),
             "iterations":        fit["iterations"],
-            "series_steps":      fit["steps"],
             "shunt_evaluations": int(evaluations),
             "margin":            MARGIN,
+            "f_max":             float(f_max),
             "training":          rounded_rows({**shunt_training, **fit["rows"]}),
         },
         "shunt":  shunt,
         "series": elements(fit),
     }
-    misses = positive_misses(cell) + coupling_misses(cell) + inductance_misses(cell)
+    misses = (positive_misses(cell) + coupling_misses(cell) + inductance_misses(cell)
+              + passivity_misses(cell, f_max))
     if misses:
         raise CellError(f"{case}: the cell breaks its structure: {'; '.join(misses)}")
     return cell

@@ -1,33 +1,37 @@
 # ============================================================================
-# series.py  Passive eq 14 cell with shared substrate loops
+# series.py  Passive eq 14 cell, each entry with loops of its own
 # ============================================================================
 
-import warnings
-
 import numpy as np
-from scipy.optimize import NonlinearConstraint, minimize
+from scipy.optimize import linprog, minimize
 
 from . import rational, rows
-from .model import series_impedance
+from .model import port_impedance
 
-ITERATIONS   = 20
-MAX_LOOPS    = 4
-MARGIN       = 0.02
-SOLVER_STEPS = 1000
-START_SHARE  = 0.01
+ITERATIONS = 20
+MAX_LOOPS  = 3
+MARGIN     = 0.02
 
-# Smoothing of the least-eigenvalue constraints, in units of L11 at the
-# lowest frequency. It keeps every residue at least half of it above zero.
-SMOOTHING    = 1e-6
+# Nelder-Mead evaluations per loop in the search over log poles
+REFINE_EVALUATIONS = 100
+SEARCH_REACH       = 100.0     # lowest pole, below the lowest training frequency
 
-# Least eigenvalue of each loop's residue matrix, above the solver's own
-# tolerance FEASIBILITY, so that an accepted result is strictly semidefinite.
-LOOP_FLOOR   = 1e-8
-FEASIBILITY  = 1e-9
+# Re Z rows of architecture 4.2, w = 0 and log-spaced points up to 100 f_max
+BAND             = 100.0
+BAND_POINTS      = 400
+BAND_DECADES     = 12
+
+# HiGHS holds every row to this in the scaled unknowns. The Re z12 rows are
+# held a share PASSIVITY_SHARE inside min(Re z11, Re z22), so that the
+# solver's tolerance never carries Re Z across semidefinite.
+FEASIBILITY      = 1e-10
+PASSIVITY_SHARE  = 1e-6
 
 
 class SeriesError(Exception):
-    pass
+    def __init__(self, message, tried=None):
+        super().__init__(message)
+        self.tried = tried or {}
 
 
 # ----------------------------------------------------------------------------
@@ -49,224 +53,290 @@ def references(omega, z):
     return refs
 
 
+def entry_rows(errors, key):
+    """Worst error of each row of one entry, as {row: error}."""
+    return {row: float(np.max(values)) for (row, entry), values in errors.items() if entry == key}
+
+
+def entry_meets(found):
+    if not found:
+        raise rows.RowError("no row to judge")
+    return all(value <= rows.LIMITS[row] for row, value in found.items())
+
+
+def passivity_band(f_max):
+    top = 2 * np.pi * BAND * f_max
+    return np.concatenate([[0.0], np.geomspace(top * 10.0 ** -BAND_DECADES, top, BAND_POINTS - 1)])
+
+
 # ----------------------------------------------------------------------------
-# Bounded least squares for fixed poles
+# Levy and Sanathanan-Koerner poles of one entry
+# ----------------------------------------------------------------------------
+
+def entry_poles(omega, z, key, loops, iterations=ITERATIONS):
+    """Poles p_i > 0 (rad/s) of one entry alone, in ascending order."""
+    pairs = rows.entries(z.shape[1])
+    place = [rows.label(p) for p in pairs].index(key)
+    i, j = pairs[place]
+    real, imag = references(omega, z)[place]
+    weights = np.array([[1.0 / real, 1.0 / imag]])
+    poles = rational.fit_poles(1j * omega, z[None, :, i, j], weights, loops, iterations, slope=True)
+    return np.sort(-poles)
+
+
+# ----------------------------------------------------------------------------
+# Least worst error for fixed poles, a linear programme
 # ----------------------------------------------------------------------------
 
 class Layout:
-    """Places of Rdc, L0 and the residues in the unknown vector."""
+    """Places of Rdc, L0, the residues and the worst error of each entry."""
 
-    def __init__(self, count, loops):
-        self.count, self.loops = count, loops
-        if count == 1:
-            self.rdc = {"11": 0}
-            self.l0 = {"11": 1}
-            self.c = {"11": list(range(2, 2 + loops))}
-        else:
-            self.rdc = {"11": 0, "22": 1}
-            self.l0 = {"11": 2, "22": 3, "12": 4}
-            self.c = {key: list(range(5 + k * loops, 5 + (k + 1) * loops))
-                      for k, key in enumerate(("11", "22", "12"))}
-        self.size = 1 + max(max(v) for v in self.c.values())
+    def __init__(self, poles):
+        self.keys = list(poles)
+        self.rdc, self.l0, self.c, self.t = {}, {}, {}, {}
+        size = 0
+        for key in self.keys:
+            if key[0] == key[1]:
+                self.rdc[key] = size
+                size += 1
+            self.l0[key] = size
+            self.c[key] = list(range(size + 1, size + 1 + len(poles[key])))
+            self.t[key] = size + 1 + len(poles[key])
+            size = self.t[key] + 1
+        self.size = size
+
+    def row(self):
+        return np.zeros(self.size)
 
 
-def system(omega, z, poles, layout, rdc_scale, l_scale):
-    """Rows of (model - solved) / reference / limit as A x - b."""
-    refs = references(omega, z)
-    w2 = omega[:, None] ** 2
-    resist = w2 * poles[None] / (w2 + poles[None] ** 2)
-    induct = w2 / (w2 + poles[None] ** 2)
+def response(poles, omega):
+    """Real part and inductance drop of c s^2 / (s + p) per unit c, (F, n)."""
+    w2 = np.asarray(omega, dtype=float)[:, None] ** 2
+    p = np.asarray(poles, dtype=float)[None]
+    return w2 * p / (w2 + p**2), w2 / (w2 + p**2)
+
+
+def error_rows(omega, z, poles, layout, scale, shared):
+    """|model - solved| / (reference limit) <= t of each entry, as A x <= b."""
+    refs = dict(zip([rows.label(p) for p in rows.entries(z.shape[1])], references(omega, z)))
     blocks, targets = [], []
-    for (i, j), (real_ref, imag_ref) in zip(rows.entries(layout.count), refs):
-        key = rows.label((i, j))
+    for key in layout.keys:
+        i, j = int(key[0]) - 1, int(key[1]) - 1
         entry = z[:, i, j]
+        real_ref, imag_ref = refs[key]
+        resist, induct = response(poles[key], omega)
         limit_r = rows.LIMITS["R" if i == j else "R12"]
         limit_l = rows.LIMITS["L" if i == j else "L12"]
+
         a = np.zeros((len(omega), layout.size))
+        fixed = 0.0 if i == j else shared
         if key in layout.rdc:
-            a[:, layout.rdc[key]] = rdc_scale
-        a[:, layout.c[key]] = resist * l_scale
-        blocks.append(a / (real_ref * limit_r)[:, None])
-        targets.append(entry.real / (real_ref * limit_r))
-        a = np.zeros((len(omega), layout.size))
-        a[:, layout.l0[key]] = l_scale
-        a[:, layout.c[key]] = -induct * l_scale
-        blocks.append(a / (imag_ref / omega * limit_l)[:, None])
-        targets.append(entry.imag / omega / (imag_ref / omega * limit_l))
-    return np.vstack(blocks), np.concatenate(targets)
+            a[:, layout.rdc[key]] = scale["rdc"]
+        a[:, layout.c[key]] = resist * scale["l"]
+        a /= (real_ref * limit_r)[:, None]
+        real = (entry.real - fixed) / (real_ref * limit_r)
+
+        b = np.zeros((len(omega), layout.size))
+        b[:, layout.l0[key]] = scale["l"]
+        b[:, layout.c[key]] = -induct * scale["l"]
+        b /= (imag_ref / omega * limit_l)[:, None]
+        imag = (entry.imag / omega) / (imag_ref / omega * limit_l)
+
+        for matrix, target in ((a, real), (b, imag)):
+            over = matrix.copy()
+            over[:, layout.t[key]] = -1.0
+            under = -matrix
+            under[:, layout.t[key]] = -1.0
+            blocks += [over, under]
+            targets += [target, -target]
+    return blocks, targets
 
 
-def least_eigenvalue(a11, a22, a12):
-    """Smoothed least eigenvalue of a symmetric 2 x 2 matrix, never above the
-    true one, with its gradient in (a11, a22, a12)."""
-    root = np.sqrt((a11 - a22) ** 2 + 4 * a12 ** 2 + SMOOTHING ** 2)
-    value = 0.5 * (a11 + a22 - root)
-    gradient = np.array([0.5 - 0.5 * (a11 - a22) / root, 0.5 + 0.5 * (a11 - a22) / root,
-                         -2 * a12 / root])
-    return value, gradient
+def realisation_rows(layout, margin):
+    """sum_i c_i below (1 - m) L0 in every one-port, so every K is below 1."""
+    blocks = []
+    for key in layout.keys:
+        row = layout.row()
+        row[layout.c[key]] = 1.0
+        row[layout.l0[key]] = -(1.0 - margin)
+        blocks.append(row)
+    return blocks, [0.0] * len(blocks)
 
 
-def constraints(layout, margin):
-    """Every row of the architecture's table 4.2 as g(x) >= 0 on the scaled unknowns."""
-    c = layout.c
-    size = layout.size
-    if layout.count == 1:
-        a = layout.l0["11"]
-        row = np.zeros(size)
-        row[a] = 1 - margin
-        row[c["11"]] = -1.0
-        return [{"type": "ineq", "fun": lambda x: np.array([row @ x]), "jac": lambda x: row[None]}]
-
-    a, d, b = layout.l0["11"], layout.l0["22"], layout.l0["12"]
-
-    def semidefinite(x):
-        values, gradients = [], []
-        # each loop's residue matrix
-        for k in range(layout.loops):
-            value, grad = least_eigenvalue(x[c["11"][k]], x[c["22"][k]], x[c["12"][k]])
-            row = np.zeros(size)
-            row[[c["11"][k], c["22"][k], c["12"][k]]] = grad
-            values.append(value - LOOP_FLOOR)
-            gradients.append(row)
-        # L0 - margin diag(L0)
-        value, grad = least_eigenvalue((1 - margin) * x[a], (1 - margin) * x[d], x[b])
-        row = np.zeros(size)
-        row[[a, d, b]] = grad * [1 - margin, 1 - margin, 1.0]
-        values.append(value)
-        gradients.append(row)
-        # L0 - sum c_i - margin diag(L0)
-        value, grad = least_eigenvalue((1 - margin) * x[a] - x[c["11"]].sum(),
-                                       (1 - margin) * x[d] - x[c["22"]].sum(),
-                                       x[b] - x[c["12"]].sum())
-        row = np.zeros(size)
-        row[[a, d, b]] = grad * [1 - margin, 1 - margin, 1.0]
-        row[c["11"]] = -grad[0]
-        row[c["22"]] = -grad[1]
-        row[c["12"]] = -grad[2]
-        values.append(value)
-        gradients.append(row)
-        return np.array(values), np.array(gradients)
-
-    mutual = np.zeros(size)
-    mutual[b] = 1 - margin
-    mutual[c["12"]] = -1.0
-    return [
-        {"type": "ineq", "fun": lambda x: semidefinite(x)[0], "jac": lambda x: semidefinite(x)[1]},
-        {"type": "ineq", "fun": lambda x: np.array([mutual @ x]), "jac": lambda x: mutual[None]},
-    ]
+def inductance_rows(layout, margin):
+    """L0 and L0 - sum c_i diagonally dominant with the margin, both signs of the
+    mutual term."""
+    blocks = []
+    for own in ("11", "22"):
+        for sign in (1.0, -1.0):
+            row = layout.row()
+            row[layout.l0["12"]] = sign
+            row[layout.l0[own]] = -(1.0 - margin)
+            blocks.append(row)
+            row = layout.row()
+            row[layout.l0["12"]] = sign
+            row[layout.c["12"]] = -sign
+            row[layout.l0[own]] = -(1.0 - margin)
+            row[layout.c[own]] = 1.0 - margin
+            blocks.append(row)
+    return blocks, [0.0] * len(blocks)
 
 
-def bounded_fit(omega, z, poles, margin=MARGIN):
-    count = z.shape[1]
-    layout = Layout(count, len(poles))
-    rdc_scale = float(z[0, 0, 0].real)
-    l_scale = float(z[0, 0, 0].imag / omega[0])
-    matrix, target = system(omega, z, poles, layout, rdc_scale, l_scale)
-
-    x0 = np.zeros(layout.size)
-    for key, place in layout.rdc.items():
-        k = int(key[0]) - 1
-        x0[place] = z[0, k, k].real / rdc_scale
-    for key, place in layout.l0.items():
-        i, j = int(key[0]) - 1, int(key[1]) - 1
-        x0[place] = z[0, i, j].imag / omega[0] / l_scale
-    # inside the loop cone, where c11 c22 - c12^2 has a gradient
-    for key, places in layout.c.items():
-        i, j = int(key[0]) - 1, int(key[1]) - 1
-        x0[places] = (START_SHARE if i == j else 0.5 * START_SHARE) * x0[layout.l0[key]]
-
-    found = constraints(layout, margin)
-    result = solve_bounded(matrix, target, x0, found, len(poles))
-    x = np.clip(result.x, 0.0, None)
-    rdc = np.zeros((count, count))
-    l0 = np.zeros((count, count))
-    residues = np.zeros((len(poles), count, count))
-    for key, place in layout.rdc.items():
-        k = int(key[0]) - 1
-        rdc[k, k] = x[place] * rdc_scale
-    for key, place in layout.l0.items():
-        i, j = int(key[0]) - 1, int(key[1]) - 1
-        l0[i, j] = l0[j, i] = x[place] * l_scale
-    for key, places in layout.c.items():
-        i, j = int(key[0]) - 1, int(key[1]) - 1
-        residues[:, i, j] = residues[:, j, i] = x[places] * l_scale
-    return {"rdc": rdc, "l0": l0, "poles": poles, "residues": residues,
-            "steps": int(result.nit)}
+def resistance_rows(poles, layout, scale, shared, band):
+    """abs(Re z12) <= min(Re z11, Re z22) on the band and at w to infinity."""
+    mutual = response(poles["12"], band)[0]
+    mutual = np.vstack([mutual, poles["12"][None]])
+    blocks, targets = [], []
+    for own in ("11", "22"):
+        real = response(poles[own], band)[0]
+        real = np.vstack([real, poles[own][None]])
+        for sign in (1.0, -1.0):
+            a = np.zeros((len(real), layout.size))
+            a[:, layout.c["12"]] = sign * mutual * scale["l"]
+            a[:, layout.rdc[own]] = -(1.0 - PASSIVITY_SHARE) * scale["rdc"]
+            a[:, layout.c[own]] = -(1.0 - PASSIVITY_SHARE) * real * scale["l"]
+            blocks.append(a / scale["rdc"])
+            targets.append(np.full(len(real), -sign * shared / scale["rdc"]))
+    return blocks, targets
 
 
-def infeasibility(x, found):
-    return max(0.0, -min(float(np.min(con["fun"](x))) for con in found), -float(x.min()))
-
-
-def solve_bounded(matrix, target, x0, found, loops):
-    """SLSQP on the convex problem, and an interior-point run where SLSQP stops
-    short, as it does at times when a spare loop sits on its floor."""
-    first = matrix @ x0 - target
-    norm = float(first @ first) or 1.0
-
-    def cost(x):
-        r = matrix @ x - target
-        return r @ r / norm
-
-    def gradient(x):
-        return 2.0 * matrix.T @ (matrix @ x - target) / norm
-
-    hessian = 2.0 * matrix.T @ matrix / norm
-    bounds = [(0.0, None)] * len(x0)
-    tried = [minimize(cost, x0, jac=gradient, method="SLSQP", bounds=bounds, constraints=found,
-                      options={"maxiter": SOLVER_STEPS, "ftol": 1e-12})]
-    if not tried[0].success:
-        nonlinear = [NonlinearConstraint(con["fun"], 0.0, np.inf, jac=con["jac"]) for con in found]
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            tried.append(minimize(cost, x0, jac=gradient, hess=lambda x: hessian,
-                                  method="trust-constr", bounds=bounds, constraints=nonlinear,
-                                  options={"maxiter": SOLVER_STEPS, "gtol": 1e-12, "xtol": 1e-14}))
-    feasible = [r for r in tried if infeasibility(r.x, found) <= FEASIBILITY]
-    if not feasible:
-        raise SeriesError(f"bounded least squares with {loops} loops found no point inside the "
-                          f"constraints: {tried[-1].message}")
-    return min(feasible, key=lambda r: cost(r.x))
-
-
-# ----------------------------------------------------------------------------
-# Pole fit and loop count
-# ----------------------------------------------------------------------------
-
-def fit_loops(omega, z, loops, iterations=ITERATIONS, margin=MARGIN):
+def bounded_fit(omega, z, poles, f_max, margin=MARGIN, shared=0.0):
+    """Rdc, L0 and residues of the entries in `poles` that make the sum of their
+    worst row errors least, under the linear constraints of architecture 4.2."""
     omega = np.asarray(omega, dtype=float)
     z = np.asarray(z, dtype=complex)
-    s = 1j * omega
-    pairs = rows.entries(z.shape[1])
-    data = np.array([z[:, i, j] for i, j in pairs])
-    weights = np.array([[1.0 / real, 1.0 / imag] for real, imag in references(omega, z)])
-    poles = -rational.fit_poles(s, data, weights, loops, iterations, slope=True)
-    fit = bounded_fit(omega, z, np.sort(poles), margin)
-    fit["iterations"] = iterations
-    model = series_impedance(fit["rdc"], fit["l0"], fit["poles"], fit["residues"], omega)
-    fit["rows"] = rows.worst(rows.series_errors(model, z, omega))
+    poles = {key: np.asarray(p, dtype=float) for key, p in poles.items()}
+    if not all(np.all(np.isfinite(p)) and np.all(p > 0.0) for p in poles.values()):
+        raise SeriesError("a pole is not a finite positive number")
+    layout = Layout(poles)
+    scale = {"rdc": float(z[0, 0, 0].real), "l": float(z[0, 0, 0].imag / omega[0])}
+
+    blocks, targets = error_rows(omega, z, poles, layout, scale, shared)
+    parts = [realisation_rows(layout, margin)]
+    if set(layout.keys) == {"11", "22", "12"}:
+        parts += [inductance_rows(layout, margin),
+                  resistance_rows(poles, layout, scale, shared, passivity_band(f_max))]
+    for more, values in parts:
+        blocks += [np.atleast_2d(b) for b in more]
+        targets += [np.atleast_1d(v) for v in values]
+
+    cost = layout.row()
+    cost[list(layout.t.values())] = 1.0
+    bounds = [(0.0, None)] * layout.size
+    # Rdc_12 of a shared return is fixed, and Rdc stays diagonally dominant
+    for key, place in layout.rdc.items():
+        bounds[place] = (shared / (1.0 - margin) / scale["rdc"], None)
+    result = linprog(cost, A_ub=np.vstack(blocks), b_ub=np.concatenate(targets), bounds=bounds,
+                     method="highs", options={"primal_feasibility_tolerance": FEASIBILITY,
+                                              "dual_feasibility_tolerance": FEASIBILITY})
+    if result.status != 0:
+        raise SeriesError(f"the bounded fit of {', '.join('z' + k for k in layout.keys)} found no "
+                          f"solution: {result.message}")
+    x = result.x
+    count = z.shape[1]
+    rdc = np.zeros((count, count))
+    l0 = np.zeros((count, count))
+    ports = {}
+    for key in layout.keys:
+        i, j = int(key[0]) - 1, int(key[1]) - 1
+        rdc[i, j] = rdc[j, i] = x[layout.rdc[key]] * scale["rdc"] if key in layout.rdc else shared
+        l0[i, j] = l0[j, i] = x[layout.l0[key]] * scale["l"]
+        ports[key] = {"poles": poles[key], "residues": x[layout.c[key]] * scale["l"]}
+    return {"rdc": rdc, "l0": l0, "ports": ports, "shared": shared,
+            "worst": {key: float(x[layout.t[key]]) for key in layout.keys}}
+
+
+def refined_poles(omega, z, key, start, f_max, margin, shared):
+    """Poles of one entry that make its own worst row error least, searched
+    from the Sanathanan-Koerner poles in log p."""
+    def worst(logs):
+        try:
+            return bounded_fit(omega, z, {key: np.sort(np.exp(logs))}, f_max, margin, shared)["worst"][key]
+        except SeriesError:
+            return np.inf
+
+    reach = [(np.log(omega.min() / SEARCH_REACH), np.log(2 * np.pi * BAND * f_max))] * len(start)
+    start = np.clip(start, *np.exp(reach[0]))
+    found = minimize(worst, np.log(start), method="Nelder-Mead", bounds=reach,
+                     options={"maxfev": REFINE_EVALUATIONS * len(start), "xatol": 1e-6, "fatol": 1e-9})
+    return np.sort(np.exp(found.x)) if found.fun < worst(np.log(start)) else start
+
+
+# ----------------------------------------------------------------------------
+# Loop count of each entry
+# ----------------------------------------------------------------------------
+
+def judged(fit, omega, z):
+    """Row errors with the fitted entries in place of the solved ones."""
+    model = z.copy()
+    for key, found in elements(fit).items():
+        i, j = int(key[0]) - 1, int(key[1]) - 1
+        model[:, i, j] = model[:, j, i] = port_impedance(found, omega)
+    return rows.series_errors(model, z, omega)
+
+
+def refusal(case, key, tried):
+    """Error naming the entry's best count, its worst row and that row's error."""
+    def ratio(found):
+        return max(found[row] / rows.LIMITS[row] for row in found)
+
+    best = min(tried[key], key=lambda n: ratio(tried[key][n]))
+    found = tried[key][best]
+    row = max(found, key=lambda r: found[r] / rows.LIMITS[r])
+    return SeriesError(f"{case}: no fit of 1 to {MAX_LOOPS} loops meets the rows of z{key}; the best, "
+                       f"{best} loop{'' if best == 1 else 's'}, has {row} of z{key} off by "
+                       f"{found[row]:.4g} at the training frequencies (limit {rows.LIMITS[row]:g})",
+                       tried)
+
+
+def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shared=0.0):
+    """Least loop count of each entry whose training rows meet the limits, then
+    every entry together under the coupled constraints."""
+    omega = np.asarray(omega, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    keys = [rows.label(p) for p in rows.entries(z.shape[1])]
+    poles = {key: {} for key in keys}
+    tried = {key: {} for key in keys}
+
+    def attempt(key, loops):
+        found = entry_poles(omega, z, key, loops, iterations)
+        for search in (False, True):
+            if search:
+                found = refined_poles(omega, z, key, found, f_max, margin, shared)
+            alone = bounded_fit(omega, z, {key: found}, f_max, margin, shared)
+            poles[key][loops] = found
+            tried[key][loops] = entry_rows(judged(alone, omega, z), key)
+            if entry_meets(tried[key][loops]):
+                return True
+        return False
+
+    # each entry alone
+    counts = {}
+    for key in keys:
+        for loops in range(1, MAX_LOOPS + 1):
+            if attempt(key, loops):
+                counts[key] = loops
+                break
+        else:
+            raise refusal(case, key, tried)
+
+    # all entries under the coupled rows, one more loop where these cost a row
+    while True:
+        fit = bounded_fit(omega, z, {key: poles[key][counts[key]] for key in keys}, f_max, margin, shared)
+        errors = judged(fit, omega, z)
+        missed = [key for key in keys if not entry_meets(entry_rows(errors, key))]
+        if not missed:
+            break
+        for key in missed:
+            if counts[key] == MAX_LOOPS:
+                tried[key][MAX_LOOPS] = entry_rows(errors, key)
+                raise refusal(case, key, tried)
+            counts[key] += 1
+            if counts[key] not in poles[key]:
+                attempt(key, counts[key])
+    fit.update({"loops": counts, "tried": tried, "iterations": iterations,
+                "rows": rows.worst(errors)})
     return fit
-
-
-def choose_loops(trials):
-    """Least loop count whose training rows meet the limits, or None."""
-    for loops in sorted(trials):
-        if rows.meets(trials[loops]):
-            return loops
-    return None
-
-
-def fit_series(omega, z, case, iterations=ITERATIONS, margin=MARGIN):
-    fits = {loops: fit_loops(omega, z, loops, iterations, margin) for loops in range(1, MAX_LOOPS + 1)}
-    chosen = choose_loops({loops: fit["rows"] for loops, fit in fits.items()})
-    if chosen is None:
-        best = min(fits, key=lambda k: rows.worst_ratio(fits[k]["rows"]))
-        ratio, row = rows.worst_ratio(fits[best]["rows"])
-        value, entry = fits[best]["rows"][row]
-        raise SeriesError(f"{case}: no series fit of 1 to {MAX_LOOPS} loops meets the rows; best is "
-                          f"{best} loops with {row} of z{entry} off by {value:.4g} "
-                          f"at the training frequencies (limit {rows.LIMITS[row]:g})")
-    return fits[chosen]
 
 
 # ----------------------------------------------------------------------------
@@ -288,10 +358,10 @@ def port(rdc, l0, poles, residues):
 
 
 def elements(fit):
-    count = fit["l0"].shape[0]
+    """One-ports 11, 22 and 12, the last with an Rdc only for a shared return."""
     series = {}
-    for i, j in rows.entries(count):
-        key = rows.label((i, j))
-        series[key] = port(fit["rdc"][i, i] if i == j else None, fit["l0"][i, j],
-                           fit["poles"], fit["residues"][:, i, j])
+    for key, found in fit["ports"].items():
+        i, j = int(key[0]) - 1, int(key[1]) - 1
+        rdc = fit["rdc"][i, j] if i == j or fit["shared"] else None
+        series[key] = port(rdc, fit["l0"][i, j], found["poles"], found["residues"])
     return series

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from ..synth import rows
-from ..synth.model import cell_impedance, series_impedance
-from ..synth.series import elements, fit_loops
+from ..synth.model import cell_impedance
+from ..synth.series import elements
 from .structure import band, semidefinite_misses
 
 ELEMENT_LETTERS = "RLCKEFGHV"
@@ -74,15 +74,17 @@ def scikit_fit(omega, z, poles):
     return model, passive, spice_element_count(netlist)
 
 
-def compare(omega, z, omega_held, z_held, loops, f_max):
-    """Held-out rows and element counts of the own fit and of scikit-rf at one pole count."""
-    fit = fit_loops(omega, z, loops)
-    own = series_impedance(fit["rdc"], fit["l0"], fit["poles"], fit["residues"], omega_held)
+def compare(omega, z, omega_held, z_held, fit, f_max):
+    """Held-out rows and element counts of the own fit and of scikit-rf, whose
+    shared poles number as many as the own fit's poles of every entry together."""
     series = elements(fit)
+    own = cell_impedance(series, omega_held)
     checked = band(f_max)
     passive = not semidefinite_misses("Re Z", cell_impedance(series, checked), checked)
-    model, scikit_passive, scikit_count = scikit_fit(omega, z, loops)
+    poles = sum(len(found["poles"]) for found in fit["ports"].values())
+    model, scikit_passive, scikit_count = scikit_fit(omega, z, poles)
     return {
+        "poles":  poles,
         "own":    {"rows": rows.worst(rows.series_errors(own, z_held, omega_held)),
                    "elements": own_element_count(series), "passive": passive},
         "scikit": {"rows": rows.worst(rows.series_errors(model(omega_held), z_held, omega_held)),

@@ -42,7 +42,7 @@ def read_port(series, key, with_rdc):
         raise CellError(f"series port {key} is missing")
     port = series[key]
     checked = {"L0": number(port.get("L0"), f"L0 of port {key}")}
-    if with_rdc:
+    if with_rdc or "Rdc" in port:
         checked["Rdc"] = number(port.get("Rdc"), f"Rdc of port {key}")
     loops = port.get("loops")
     if not isinstance(loops, list):

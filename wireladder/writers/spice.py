@@ -95,8 +95,13 @@ def cell_lines(cell, wired, k, cells, step):
         mutual = series["12"]
         for (source, _), (target, _) in ((wired[0], wired[1]), (wired[1], wired[0])):
             driven = f"mutual_{source}_{k}"
-            lines += [f"Fmutual_{source}_{k} {GROUND} {driven} Vsense_{source}_{k} 1",
-                      f"Lmutual_{source}_{k} {driven} {GROUND} {value(mutual['L0'] * step)}"]
+            inner = driven
+            lines.append(f"Fmutual_{source}_{k} {GROUND} {driven} Vsense_{source}_{k} 1")
+            # a shared return's resistance, which a ground plane leaves at zero
+            if "Rdc" in mutual:
+                inner = f"mutual_{source}_{k}_main"
+                lines.append(f"Rmutual_{source}_{k} {driven} {inner} {value(mutual['Rdc'] * step)}")
+            lines.append(f"Lmutual_{source}_{k} {inner} {GROUND} {value(mutual['L0'] * step)}")
             lines += loops(mutual, f"Lmutual_{source}_{k}", f"mutual_{source}_{k}", step)
             lines.append(f"Emutual_{target}_{k} {target}_{k}_coupled {node(target, k, cells)} "
                          f"{driven} {GROUND} 1")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -71,7 +72,7 @@ def test_three_loops_short_of_z12_write_nothing(tmp_path, capsys):
     assert main([CASE, "--build", str(tmp_path)]) == 1
     said = capsys.readouterr().err
     assert f"{CASE}: no fit of 1 to 3 loops meets the rows of z12" in said
-    assert "R12 of z12 off by 0.0" in said
+    assert re.search(r"has (R12|L12) of z12 off by 0\.0\d+ at the training frequencies", said)
     assert not (tmp_path / CASE / "cell.json").exists()
 
 

@@ -27,6 +27,9 @@ BAND_DECADES     = 12
 FEASIBILITY      = 1e-10
 PASSIVITY_SHARE  = 1e-6
 
+# R of each self entry at the lowest training frequency, as a share of itself
+DC_SHARE         = 1e-5
+
 
 class SeriesError(Exception):
     def __init__(self, message, tried=None):
@@ -152,6 +155,26 @@ def error_rows(omega, z, poles, layout, scale, shared):
     return blocks, targets
 
 
+def resistance_start_rows(omega, z, poles, layout, scale):
+    """R of z11 and z22 at the lowest training frequency within DC_SHARE of the
+    solver's, which keeps Rdc at the metal's DC resistance where the least worst
+    error would spread its ripple down to w = 0."""
+    blocks, targets = [], []
+    low = omega[:1]
+    for key in layout.keys:
+        if key not in layout.rdc:
+            continue
+        k = int(key[0]) - 1
+        solved = z[0, k, k].real
+        row = layout.row()
+        row[layout.rdc[key]] = scale["rdc"]
+        row[layout.c[key]] = response(poles[key], low)[0][0] * scale["l"]
+        row /= DC_SHARE * solved
+        blocks += [row, -row]
+        targets += [solved / (DC_SHARE * solved) + 1.0, -solved / (DC_SHARE * solved) + 1.0]
+    return blocks, targets
+
+
 def realisation_rows(layout, margin):
     """sum_i c_i below (1 - m) L0 in every one-port, so every K is below 1."""
     blocks = []
@@ -212,7 +235,7 @@ def bounded_fit(omega, z, poles, f_max, margin=MARGIN, shared=0.0):
     scale = {"rdc": float(z[0, 0, 0].real), "l": float(z[0, 0, 0].imag / omega[0])}
 
     blocks, targets = error_rows(omega, z, poles, layout, scale, shared)
-    parts = [realisation_rows(layout, margin)]
+    parts = [realisation_rows(layout, margin), resistance_start_rows(omega, z, poles, layout, scale)]
     if set(layout.keys) == {"11", "22", "12"}:
         parts += [inductance_rows(layout, margin),
                   resistance_rows(poles, layout, scale, shared, passivity_band(f_max))]

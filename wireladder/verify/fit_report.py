@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import contextlib
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from ..solver.__main__ import main as solve
 from ..synth import rows
 from ..synth.__main__ import main as synthesise
 from ..synth.params import read_params
+from ..synth.series import MAX_LOOPS, SeriesError, fit_series
 from .compare import compare
 from .fit import held_out_rows, lossless_rows
 from ..cascade import CascadeError, highest_frequency
@@ -40,21 +40,32 @@ def percent(found, row):
 
 def case_figures(case, build, f_max):
     with contextlib.redirect_stdout(sys.stderr):
-        if solve([case, "--build", build]) != 0 or synthesise([case, "--build", build]) != 0:
-            raise FitReportError(f"{case}: the solver or the synthesis failed")
-    path = Path(build) / case / "cell.json"
-    cell = load_cell(path)
-    loops = json.loads(path.read_text())["fit"]["loops"]
+        if solve([case, "--build", build]) != 0:
+            raise FitReportError(f"{case}: the solver failed")
     solved = read_params(case, build)
     omega, z, _ = solved.part(training=True)
+    try:
+        fit = fit_series(omega, z, case, f_max)
+    except SeriesError as error:
+        return {"refused": str(error), "tried": error.tried, "loops": {}}
+    with contextlib.redirect_stdout(sys.stderr):
+        if synthesise([case, "--build", build]) != 0:
+            raise FitReportError(f"{case}: the synthesis failed")
     held, z_held, _ = solved.part(training=False)
     return {
-        "cell":     cell,
-        "loops":    loops,
+        "cell":     load_cell(Path(build) / case / "cell.json"),
+        "loops":    fit["loops"],
+        "tried":    fit["tried"],
         "held":     held_out_rows(case, build),
         "lossless": lossless_rows(case, build),
-        "compare":  compare(omega, z, held, z_held, loops, f_max),
+        "compare":  compare(omega, z, held, z_held, fit, f_max),
     }
+
+
+def tried_cell(found):
+    """Worst row of one entry at one loop count, as 'error % (row)'."""
+    row = max(found, key=lambda r: found[r] / rows.LIMITS[r])
+    return f"{100 * found[row]:.3g} % ({row})"
 
 
 # ----------------------------------------------------------------------------
@@ -80,28 +91,50 @@ def render(figures, run):
         "| case | " + " | ".join(SHUNT_NAMES) + " |",
         "|---|" + "---|" * len(SHUNT_NAMES),
     ]
-    for case, found in figures.items():
+    written = {case: found for case, found in figures.items() if "cell" in found}
+    for case, found in written.items():
         shunt = found["cell"]["shunt"]
         cells = [f"{shunt[n]:.4g}" if n.startswith("G") else f"{shunt[n] * 1e12:.4g}" for n in SHUNT_NAMES]
         lines.append(f"| {case} | " + " | ".join(cells) + " |")
     lines += [
         "",
-        "## 3. Errors at held-out frequencies",
+        "## 3. Loop count of each entry",
         "",
-        "The table below gives the worst error of each row over its entries at the held-out frequencies,",
-        "with the entry that set it, beside the specification's limit. The loop count is the least that",
-        "meets every row at the training frequencies.",
+        "Each entry of Z has substrate loops and poles of its own. Its count is the least, from 1 to",
+        f"{MAX_LOOPS}, whose R and L rows meet their limits at the training frequencies. The table below",
+        "gives the worst training error of each entry at every count tried, with its row. A count the",
+        "search stopped short of is marked with a dash.",
         "",
-        "| case | loops | C (1 %) | G (5 %) | R (2 %) | L (2 %) | R12 (2 %) | L12 (2 %) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| case | entry | loops | " + " | ".join(f"{n} loop{'' if n == 1 else 's'}" for n in range(1, MAX_LOOPS + 1)) + " |",
+        "|---|---|---|" + "---|" * MAX_LOOPS,
     ]
     for case, found in figures.items():
+        for key, counts in found["tried"].items():
+            chosen = found["loops"].get(key, "none")
+            cells = [tried_cell(counts[n]) if n in counts else "-" for n in range(1, MAX_LOOPS + 1)]
+            lines.append(f"| {case} | z{key} | {chosen} | " + " | ".join(cells) + " |")
+    refused = {case: found["refused"] for case, found in figures.items() if "refused" in found}
+    if refused:
+        lines += ["", "Synthesis wrote no cell for the cases below, and stopped with the error given."]
+        lines += [""] + [f"- {case}: {said.split(': ', 1)[1]}" for case, said in refused.items()]
+    lines += [
+        "",
+        "## 4. Errors at held-out frequencies",
+        "",
+        "The table below gives the worst error of each row over its entries at the held-out frequencies,",
+        "with the entry that set it, beside the specification's limit.",
+        "",
+        "| case | loops (z11, z22, z12) | C (1 %) | G (5 %) | R (2 %) | L (2 %) | R12 (2 %) | L12 (2 %) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for case, found in written.items():
         held = found["held"]
-        lines.append(f"| {case} | {found['loops']} | "
+        loops = ", ".join(str(n) for n in found["loops"].values())
+        lines.append(f"| {case} | {loops} | "
                      + " | ".join(percent(held, row) for row in rows.LIMITS) + " |")
     lines += [
         "",
-        "## 4. Shunt fit without Cf",
+        "## 5. Shunt fit without Cf",
         "",
         "The shunt network was fitted again with every Cf forced to zero (design review S1). The table",
         "gives its worst C and G errors at the held-out frequencies beside those of the written cell.",
@@ -109,16 +142,17 @@ def render(figures, run):
         "| case | C with Cf | G with Cf | C without Cf | G without Cf |",
         "|---|---|---|---|---|",
     ]
-    for case, found in figures.items():
+    for case, found in written.items():
         held, lossless = found["held"], found["lossless"]
         lines.append(f"| {case} | {percent(held, 'C')} | {percent(held, 'G')} | "
                      f"{percent(lossless, 'C')} | {percent(lossless, 'G')} |")
     lines += [
         "",
-        "## 5. Comparison with scikit-rf",
+        "## 6. Comparison with scikit-rf",
         "",
-        "scikit-rf's vector fitting was run on the same training frequencies with the same pole count, on",
-        "the S-matrix of Z(w), with its own passivity test. Both fits are judged at the held-out",
+        "scikit-rf's vector fitting was run on the same training frequencies, with as many shared poles as",
+        "the own fit has over all its entries, on the S-matrix of Z(w), with its own passivity test. Both",
+        "fits are judged at the held-out",
         "frequencies. S carries poles of its own that Z does not, with z0 set to sqrt(R11 R22) at the",
         "lowest frequency, which is the likely cause of scikit-rf's larger errors here. This is a",
         "benchmark, not a gate.",
@@ -126,10 +160,10 @@ def render(figures, run):
         "| case | poles | fit | R | L | R12 | L12 | elements | passive to 100 f_max |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for case, found in figures.items():
+    for case, found in written.items():
         for side, name in (("own", "wireladder"), ("scikit", "scikit-rf")):
             result = found["compare"][side]
-            lines.append(f"| {case} | {found['loops']} | {name} | "
+            lines.append(f"| {case} | {found['compare']['poles']} | {name} | "
                          + " | ".join(percent(result["rows"], row) for row in ("R", "L", "R12", "L12"))
                          + f" | {result['elements']} | {'yes' if result['passive'] else 'no'} |")
     lines.append("")

@@ -172,6 +172,7 @@ def test_three_loops_cannot_meet_names_row_entry_and_error(name, entry):
                                           rf"the best, \d loops?, has (R|L|R12|L12) of z{entry} off by 0\.\d+") as caught:
         fit_series(w, synthetic.impedance(name, w), name, F_MAX)
     assert sorted(caught.value.tried[entry]) == [1, 2, 3]
+    assert entry not in caught.value.counts
 
 
 def tried(first, second, third):

@@ -32,9 +32,10 @@ DC_SHARE         = 1e-5
 
 
 class SeriesError(Exception):
-    def __init__(self, message, tried=None):
+    def __init__(self, message, tried=None, counts=None):
         super().__init__(message)
         self.tried = tried or {}
+        self.counts = counts or {}
 
 
 # ----------------------------------------------------------------------------
@@ -298,7 +299,7 @@ def judged(fit, omega, z):
     return rows.series_errors(model, z, omega)
 
 
-def refusal(case, key, tried):
+def refusal(case, key, tried, counts=None):
     """Error naming the entry's best count, its worst row and that row's error."""
     def ratio(found):
         return max(found[row] / rows.LIMITS[row] for row in found)
@@ -309,7 +310,7 @@ def refusal(case, key, tried):
     return SeriesError(f"{case}: no fit of 1 to {MAX_LOOPS} loops meets the rows of z{key}; the best, "
                        f"{best} loop{'' if best == 1 else 's'}, has {row} of z{key} off by "
                        f"{found[row]:.4g} at the training frequencies (limit {rows.LIMITS[row]:g})",
-                       tried)
+                       tried, counts)
 
 
 def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shared=0.0):
@@ -340,8 +341,9 @@ def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shar
             if attempt(key, loops):
                 counts[key] = loops
                 break
-        else:
-            raise refusal(case, key, tried)
+    for key in keys:
+        if key not in counts:
+            raise refusal(case, key, tried, counts)
 
     # all entries under the coupled rows, one more loop where these cost a row
     while True:
@@ -353,7 +355,7 @@ def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shar
         for key in missed:
             if counts[key] == MAX_LOOPS:
                 tried[key][MAX_LOOPS] = entry_rows(errors, key)
-                raise refusal(case, key, tried)
+                raise refusal(case, key, tried, {k: n for k, n in counts.items() if k not in missed})
             counts[key] += 1
             if counts[key] not in poles[key]:
                 attempt(key, counts[key])

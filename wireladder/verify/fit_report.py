@@ -47,7 +47,7 @@ def case_figures(case, build, f_max):
     try:
         fit = fit_series(omega, z, case, f_max)
     except SeriesError as error:
-        return {"refused": str(error), "tried": error.tried, "loops": {}}
+        return {"refused": str(error), "tried": error.tried, "loops": error.counts}
     with contextlib.redirect_stdout(sys.stderr):
         if synthesise([case, "--build", build]) != 0:
             raise FitReportError(f"{case}: the synthesis failed")

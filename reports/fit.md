@@ -5,7 +5,7 @@ afresh. Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from `make fit-report` on the tree of commit f4ff4f4.
+The figures come from `make fit-report` on the tree of commit 0cbf71d.
 
 ## 2. Shunt elements
 
@@ -14,41 +14,56 @@ conductances in S/m. Cf is the lossless part of each silicon branch.
 
 | case | Cox1 | Cox2 | Cm | Csi1 | Gsi1 | Cf1 | Csi2 | Gsi2 | Cf2 | Csi12 | Gsi12 | Cf12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_pair | 57.31 | 42.94 | 15.59 | 37.16 | 3527 | 3.849 | 33.52 | 3181 | 3.823 | 279.3 | 2.65e+04 | 69.27 |
 | paper_pair_50ohmcm | 57.32 | 42.94 | 15.59 | 37.18 | 0.7058 | 3.75 | 33.54 | 0.6366 | 3.609 | 278.9 | 5.295 | 67.16 |
 
-## 3. Errors at held-out frequencies
+## 3. Loop count of each entry
+
+Each entry of Z has substrate loops and poles of its own. Its count is the least, from 1 to
+3, whose R and L rows meet their limits at the training frequencies. The table below
+gives the worst training error of each entry at every count tried, with its row. A count the
+search stopped short of is marked with a dash.
+
+| case | entry | loops | 1 loop | 2 loops | 3 loops |
+|---|---|---|---|---|---|
+| paper_pair | z11 | none | 14.1 % (L) | 3.7 % (L) | 1.06 % (R) |
+| paper_pair | z22 | none | 12.1 % (L) | 2.85 % (R) | 0.81 % (R) |
+| paper_pair | z12 | none | 67.6 % (R12) | 14.9 % (R12) | 2.55 % (R12) |
+| paper_pair_50ohmcm | z11 | 1 | 5.95e-05 % (R) | - | - |
+| paper_pair_50ohmcm | z22 | 1 | 3.18e-05 % (R) | - | - |
+| paper_pair_50ohmcm | z12 | 1 | 0.000364 % (R12) | - | - |
+
+Synthesis wrote no cell for the cases below, and stopped with the error given.
+
+- paper_pair: no fit of 1 to 3 loops meets the rows of z12; the best, 3 loops, has R12 of z12 off by 0.02548 at the training frequencies (limit 0.02)
+
+## 4. Errors at held-out frequencies
 
 The table below gives the worst error of each row over its entries at the held-out frequencies,
-with the entry that set it, beside the specification's limit. The loop count is the least that
-meets every row at the training frequencies.
+with the entry that set it, beside the specification's limit.
 
-| case | loops | C (1 %) | G (5 %) | R (2 %) | L (2 %) | R12 (2 %) | L12 (2 %) |
+| case | loops (z11, z22, z12) | C (1 %) | G (5 %) | R (2 %) | L (2 %) | R12 (2 %) | L12 (2 %) |
 |---|---|---|---|---|---|---|---|
-| paper_pair | 4 | 2.76e-07 % (11) | 1.71e-06 % (12) | 0.456 % (11) | 0.527 % (11) | 0.959 % (12) | 0.811 % (12) |
-| paper_pair_50ohmcm | 1 | 0.0295 % (12) | 0.161 % (22) | 6.86e-05 % (22) | 0.000364 % (11) | 0.000155 % (12) | 0.000495 % (12) |
+| paper_pair_50ohmcm | 1, 1, 1 | 0.0295 % (12) | 0.161 % (22) | 6.29e-05 % (11) | 5.15e-05 % (11) | 0.000373 % (12) | 0.000364 % (12) |
 
-## 4. Shunt fit without Cf
+## 5. Shunt fit without Cf
 
 The shunt network was fitted again with every Cf forced to zero (design review S1). The table
 gives its worst C and G errors at the held-out frequencies beside those of the written cell.
 
 | case | C with Cf | G with Cf | C without Cf | G without Cf |
 |---|---|---|---|---|
-| paper_pair | 2.76e-07 % (11) | 1.71e-06 % (12) | 0.000162 % (12) | 0.000419 % (11) |
 | paper_pair_50ohmcm | 0.0295 % (12) | 0.161 % (22) | 1.84 % (12) | 10.7 % (22) |
 
-## 5. Comparison with scikit-rf
+## 6. Comparison with scikit-rf
 
-scikit-rf's vector fitting was run on the same training frequencies with the same pole count, on
-the S-matrix of Z(w), with its own passivity test. Both fits are judged at the held-out
+scikit-rf's vector fitting was run on the same training frequencies, with as many shared poles as
+the own fit has over all its entries, on the S-matrix of Z(w), with its own passivity test. Both
+fits are judged at the held-out
 frequencies. S carries poles of its own that Z does not, with z0 set to sqrt(R11 R22) at the
 lowest frequency, which is the likely cause of scikit-rf's larger errors here. This is a
 benchmark, not a gate.
 
 | case | poles | fit | R | L | R12 | L12 | elements | passive to 100 f_max |
 |---|---|---|---|---|---|---|---|---|
-| paper_pair | 4 | wireladder | 0.456 % (11) | 0.527 % (11) | 0.959 % (12) | 0.811 % (12) | 60 | yes |
-| paper_pair | 4 | scikit-rf | 1.34 % (11) | 1.59 % (22) | 6.89 % (12) | 2.74 % (12) | 60 | yes |
-| paper_pair_50ohmcm | 1 | wireladder | 6.86e-05 % (22) | 0.000364 % (11) | 0.000155 % (12) | 0.000495 % (12) | 24 | yes |
-| paper_pair_50ohmcm | 1 | scikit-rf | 301 % (11) | 68.6 % (22) | 1.69e+04 % (12) | 71.6 % (12) | 24 | no |
+| paper_pair_50ohmcm | 3 | wireladder | 6.29e-05 % (11) | 5.15e-05 % (11) | 0.000373 % (12) | 0.000364 % (12) | 24 | yes |
+| paper_pair_50ohmcm | 3 | scikit-rf | 1.68e-07 % (11) | 1.73e-08 % (11) | 5.25e-06 % (12) | 2.27e-08 % (12) | 48 | yes |

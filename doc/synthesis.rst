@@ -26,9 +26,13 @@ Each entry of Z(w) follows eq 14, written with residues c_i = M_i^2 / Ls_i and p
 
     z(s) = Rdc + s L0 - sum_i c_i s^2 / (s + p_i)
 
-The poles are shared by z11, z22 and z12. They come from Levy's linearised least squares, reweighted by the previous denominator (Sanathanan-Koerner) for a fixed count of 20 steps. Each step is written in partial fractions over the previous poles, the pole relocation of vector fitting, for conditioning. The rows of R and of L of each entry are weighted by the reference the fit rows use, so the fit is in relative terms. A pole that comes out complex keeps its real part, and poles closer than 1e-3 of their size are parted.
+Each entry z11, z22 and z12 has loops and poles of its own, since figure 9 of the interconnect paper gives each its own network of figure 5. The first release shared four poles among the three entries. The plan allowed three, and the shared fit took four because its best three-loop fit missed the R12 row of ``paper_pair`` (design review T7). Per-entry poles were meant to bring every entry to three. They do so for z11 and z22 of ``paper_pair``, but not for z12, whose best three-loop fit alone misses R12 by 2.55 %, the figure the shared search found (section 5).
 
-For fixed poles the model is linear in Rdc, L0 and the residues, which are found by least squares under every constraint of architecture table 4.2. The table below gives the constraints as the solver holds them, with the margin m = 0.02.
+The poles of one entry come from Levy's linearised least squares, reweighted by the previous denominator (Sanathanan-Koerner) for a fixed count of 20 steps, in partial fractions over the previous poles for conditioning. The rows of R and of L are weighted by the reference the fit rows use, so the fit is in relative terms. A pole that comes out complex keeps its real part, and poles closer than 1e-3 of their size are parted.
+
+For fixed poles the model is linear in Rdc, L0 and the residues. They are found by a linear programme whose cost is the worst error of the entry's rows over the training frequencies, each as a share of its limit, under the constraints below. The rows judge the worst point, so this cost, and not the sum of squares that architecture section 4.2 names, is what the loop count is chosen by. Where the Sanathanan-Koerner poles miss the rows, a Nelder-Mead search over log p_i, started from them and bounded from a hundredth of the lowest training frequency to 100 f_max, takes the poles whose linear programme has the least worst error, for at most 100 evaluations per loop.
+
+The table below gives the constraints as the programme holds them, with the margin m = 0.02. Every row is linear in the unknowns.
 
 .. list-table::
    :header-rows: 1
@@ -38,25 +42,29 @@ For fixed poles the model is linear in Rdc, L0 and the residues, which are found
      - held as
    * - Rdc_ii, L0 and every residue at least zero
      - bounds
-   * - each loop's residue matrix positive semidefinite
-     - least eigenvalue at least 1e-8 of L11 (section 5)
-   * - L0 positive definite with the margin
-     - least eigenvalue of L0 - m diag(L0) at least zero
-   * - L0 - sum c_i positive definite with the margin
-     - least eigenvalue of L0 - sum c_i - m diag(L0) at least zero
-   * - sum c_ii below (1 - m) L0_ii
-     - the diagonal of the row above
-   * - sum c_12 below (1 - m) L0_12
-     - a linear row
-   * - Rdc_12 = 0
-     - no unknown
+   * - sum_i c_i below (1 - m) L0 in each one-port 11, 22 and 12
+     - one row per entry, so every K is below 1 and each one-port's inductance matrix is positive definite
+   * - L0 positive definite
+     - abs(L0_12) at most (1 - m) L0_11 and (1 - m) L0_22
+   * - L0 - sum c_i positive definite
+     - the same rows on L0 - sum c_i of each entry
+   * - Re Z(w) positive semidefinite
+     - abs(Re z12) at most (1 - 1e-6) min(Re z11, Re z22) at w = 0, at 399 frequencies log-spaced over twelve decades up to 100 f_max, and at w to infinity, where Re z = Rdc + sum c_i p_i
+   * - Rdc_12 fixed
+     - zero over a ground plane, the shared return's resistance where the caller gives one
+   * - Rdc positive definite
+     - Rdc_ii at least Rdc_12 / (1 - m)
+   * - R of z11 and z22 at the lowest training frequency
+     - within 1e-5 of the solver's value
 
-The solver is SLSQP on the scaled unknowns. Where SLSQP stops short, an interior-point run (trust-constr) starts from the same point, and the better of the two that holds every constraint within 1e-9 is taken. The loop count is the least from one to four whose training rows meet the limits of section 3. The plan allowed three, but on `paper_pair` the best three-loop fit missed the R12 row by 3.80 % at the training frequencies, and an exploratory minimax search over the poles found no three-loop fit below 2.55 %. Four loops meet every row (`python3 benches/fit.py paper_pair`). A case that no count meets is an error that names the case, the best count, its worst row and its error, and nothing is written.
+The matrix rows are the sufficient linear form of architecture section 4.2. With poles that differ among the entries, Re Z(w) between the 400 points is not held by the programme, and the check on 2001 points and at every pole (section 4) judges it before a cell is written. The share of 1e-6 keeps the solver's own tolerance of 1e-10 from carrying Re Z across zero. The row on R at the lowest training frequency keeps Rdc the metal's DC resistance, which the R_dc test of each named net holds to 0.1 %. Without it the least worst error spreads its ripple down to w = 0, and Rdc of ``paper_pair`` came out 0.79 % high in a four-loop trial.
+
+The loop count of each entry is the least from one to three whose rows meet the limits of section 3 at the training frequencies, with the entry fitted alone. All entries are then fitted together under every row of the table. Where the coupled rows cost an entry its rows, that entry takes one loop more. A case where some entry meets its rows with no count writes no cell. The error names the case, the entry, its best count, the worst row at that count and its error, and the case stands in ``signoff/pending``.
 
 1.3 Elements
 ~~~~~~~~~~~~
 
-Each one-port 11, 22 and 12 is written with Ls_i = L0, Rs_i = p_i Ls_i, M_i = sqrt(c_i Ls_i) and K_i = M_i / sqrt(L0 Ls_i), where L0 is that one-port's own. The 12 one-port has no Rdc. It is the z12 one-port of figure 9, which the cascade drives by unit-gain current-controlled current sources and voltage-controlled voltage sources. Before writing, the cell is held to the positive-element, coupling and inductance checks of section 4, and a miss stops the write. ``cell.json`` is written under a temporary name and renamed.
+Each one-port 11, 22 and 12 is written with its own poles, Ls_i = L0, Rs_i = p_i Ls_i, M_i = sqrt(c_i Ls_i) and K_i = M_i / sqrt(L0 Ls_i), where L0 is that one-port's own. The 12 one-port has an Rdc only where a shared return gives it one, and the ladder writer then puts it in series with the one-port's L0. It is the z12 one-port of figure 9, which the cascade drives by unit-gain current-controlled current sources and voltage-controlled voltage sources. Before writing, the cell is held to the positive-element, coupling, inductance and Re Z checks of section 4, and a miss stops the write. ``cell.json`` is written under a temporary name and renamed.
 
 2. Output
 ---------
@@ -76,15 +84,15 @@ The table below gives the keys of ``cell.json``. Values are per metre in SI unit
    * - ``solver``
      - the solver's fixed counts from the case file
    * - ``fit``
-     - ``loops``, ``iterations`` (Sanathanan-Koerner steps), ``series_steps`` (SLSQP iterations), ``shunt_evaluations``, ``margin``, and ``training`` with the worst error and entry of each row at the training frequencies
+     - ``loops`` (the count of each entry 11, 22 and 12), ``tried`` (the worst training error of each row of each entry at every count tried), ``iterations`` (Sanathanan-Koerner steps), ``shunt_evaluations``, ``margin``, ``f_max`` (Hz) of the Re Z rows, and ``training`` with the worst error and entry of each row at the training frequencies
    * - ``shunt``
      - ``Cox1``, ``Cox2``, ``Cm`` (F/m), and ``Csi``, ``Gsi`` (S/m), ``Cf`` of branches ``1``, ``2`` and ``12``. Cf is written where it is zero.
    * - ``series.11``, ``series.22``
      - ``Rdc`` (ohm/m), ``L0`` (H/m) and ``loops``, each with ``Ls``, ``Rs``, ``M`` and ``K``
    * - ``series.12``
-     - ``L0`` and ``loops`` of the z12 one-port
+     - ``L0`` and ``loops`` of the z12 one-port, and ``Rdc`` where a shared return gives one
 
-A loop whose residue is zero in a one-port is left out of that one-port, so its loop list can be shorter than ``fit.loops``.
+A loop whose residue is zero in a one-port is left out of that one-port, so its loop list can be shorter than its count in ``fit.loops``.
 
 3. Fit rows
 -----------
@@ -146,7 +154,7 @@ f_max is 0.35 over the smallest slew index of the corner's Liberty header (archi
 
 Over 0.01 ohm-cm silicon the relaxation lies near 15 THz, so Cf hardly changes Y(w) in the band and its fitted value carries little weight. The ratio fault of design review R2 in the large direction is then visible only to the ratio check.
 
-L11 at the lowest training frequency is the unit of the least-eigenvalue rows. They are smoothed by 1e-6 of it, so that SLSQP sees a gradient where a residue matrix is zero, and the smoothed value is never above the true one. With the floor of 1e-8 this keeps c11 and c22 of every loop of a pair above zero, so no self loop is dropped there.
+On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.06 % and 0.81 % worst, and z12 misses with three by 2.548 % on R12, with R12 and L12 at equal ripple. A search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. In a copy of the tree with ``wireladder/synth/series.py`` of commit 6bc779d and the ceiling ``MAX_LOOPS`` raised to four, z12 took four loops and ``signoff run`` of the fit, sparams and step benches met every row, with R12 at 0.951 % and L12 at 0.835 % held out, S at 0.0074 and the step at 0.435 % on ``paper_pair``. The plan allows three, so the committed ceiling is three and the case stands in ``signoff/pending``.
 
 6. Commands
 -----------
@@ -159,8 +167,8 @@ The commands below run from the repository's root.
 
    * - command
      - what it does
-   * - ``python3 -m wireladder.synth CASE``
-     - reads ``build/CASE/params.csv`` and writes ``build/CASE/cell.json``, or names the row it misses and writes nothing
+   * - ``python3 -m wireladder.synth CASE [--liberty LIB]``
+     - reads ``build/CASE/params.csv`` and f_max from the Liberty (by default the committed one of ``slow_1p08V_125C``) and writes ``build/CASE/cell.json``, or names the row it misses and writes nothing
    * - ``python3 benches/fit.py [CASE ...]``
      - solves and synthesises each case, prints the worst held-out error of each row in per cent and writes the error of every row, entry and held-out frequency to ``build/benches/fit/CASE/held_out.csv`` for ``make report``
    * - ``python3 benches/fit_compare.py [CASE ...]``

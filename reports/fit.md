@@ -5,7 +5,7 @@ afresh. Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from `make fit-report` on the tree of commit 0cbf71d.
+The figures come from `make fit-report` on the tree of commit 0103fb2.
 
 ## 2. Shunt elements
 
@@ -25,8 +25,8 @@ search stopped short of is marked with a dash.
 
 | case | entry | loops | 1 loop | 2 loops | 3 loops |
 |---|---|---|---|---|---|
-| paper_pair | z11 | none | 14.1 % (L) | 3.7 % (L) | 1.06 % (R) |
-| paper_pair | z22 | none | 12.1 % (L) | 2.85 % (R) | 0.81 % (R) |
+| paper_pair | z11 | 3 | 14.1 % (L) | 3.7 % (L) | 1.06 % (R) |
+| paper_pair | z22 | 3 | 12.1 % (L) | 2.85 % (R) | 0.81 % (R) |
 | paper_pair | z12 | none | 67.6 % (R12) | 14.9 % (R12) | 2.55 % (R12) |
 | paper_pair_50ohmcm | z11 | 1 | 5.95e-05 % (R) | - | - |
 | paper_pair_50ohmcm | z22 | 1 | 3.18e-05 % (R) | - | - |

@@ -5,7 +5,7 @@ afresh. Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from `make fit-report` on the tree of commit 0103fb2.
+The figures come from `make fit-report` on the tree of commit 0f28455.
 
 ## 2. Shunt elements
 
@@ -60,8 +60,7 @@ scikit-rf's vector fitting was run on the same training frequencies, with as man
 the own fit has over all its entries, on the S-matrix of Z(w), with its own passivity test. Both
 fits are judged at the held-out
 frequencies. S carries poles of its own that Z does not, with z0 set to sqrt(R11 R22) at the
-lowest frequency, which is the likely cause of scikit-rf's larger errors here. This is a
-benchmark, not a gate.
+lowest frequency. This is a benchmark, not a gate.
 
 | case | poles | fit | R | L | R12 | L12 | elements | passive to 100 f_max |
 |---|---|---|---|---|---|---|---|---|

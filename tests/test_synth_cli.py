@@ -69,8 +69,8 @@ def test_unfit_shunt_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / CASE / "cell.json").exists()
 
 
-def test_three_loops_short_of_z12_write_nothing(tmp_path, capsys):
-    solved(tmp_path, series="crowded")
+def test_four_loops_short_of_z12_write_nothing(tmp_path, capsys):
+    solved(tmp_path, series="packed")
     assert main([CASE, "--build", str(tmp_path)]) == 1
     said = capsys.readouterr().err
     assert f"{CASE}: no fit of 1 to 4 loops meets the rows of z12" in said

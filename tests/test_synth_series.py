@@ -8,7 +8,7 @@ import pytest
 import synthetic
 from wireladder.synth import rows
 from wireladder.synth.model import cell_impedance, port_impedance, series_impedance
-from wireladder.synth.series import (MARGIN, SeriesError, bounded_fit, elements, entry_meets,
+from wireladder.synth.series import (MARGIN, MAX_LOOPS, PLAN_LOOPS, SeriesError, bounded_fit, elements, entry_meets,
                                      fit_series, passivity_band, refusal)
 
 
@@ -162,17 +162,33 @@ def test_shared_return_sets_rdc_12():
 
 
 # ----------------------------------------------------------------------------
-# Cases no three loops meet
+# Cases no three or no four loops meet
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, entry", [("five", "11"), ("seven", "11"), ("crowded", "12")])
 def test_three_loops_cannot_meet_names_row_entry_and_error(name, entry):
     w = synthetic.training()
-    with pytest.raises(SeriesError, match=rf"{name}: no fit of 1 to 4 loops meets the rows of z{entry}; "
+    with pytest.raises(SeriesError, match=rf"{name}: no fit of 1 to 3 loops meets the rows of z{entry}; "
                                           rf"the best, \d loops?, has (R|L|R12|L12) of z{entry} off by 0\.\d+") as caught:
-        fit_series(w, synthetic.impedance(name, w), name, F_MAX)
+        fit_series(w, synthetic.impedance(name, w), name, F_MAX, most=PLAN_LOOPS)
     assert sorted(caught.value.tried[entry]) == [1, 2, 3]
     assert entry not in caught.value.counts
+
+
+@pytest.mark.parametrize("name, entry", [("five", "11"), ("seven", "11"), ("crowded", "12")])
+def test_a_fourth_loop_only_after_three_miss(name, entry):
+    w = synthetic.training()
+    fit = fit_series(w, synthetic.impedance(name, w), name, F_MAX)
+    assert fit["loops"][entry] == MAX_LOOPS
+    assert sorted(fit["tried"][entry]) == [1, 2, 3, 4]
+
+
+def test_four_loops_cannot_meet_names_row_entry_and_error():
+    w = synthetic.training()
+    with pytest.raises(SeriesError, match=r"nine: no fit of 1 to 4 loops meets the rows of z11; "
+                                          r"the best, \d loops?, has (R|L) of z11 off by 0\.\d+") as caught:
+        fit_series(w, synthetic.impedance("nine", w), "nine", F_MAX)
+    assert sorted(caught.value.tried["11"]) == [1, 2, 3, 4]
 
 
 def tried(first, second, third):

@@ -89,12 +89,19 @@ L0    = [[1.2e-6]]
 poles = [2e6, 60e6, 1.5e9, 40e9, 1e12]
 c11   = [0.15e-6, 0.15e-6, 0.15e-6, 0.15e-6, 0.15e-6]
 
-# Seven well parted loops, beyond what four loops can follow
+# Seven well parted loops, beyond three loops and within four
 [series.seven]
 Rdc   = [18e3]
 L0    = [[1.2e-6]]
 poles = [1e6, 8e6, 60e6, 500e6, 4e9, 30e9, 250e9]
 c11   = [0.12e-6, 0.12e-6, 0.12e-6, 0.12e-6, 0.12e-6, 0.12e-6, 0.12e-6]
+
+# Nine loops over six decades, beyond what four loops can follow
+[series.nine]
+Rdc   = [18e3]
+L0    = [[1.2e-6]]
+poles = [1e6, 4.838e6, 2.34e7, 1.132e8, 5.477e8, 2.65e9, 1.282e10, 6.201e10, 3e11]
+c11   = [0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6, 0.11e-6]
 
 # Mutual loops past L0_12, which no passive z12 one-port realises
 [series.overcoupled]
@@ -120,7 +127,7 @@ c22     = [0.22e-6, 0.2e-6]
 poles12 = [3e9]
 c12     = [0.15e-6]
 
-# z12 with five well parted loops, beyond what three loops can follow
+# z12 with five well parted loops, beyond three loops and within four
 [series.crowded]
 Rdc     = [18e3, 36e3]
 L0      = [[1.2e-6, 0.8e-6], [0.8e-6, 1.3e-6]]
@@ -130,3 +137,14 @@ poles22 = [2e9]
 c22     = [0.3e-6]
 poles12 = [2e6, 20e6, 200e6, 2e9, 20e9]
 c12     = [0.05e-6, 0.05e-6, 0.05e-6, 0.05e-6, 0.05e-6]
+
+# z12 with nine loops over six decades, beyond what four loops can follow
+[series.packed]
+Rdc     = [18e3, 36e3]
+L0      = [[1.2e-6, 1.0e-6], [1.0e-6, 1.3e-6]]
+poles11 = [2e9]
+c11     = [0.3e-6]
+poles22 = [2e9]
+c22     = [0.3e-6]
+poles12 = [1e6, 4.838e6, 2.34e7, 1.132e8, 5.477e8, 2.65e9, 1.282e10, 6.201e10, 3e11]
+c12     = [0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6, 0.09e-6]

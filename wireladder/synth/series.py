@@ -303,7 +303,7 @@ def judged(fit, omega, z):
     return rows.series_errors(model, z, omega)
 
 
-def refusal(case, key, tried, counts=None):
+def refusal(case, key, tried, counts=None, most=MAX_LOOPS):
     """Error naming the entry's best count, its worst row and that row's error."""
     def ratio(found):
         return max(found[row] / rows.LIMITS[row] for row in found)
@@ -311,13 +311,13 @@ def refusal(case, key, tried, counts=None):
     best = min(tried[key], key=lambda n: ratio(tried[key][n]))
     found = tried[key][best]
     row = max(found, key=lambda r: found[r] / rows.LIMITS[r])
-    return SeriesError(f"{case}: no fit of 1 to {MAX_LOOPS} loops meets the rows of z{key}; the best, "
+    return SeriesError(f"{case}: no fit of 1 to {most} loops meets the rows of z{key}; the best, "
                        f"{best} loop{'' if best == 1 else 's'}, has {row} of z{key} off by "
                        f"{found[row]:.4g} at the training frequencies (limit {rows.LIMITS[row]:g})",
                        tried, counts)
 
 
-def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shared=0.0):
+def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shared=0.0, most=MAX_LOOPS):
     """Least loop count of each entry whose training rows meet the limits, then
     every entry together under the coupled constraints."""
     omega = np.asarray(omega, dtype=float)
@@ -341,13 +341,13 @@ def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shar
     # each entry alone
     counts = {}
     for key in keys:
-        for loops in range(1, MAX_LOOPS + 1):
+        for loops in range(1, most + 1):
             if attempt(key, loops):
                 counts[key] = loops
                 break
     for key in keys:
         if key not in counts:
-            raise refusal(case, key, tried, counts)
+            raise refusal(case, key, tried, counts, most)
 
     # all entries under the coupled rows, one more loop where these cost a row
     while True:
@@ -357,9 +357,9 @@ def fit_series(omega, z, case, f_max, iterations=ITERATIONS, margin=MARGIN, shar
         if not missed:
             break
         for key in missed:
-            if counts[key] == MAX_LOOPS:
-                tried[key][MAX_LOOPS] = entry_rows(errors, key)
-                raise refusal(case, key, tried, {k: n for k, n in counts.items() if k not in missed})
+            if counts[key] == most:
+                tried[key][most] = entry_rows(errors, key)
+                raise refusal(case, key, tried, {k: n for k, n in counts.items() if k not in missed}, most)
             counts[key] += 1
             if counts[key] not in poles[key]:
                 attempt(key, counts[key])

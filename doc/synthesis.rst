@@ -26,7 +26,7 @@ Each entry of Z(w) follows eq 14, written with residues c_i = M_i^2 / Ls_i and p
 
     z(s) = Rdc + s L0 - sum_i c_i s^2 / (s + p_i)
 
-Each entry z11, z22 and z12 has loops and poles of its own, since figure 9 of the interconnect paper gives each its own network of figure 5. The first release shared four poles among the three entries. The plan allowed three, and the shared fit took four because its best three-loop fit missed the R12 row of ``paper_pair`` (design review T7). Per-entry poles were meant to bring every entry to three. They do so for z11 and z22 of ``paper_pair``, but not for z12, whose best three-loop fit alone misses R12 by 2.55 %, the figure the shared search found (section 5).
+Each entry z11, z22 and z12 has loops and poles of its own, since figure 9 of the interconnect paper gives each its own network of figure 5. The first release shared four poles among the three entries. The plan allowed three, and the shared fit took four because its best three-loop fit missed the R12 row of ``paper_pair`` (design review T7). Per-entry poles were meant to bring every entry to three. They do so for z11 and z22 of ``paper_pair``, but not for z12, whose best three-loop fit alone misses R12 by 2.55 %, the figure the shared search found (section 5), so z12 takes a fourth.
 
 The poles of one entry come from Levy's linearised least squares, reweighted by the previous denominator (Sanathanan-Koerner) for a fixed count of 20 steps, in partial fractions over the previous poles for conditioning. The rows of R and of L are weighted by the reference the fit rows use, so the fit is in relative terms. A pole that comes out complex keeps its real part, and poles closer than 1e-3 of their size are parted.
 
@@ -59,7 +59,7 @@ The table below gives the constraints as the programme holds them, with the marg
 
 The matrix rows are the sufficient linear form of architecture section 4.2. With poles that differ among the entries, Re Z(w) between the 400 points is not held by the programme, and the check on 2001 points and at every pole (section 4) judges it before a cell is written. The share of 1e-6 keeps the solver's own tolerance of 1e-10 from carrying Re Z across zero. The row on R at the lowest training frequency keeps Rdc the metal's DC resistance, which the R_dc test of each named net holds to 0.1 %. Without it the least worst error spreads its ripple down to w = 0, and Rdc of ``paper_pair`` came out 0.79 % high in a four-loop trial.
 
-The loop count of each entry is the least from one to three whose rows meet the limits of section 3 at the training frequencies, with the entry fitted alone. All entries are then fitted together under every row of the table. Where the coupled rows cost an entry its rows, that entry takes one loop more. A case where some entry meets its rows with no count writes no cell. The error names the case, the entry, its best count, the worst row at that count and its error, and the case stands in ``signoff/pending``.
+The loop count of each entry is the least from one to three whose rows meet the limits of section 3 at the training frequencies, with the entry fitted alone. All entries are then fitted together under every row of the table. Where the coupled rows cost an entry its rows, that entry takes one loop more. The plan allows three. A fourth loop is tried only where three miss, and an entry that takes it stands in ``signoff/pending``. A case where some entry meets its rows with no count up to four writes no cell. The error names the case, the entry, its best count, the worst row at that count and its error, and the case stands in ``signoff/pending``.
 
 1.3 Elements
 ~~~~~~~~~~~~
@@ -154,7 +154,7 @@ f_max is 0.35 over the smallest slew index of the corner's Liberty header (archi
 
 Over 0.01 ohm-cm silicon the relaxation lies near 15 THz, so Cf hardly changes Y(w) in the band and its fitted value carries little weight. The ratio fault of design review R2 in the large direction is then visible only to the ratio check.
 
-On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.06 % and 0.81 % worst, and z12 misses with three by 2.548 % on R12, with R12 and L12 at equal ripple. A search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. In a copy of the tree with ``wireladder/synth/series.py`` of commit 6bc779d and the ceiling ``MAX_LOOPS`` raised to four, z12 took four loops and ``signoff run`` of the fit, sparams and step benches met every row, with R12 at 0.951 % and L12 at 0.835 % held out, S at 0.0074 and the step at 0.435 % on ``paper_pair``. The plan allows three, so the committed ceiling is three and the case stands in ``signoff/pending``.
+On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.06 % and 0.81 % worst, and z12 misses with three by 2.548 % on R12, with R12 and L12 at equal ripple. A search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. The committed ceiling is therefore four, tried only after three miss, and z12 of ``paper_pair`` takes four loops, whose errors ``reports/fit.md`` gives. The plan allows three, so the departure stands in ``signoff/pending`` as ``plan:synth:four_loops``.
 
 6. Commands
 -----------

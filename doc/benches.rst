@@ -131,7 +131,7 @@ The figures below come from ``signoff sim signoff/wireladder.toml sparams`` and 
    * - ``paper_pair``, S
      - 10
      - 0.00735
-     - S11 at 13.15 GHz, the ten-cell band
+     - S11 at 13.13 GHz, the ten-cell band
    * - ``paper_pair_50ohmcm``, S
      - 10
      - 0.00994

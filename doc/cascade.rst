@@ -133,7 +133,7 @@ The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``p
    * - cells written, as the case gives
      - 10
    * - band of the ten-cell ladder
-     - 13.15 GHz
+     - 13.13 GHz
    * - R_dc of aggressor and victim against rho l / (w t)
      - +0.0116 % and +0.0125 %
    * - C to ground of aggressor and victim

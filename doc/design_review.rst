@@ -19,7 +19,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - shown by
    * - R1
      - A cell count taken from the lowest phase velocity over the band asked for 850 to 1150 cells on the paper pair, because the line is RC-like at low frequency and its phase velocity tends to zero there.
-     - Built. ``wireladder/cascade.py`` takes f_max = 0.35 / t_r from the smallest slew index of the written Liberty (18.82 GHz). ``tests/test_cascade.py`` checks the rule's 17 cells on the paper pair against a hand calculation of beta, raises the error at 201 cells and not at 200, and checks the ten-cell band of 13.15 GHz against a hand calculation of theta. ``reports/cells.md`` gives S and step error against N from 2 to 40 with the rule's choice and N = 10 marked. Stage delay and slew against N wait for the stage bench.
+     - Built. ``wireladder/cascade.py`` takes f_max = 0.35 / t_r from the smallest slew index of the written Liberty (18.82 GHz). ``tests/test_cascade.py`` checks the rule's 17 cells on the paper pair against a hand calculation of beta, raises the error at 201 cells and not at 200, and checks the ten-cell band of 13.13 GHz against a hand calculation of theta. ``reports/cells.md`` gives S and step error against N from 2 to 40 with the rule's choice and N = 10 marked. Stage delay and slew against N wait for the stage bench.
    * - R2
      - A Gsi / Csi ratio 1000 times too large leaves every impedance below 50 GHz unchanged on 0.01 ohm-cm silicon, which relaxes at about 15 THz, so no fit or S figure would catch it.
      - Built. ``wireladder/verify/structure.py`` holds every written Gsi / Csi to sigma / (eps0 eps_si) of the case within 1e-6, and ``tests/test_structure.py`` fails at 2e-6 in both directions. The faults ``ratio_high`` and ``ratio_low`` of ``signoff/wireladder.toml`` plant each direction. The first is caught by the ratio check of ``tests/test_written_cells.py``. The second makes the shunt fit miss its own rows, so the synthesis writes no cell and the same test fails. The ``fit`` bench runs the pair over 50 ohm-cm silicon as well.

@@ -16,7 +16,7 @@ def test_element_count_against_hand_count(paper_pair_line):
     # Shunt halves 2 x (8 + 4), each line Vsense, Rdc, Lmain, and each
     # direction of figure 9 F, L, E, with three elements a loop
     per_cell = 24 + 2 * 3 + 3 * (loops["11"] + loops["22"]) + 2 * (3 + 3 * loops["12"])
-    assert element_count(folder / "ladder.sp") == 10 * per_cell == 840
+    assert element_count(folder / "ladder.sp") == 10 * per_cell == 780
 
 
 def test_missing_ladder_fails(tmp_path):

@@ -88,7 +88,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - Not built. Every area figure of the specification held inside its range, Metal1 to the substrate reported beside its range in ``reports/solver.md``, and fringe capacitance held to the finite-difference solver (architecture 3.5) will show it by the pytest rows of architecture 7. Rows ``plan:solver:area_capacitance`` and ``plan:solver:fringe``. Issue 28 builds it.
    * - T7
      - Shared poles need four loops where the brief allows three. With poles shared by z11, z22 and z12, the best three-loop fit of the paper pair missed R12 by 2.55 % at the training frequencies.
-     - Not built. Up to three loops an entry with poles of its own and Re Z held by linear constraints (architecture 4.2) will show it by the ``fit`` rows with the loop count of each entry in ``reports/fit.md``. Rows ``plan:synth:entry_poles`` and ``plan:synth:linear_passivity``. Issue 25 builds it.
+     - Built in part. Each entry has poles of its own and Re Z is held by linear constraints on 400 frequencies to 100 f_max and at infinity (``wireladder/synth/series.py``, ``tests/test_synth_series.py``). z11 and z22 of ``paper_pair`` meet their rows with three loops, but z12 alone still misses by 2.55 % with three and takes a fourth, tried only after three miss, so the finding stands open as ``plan:synth:four_loops``. The ``fit`` rows hold with the counts of ``reports/fit.md`` (``make fit-report`` at 918ed75).
    * - T8
      - The group without ``when`` understated the slew. It carried the slowest state's own slew, 95 ps on sg13g2_xor2_1 A to X at the largest input slew, while the other state gives 301 ps.
      - Built. The group holds the largest delay and, separately, the largest slew over the states at every point (``wireladder/characterise/states.py``), and refinement judges both maxima. ``tests/test_states.py`` checks the pick with the slower state's slew the smaller one, in both orders of the states. At 8 ns and 1 fF the group held 188 ps for the rising output before, from the state with the larger delay, and holds the other state's 674 ps now.

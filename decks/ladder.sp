@@ -6,7 +6,7 @@
 * f_max ${f_max_ghz} GHz from the smallest slew index of ${liberty}.
 * Cell-length rule at f_max ${rule_cells} cells, ${cells} cells meet the
 * phase bound of ${bound} rad up to ${band_ghz} GHz.
-* Every cell is written out. Cf is written where it is zero.
+* Every cell is written out. ${silicon_note}
 *
 * The ports of ${subckt} are, in order,
 ${port_rows}

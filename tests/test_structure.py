@@ -13,6 +13,7 @@ import synthetic
 from conftest import LIBRARY
 from wireladder.cascade import highest_frequency
 from wireladder.synth.cell import synthesise, write_cell
+from wireladder.synth.model import shunt_admittance
 from wireladder.verify import structure
 from wireladder.verify.structure import (CellError, check_cell, coupling_misses, inductance_misses,
                                          load_cell, passivity_misses, positive_misses, ratio_misses,
@@ -82,6 +83,7 @@ def test_missing_or_garbled_cell_fails(tmp_path):
                   lambda c: c["series"]["12"]["loops"][0].pop("K"),
                   lambda c: c["series"].pop("22"),
                   lambda c: c["series"]["11"].update(Rdc=float("nan")),
+                  lambda c: c["shunt"].update(Gsi3=1.0),
                   lambda c: c.update(conductors=3)):
         cell = pair()
         spoil(cell)
@@ -128,6 +130,55 @@ def test_ratio_leaves_cf_out(tmp_path):
     cell = pair()
     cell["shunt"]["Cf1"] *= 3
     assert ratio_misses(written(tmp_path, cell), SIGMA, EPS_SI) == []
+
+
+# ----------------------------------------------------------------------------
+# Undoped silicon, whose cell has no silicon branch
+# ----------------------------------------------------------------------------
+
+def undoped_pair():
+    cell = pair()
+    cell["shunt"] = {n: cell["shunt"][n] for n in ("Cox1", "Cox2", "Cm")}
+    cell["silicon"] = {"sigma": 0.0, "eps_si": EPS_SI, "rate": 0.0}
+    return cell
+
+
+def test_undoped_cell_passes(tmp_path, f_max):
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps(undoped_pair()))
+    assert check_cell(path, 0.0, EPS_SI, f_max) == []
+    assert shunt_admittance(load_cell(path)["shunt"], structure.band(f_max)).real.max() == 0.0
+
+
+def test_gsi_on_undoped_silicon_fails(tmp_path, f_max):
+    cell = undoped_pair()
+    cell["shunt"].update(pair()["shunt"])
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps(cell))
+    misses = check_cell(path, 0.0, EPS_SI, f_max)
+    assert misses == ["Gsi1, Gsi12, Gsi2 given on undoped silicon, which carries no Gsi"]
+
+
+def test_missing_gsi_on_doped_silicon_fails(tmp_path, f_max):
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps(undoped_pair()))
+    assert check_cell(path, SIGMA, EPS_SI, f_max) == [f"no Gsi on silicon of {SIGMA:g} S/m"]
+
+
+@pytest.mark.parametrize("name", ["Gsi1", "Csi12", "Cf2"])
+def test_part_of_a_silicon_branch_fails(tmp_path, name):
+    cell = undoped_pair()
+    cell["shunt"][name] = 1e-12
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps(cell))
+    with pytest.raises(CellError, match="is not a finite number: None"):
+        load_cell(path)
+
+
+@pytest.mark.parametrize("sigma", [-1.0, math.nan])
+def test_bad_conductivity_fails_the_ratio(tmp_path, sigma):
+    misses = ratio_misses(written(tmp_path, pair()), sigma, EPS_SI)
+    assert misses and "neither 0 (undoped) nor positive" in misses[0]
 
 
 # ----------------------------------------------------------------------------

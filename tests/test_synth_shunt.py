@@ -10,6 +10,7 @@ import pytest
 import synthetic
 from wireladder.synth import rows
 from wireladder.synth.model import relaxation, shunt_admittance
+from wireladder.synth.cell import CellError, synthesise
 from wireladder.synth.shunt import decomposition, fit_shunt, shunt_rows
 
 PAIR = ("Cox1", "Cox2", "Cm", "Csi1", "Csi2", "Csi12", "Gsi1", "Gsi2", "Gsi12")
@@ -123,14 +124,77 @@ def test_shunt_errors_by_hand():
 
 
 # ----------------------------------------------------------------------------
-# Undoped silicon, whose branches carry no Gsi
+# Undoped silicon, whose cell has no silicon branch
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:miss:undoped_silicon, synthesis needs a positive rate")
-def test_undoped_silicon_synthesises_without_gsi():
-    from wireladder.synth.cell import synthesise
-    values = {k: v for k, v in synthetic.shunt("pair", "light").items() if not k.startswith("Gsi")}
-    values.update({f"Gsi{b}": 0.0 for b in ("1", "2", "12")})
+F_MAX = 18.8e9
+
+
+def undoped(name):
+    """A network of figure 8 whose every Gsi is zero, as a shunt dict and its Y(w)."""
+    values = synthetic.shunt(name, "light")
+    values.update({n: 0.0 for n in values if n.startswith("Gsi")})
     omega = synthetic.training()
-    cell = synthesise("undoped", omega, synthetic.impedance("three", omega), shunt_admittance(values, omega), 0.0)
-    assert not any(name.startswith("Gsi") for name in cell["shunt"])
+    return values, omega, shunt_admittance(values, omega)
+
+
+def test_undoped_silicon_synthesises_without_gsi():
+    values, omega, y = undoped("pair")
+    assert np.all(y.real == 0.0)
+    cell = synthesise("undoped", omega, synthetic.impedance("three", omega), y, 0.0, F_MAX)
+    assert sorted(cell["shunt"]) == ["Cm", "Cox1", "Cox2"]
+    assert cell["silicon"]["rate"] == 0.0
+    capacitance = y[0].imag / omega[0]
+    assert cell["shunt"]["Cm"] == pytest.approx(-capacitance[0, 1], rel=1e-9, abs=0)
+    assert cell["shunt"]["Cox1"] == pytest.approx(capacitance[0, 0] + capacitance[0, 1], rel=1e-9, abs=0)
+    assert cell["shunt"]["Cox2"] == pytest.approx(capacitance[1, 1] + capacitance[0, 1], rel=1e-9, abs=0)
+    assert cell["fit"]["training"]["G"]["error"] == 0.0
+    held = synthetic.held_out()
+    found = shunt_rows(cell["shunt"], held, shunt_admittance(values, held))
+    assert found["G"] == (0.0, "11") and found["C"][0] < 1e-9
+
+
+def test_undoped_single_line_is_one_capacitance():
+    values, omega, y = undoped("single")
+    shunt, start, _ = fit_shunt(omega, y, 0.0)
+    assert sorted(shunt) == ["Cox1"]
+    assert shunt["Cox1"] == pytest.approx(y[0, 0, 0].imag / omega[0], rel=1e-9, abs=0)
+    assert shunt_admittance(shunt, omega).real.max() == 0.0
+
+
+@pytest.mark.parametrize("entry", [(0, 0), (0, 1)])
+def test_any_conductance_fails_a_lossless_entry(entry):
+    w = 2 * np.pi * np.array([1e8, 1e9])
+    solved = np.zeros((2, 2, 2), complex)
+    solved[:, 0, 0] = 1j * w * 60e-12
+    solved[:, 1, 1] = 1j * w * 45e-12
+    solved[:, 0, 1] = solved[:, 1, 0] = -1j * w * 12e-12
+    assert rows.worst(rows.shunt_errors(solved, solved, w))["G"] == (0.0, "11")
+    model = solved.copy()
+    model[1, entry[0], entry[1]] += 1e-30
+    found = rows.worst(rows.shunt_errors(model, solved, w))
+    assert found["G"] == (math.inf, rows.label(entry))
+    assert not rows.meets(found)
+
+
+def test_lossless_entry_beside_a_lossy_one_is_judged_apart():
+    w = 2 * np.pi * np.array([1e8, 1e9])
+    solved = np.zeros((2, 2, 2), complex)
+    solved[:, 0, 0] = 0.02 + 1j * w * 60e-12
+    solved[:, 1, 1] = 1j * w * 45e-12
+    solved[:, 0, 1] = solved[:, 1, 0] = -1j * w * 12e-12
+    model = solved.copy()
+    model[:, 0, 0] += 0.02 * 0.0499
+    assert rows.worst(rows.shunt_errors(model, solved, w))["G"] == (pytest.approx(0.0499, rel=1e-9), "11")
+    model[0, 1, 1] += 1e-30
+    assert rows.worst(rows.shunt_errors(model, solved, w))["G"] == (math.inf, "22")
+
+
+@pytest.mark.parametrize("rate", [-1.0, math.nan, -math.inf, math.inf, None, "0"])
+def test_bad_silicon_rate_names_key_and_file(rate):
+    _, omega, y = undoped("pair")
+    with pytest.raises(CellError) as error:
+        synthesise("undoped", omega, synthetic.impedance("three", omega), y, rate, F_MAX,
+                   case_file="lines/nokit_line.toml")
+    assert "silicon_ohm_cm" in str(error.value)
+    assert "lines/nokit_line.toml" in str(error.value)

@@ -17,7 +17,7 @@ from .files import stage_entry
 from .solver.cases import DEFAULT, CaseError, load_case
 from .sources import SourceError, check_cell
 from .synth.model import cell_impedance, shunt_admittance
-from .synth.stored import CellError, load_cell
+from .synth.stored import CellError, load_cell, silicon_miss
 from .writers.spef import SpefError, design_ends, design_nets, port_ends, render_spef
 from .writers.spice import LadderError, render
 
@@ -200,6 +200,9 @@ def build(case_name, folder="build", liberty=LIBERTY, design=DESIGN):
     path = Path(folder) / case.name / "cell.json"
     cell = read_cell(path)
     check_cell(cell, path, case.path, Path(folder) / case.name / "params.csv")
+    miss = silicon_miss(cell["shunt"], case.stack.silicon_conductivity)
+    if miss:
+        raise CellError(f"cell {path}: {miss}")
     if list(cell["names"]) != list(case.names):
         raise CascadeError(f"{case.name}: cell conductors {cell['names']} are not the case's {list(case.names)}")
     f_max = highest_frequency(liberty)

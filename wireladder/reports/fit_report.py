@@ -62,6 +62,13 @@ def case_figures(case, build, f_max):
     }
 
 
+def element(shunt, name):
+    """One shunt element in pF/m or S/m, 'none' where the cell has no such branch."""
+    if name not in shunt:
+        return "none"
+    return f"{shunt[name]:.4g}" if name.startswith("G") else f"{shunt[name] * 1e12:.4g}"
+
+
 def tried_cell(found):
     """Worst row of one entry at one loop count, as 'error % (row)'."""
     row = max(found, key=lambda r: found[r] / rows.LIMITS[r])
@@ -94,7 +101,7 @@ def render(figures, run):
     written = {case: found for case, found in figures.items() if "cell" in found}
     for case, found in written.items():
         shunt = found["cell"]["shunt"]
-        cells = [f"{shunt[n]:.4g}" if n.startswith("G") else f"{shunt[n] * 1e12:.4g}" for n in SHUNT_NAMES]
+        cells = [element(shunt, n) for n in SHUNT_NAMES]
         lines.append(f"| {case} | " + " | ".join(cells) + " |")
     lines += [
         "",

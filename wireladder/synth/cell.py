@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 
 import numpy as np
 
@@ -28,12 +29,24 @@ def tried_rows(tried):
             for key, counts in tried.items()}
 
 
+def silicon_rate(rate, case, case_file):
+    """The silicon rate as a float, zero for undoped silicon."""
+    where = case_file or f"case {case}"
+    if isinstance(rate, bool) or not isinstance(rate, (int, float, np.floating)):
+        raise CellError(f"{where}: 'stack.silicon_ohm_cm' gives no silicon rate ({rate!r})")
+    if not (math.isfinite(rate) and rate >= 0.0):
+        raise CellError(f"{where}: 'stack.silicon_ohm_cm' gives a silicon rate of {float(rate)!r} 1/s, "
+                        f"which is neither 0 (undoped) nor a positive number")
+    return float(rate)
+
+
 def synthesise(case, omega, z, y, rate, f_max, solver=None, silicon=None, conductors=None,
-               shared=0.0):
+               shared=0.0, case_file=None):
     """Cell of one case from the training frequencies only.
 
     omega in rad/s, z and y per unit length shaped (F, n, n), rate = sigma / (eps0 eps_si),
-    f_max in Hz, shared the resistance per unit length of a return both lines share.
+    zero for undoped silicon, f_max in Hz, shared the resistance per unit length of a return
+    both lines share. case_file names the case in an error about the rate.
     """
     omega = np.asarray(omega, dtype=float)
     z = np.asarray(z, dtype=complex)
@@ -43,8 +56,7 @@ def synthesise(case, omega, z, y, rate, f_max, solver=None, silicon=None, conduc
         raise CellError(f"{case}: Z {z.shape}, Y {y.shape} and {len(omega)} frequencies do not fit")
     if not (np.all(np.isfinite(z)) and np.all(np.isfinite(y))):
         raise CellError(f"{case}: a solver value is not finite")
-    if not (np.isfinite(rate) and rate > 0.0):
-        raise CellError(f"{case}: silicon rate {rate!r} is not a positive number")
+    rate = silicon_rate(rate, case, case_file)
     if not (np.isfinite(f_max) and f_max > 0.0):
         raise CellError(f"{case}: f_max {f_max!r} is not a positive number")
 

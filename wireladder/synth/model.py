@@ -24,11 +24,22 @@ def branches(count):
     raise ValueError(f"{count} conductors; only 1 and 2 are built")
 
 
-def shunt_names(count):
+def shunt_names(count, undoped=False):
     names = ["Cox1"] if count == 1 else ["Cox1", "Cox2", "Cm"]
+    if undoped:
+        return names
     for branch in branches(count):
         names += [f"Csi{branch}", f"Gsi{branch}", f"Cf{branch}"]
     return names
+
+
+def silicon_names(count):
+    return [n for n in shunt_names(count) if n not in shunt_names(count, undoped=True)]
+
+
+def undoped(shunt):
+    """True for a cell without silicon branches, whose silicon nodes are ground."""
+    return not any(n.startswith(("Csi", "Gsi", "Cf")) for n in shunt)
 
 
 # ----------------------------------------------------------------------------
@@ -39,11 +50,13 @@ def shunt_admittance(shunt, omega):
     """Y(w) of the lines with the silicon nodes eliminated, shape (F, n, n)."""
     s = 1j * np.atleast_1d(np.asarray(omega, dtype=float))
     count = 2 if "Cox2" in shunt else 1
-    silicon = {b: shunt[f"Gsi{b}"] + s * (shunt[f"Csi{b}"] + shunt[f"Cf{b}"]) for b in branches(count)}
     oxide = [s * shunt["Cox1"]] + ([s * shunt["Cox2"]] if count == 2 else [])
+    grounded = undoped(shunt)
+    if count == 1 and grounded:
+        return oxide[0][:, None, None]
     if count == 1:
-        y = oxide[0] * silicon["1"] / (oxide[0] + silicon["1"])
-        return y[:, None, None]
+        silicon = shunt["Gsi1"] + s * (shunt["Csi1"] + shunt["Cf1"])
+        return (oxide[0] * silicon / (oxide[0] + silicon))[:, None, None]
 
     # lines L, silicon nodes S
     mutual = s * shunt["Cm"]
@@ -51,6 +64,9 @@ def shunt_admittance(shunt, omega):
     yll[:, 0, 0] = oxide[0] + mutual
     yll[:, 1, 1] = oxide[1] + mutual
     yll[:, 0, 1] = yll[:, 1, 0] = -mutual
+    if grounded:
+        return yll
+    silicon = {b: shunt[f"Gsi{b}"] + s * (shunt[f"Csi{b}"] + shunt[f"Cf{b}"]) for b in branches(count)}
     yls = np.zeros((len(s), 2, 2), complex)
     yls[:, 0, 0] = -oxide[0]
     yls[:, 1, 1] = -oxide[1]

@@ -27,6 +27,7 @@ class Solved:
     sigma:     float
     eps_si:    float
     counts:    dict
+    source:    Path
 
     @property
     def omega(self):
@@ -61,4 +62,5 @@ def read_params(case, build="build"):
         sigma      = line.stack.silicon_conductivity,
         eps_si     = line.stack.silicon_permittivity,
         counts     = asdict(line.counts),
+        source     = line.path,
     )

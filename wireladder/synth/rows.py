@@ -41,6 +41,22 @@ def relative(model, solved, reference):
     return np.abs(model - solved) / reference
 
 
+def exact(model, solved):
+    """Error of a row whose solved value is zero at every frequency.
+
+    Its relative error has no reference, so any model value that is not zero
+    as well is infinitely off and fails, and zero is no error."""
+    model, solved = (np.asarray(a, dtype=float) for a in (model, solved))
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(solved))):
+        raise RowError("a model or solver value is not finite")
+    return np.where(model == 0.0, 0.0, np.inf)
+
+
+def lossless(solved):
+    """True where an entry's solved G is zero at every frequency, as over undoped silicon."""
+    return bool(np.all(np.asarray(solved, dtype=complex).real == 0.0))
+
+
 def shunt_errors(y_model, y_solved, omega):
     """Error of C and G of every entry of Y at each frequency, keyed (row, entry)."""
     count = y_solved.shape[1]
@@ -49,7 +65,10 @@ def shunt_errors(y_model, y_solved, omega):
         solved, model = y_solved[:, entry[0], entry[1]], y_model[:, entry[0], entry[1]]
         errors["C", label(entry)] = relative(model.imag / omega, solved.imag / omega,
                                              np.abs(solved.imag / omega))
-        errors["G", label(entry)] = relative(model.real, solved.real, np.abs(solved.real))
+        if lossless(solved):
+            errors["G", label(entry)] = exact(model.real, solved.real)
+        else:
+            errors["G", label(entry)] = relative(model.real, solved.real, np.abs(solved.real))
     return errors
 
 

@@ -84,17 +84,29 @@ def decomposition(omega, y, rate):
     return shunt
 
 
+def static_start(omega, y):
+    """Cox1, Cox2 and Cm of a lossless Y(w) = jw C, C averaged over the frequencies."""
+    c = np.mean(y.imag / omega[:, None, None], axis=0)
+    if c.shape == (1, 1):
+        return {"Cox1": c[0, 0]}
+    return {"Cox1": c[0, 0] + c[0, 1], "Cox2": c[1, 1] + c[0, 1], "Cm": -c[0, 1]}
+
+
 # ----------------------------------------------------------------------------
 # Refinement of the whole network
 # ----------------------------------------------------------------------------
 
-def free_names(count, lossless):
+def free_names(count, lossless, undoped=False):
+    if undoped:
+        return shunt_names(count, undoped=True)
     names = [n for n in shunt_names(count) if not n.startswith("Gsi")]
     return [n for n in names if not (lossless and n.startswith("Cf"))]
 
 
 def assemble(values, names, rate, count):
     shunt = dict(zip(names, values))
+    if rate == 0.0:
+        return {n: float(shunt[n]) for n in shunt_names(count, undoped=True)}
     for branch in branches(count):
         shunt.setdefault(f"Cf{branch}", 0.0)
         shunt[f"Gsi{branch}"] = rate * shunt[f"Csi{branch}"]
@@ -105,15 +117,19 @@ def residuals(shunt, omega, y):
     model = shunt_admittance(shunt, omega)
     parts = []
     for i, j in rows.entries(y.shape[1]):
-        for row, fitted, solved in (("C", model[:, i, j].imag / omega, y[:, i, j].imag / omega),
-                                    ("G", model[:, i, j].real, y[:, i, j].real)):
-            parts.append((fitted - solved) / np.abs(solved) / rows.LIMITS[row])
+        solved = y[:, i, j]
+        # G of a lossless entry is measured against wC, since its own is zero
+        conductance = np.abs(solved.imag) if rows.lossless(solved) else np.abs(solved.real)
+        for row, fitted, target, reference in (
+                ("C", model[:, i, j].imag / omega, solved.imag / omega, np.abs(solved.imag / omega)),
+                ("G", model[:, i, j].real,         solved.real,         conductance)):
+            parts.append((fitted - target) / reference / rows.LIMITS[row])
     return np.concatenate(parts)
 
 
 def refine(omega, y, rate, start, lossless=False, cf_bound=0.0):
     count = y.shape[1]
-    names = free_names(count, lossless)
+    names = free_names(count, lossless, undoped=rate == 0.0)
     scale = np.array([max(abs(start[n]), 0.1 * abs(start["Cox1"])) for n in names])
     if not (np.all(np.isfinite(scale)) and np.all(scale > 0.0)):
         raise ShuntError("the eq 15 start gives no finite scale for the refinement")
@@ -137,9 +153,14 @@ def fit_shunt(omega, y, rate, lossless=False, cf_bound=0.0):
     """Shunt elements per unit length from Y(w) at the training frequencies.
 
     Returns the elements, the eq 15 start, and the refinement's evaluation count.
+    A rate of zero is undoped silicon, whose cell has no silicon branch.
     """
     omega = np.asarray(omega, dtype=float)
     y = np.asarray(y, dtype=complex)
+    if rate == 0.0:
+        start = static_start(omega, y)
+        shunt, evaluations = refine(omega, y, rate, start)
+        return shunt, start, evaluations
     start = decomposition(omega, y, rate)
     if lossless:
         start.update({f"Cf{b}": 0.0 for b in branches(y.shape[1])})

@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from .model import shunt_names
+from .model import shunt_names, undoped
 
 
 class CellError(Exception):
@@ -55,9 +55,24 @@ def load_cell(path):
     series = cell.get("series")
     if not isinstance(shunt, dict) or not isinstance(series, dict):
         raise CellError(f"cell {path}: the shunt or series part is missing")
-    checked = {n: number(shunt.get(n), f"shunt {n}") for n in shunt_names(count)}
+    # A cell without any silicon element is one of undoped silicon
+    names = shunt_names(count, undoped=undoped(shunt))
+    checked = {n: number(shunt.get(n), f"shunt {n}") for n in names}
+    for name in shunt:
+        if name not in names:
+            raise CellError(f"cell {path}: shunt {name} is no element of a {count}-conductor cell")
     ports = {"11": read_port(series, "11", True)}
     if count == 2:
         ports["22"] = read_port(series, "22", True)
         ports["12"] = read_port(series, "12", False)
     return {"case": cell.get("case"), "conductors": count, "shunt": checked, "series": ports}
+
+
+def silicon_miss(shunt, sigma):
+    """Why the silicon branches of a cell do not suit silicon of conductivity sigma, or None."""
+    given = sorted(n for n in shunt if n.startswith("Gsi"))
+    if sigma == 0.0 and given:
+        return f"{', '.join(given)} given on undoped silicon, which carries no Gsi"
+    if sigma > 0.0 and not given:
+        return f"no Gsi on silicon of {sigma:.6g} S/m"
+    return None

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from ..synth.model import cell_impedance, relaxation, shunt_admittance
-from ..synth.stored import CellError, load_cell
+from ..synth.stored import CellError, load_cell, silicon_miss
 
 # Gsi / Csi against sigma / eps0 eps_si, architecture 7
 RATIO_TOLERANCE = 1e-6
@@ -46,6 +46,14 @@ def positive_misses(cell):
 
 
 def ratio_misses(cell, sigma, eps_si):
+    """Gsi / Csi of every branch against the case's silicon, and no Gsi where it is undoped."""
+    if not (math.isfinite(sigma) and sigma >= 0.0):
+        return [f"silicon conductivity {sigma!r} S/m is neither 0 (undoped) nor positive"]
+    miss = silicon_miss(cell["shunt"], sigma)
+    if miss:
+        return [miss]
+    if sigma == 0.0:
+        return []
     rate = relaxation(sigma, eps_si)
     misses = []
     branches = [n[3:] for n in cell["shunt"] if n.startswith("Csi")]

@@ -6,6 +6,7 @@ from pathlib import Path
 from string import Template
 
 from ..files import write_atomically
+from ..synth.model import undoped
 from .nets import nets
 
 DECKS  = Path(__file__).resolve().parents[2] / "decks"
@@ -47,6 +48,8 @@ def loops(port, main, tag, step):
 # ----------------------------------------------------------------------------
 
 def half_shunt(shunt, wired, k, side, step):
+    if undoped(shunt):
+        return half_oxide(shunt, wired, k, side, step)
     half = step / 2.0
     lines = []
     silicon = {}
@@ -63,6 +66,17 @@ def half_shunt(shunt, wired, k, side, step):
                   f"Csi_mutual_{k}_{side} {silicon[0]} {silicon[1]} {value(shunt['Csi12'] * half)}",
                   f"Rsi_mutual_{k}_{side} {silicon[0]} {silicon[1]} {value(1.0 / (shunt['Gsi12'] * half))}",
                   f"Cf_mutual_{k}_{side} {silicon[0]} {silicon[1]} {value(shunt['Cf12'] * half)}"]
+    return lines
+
+
+def half_oxide(shunt, wired, k, side, step):
+    """Undoped silicon, whose cell has no silicon branch, so each Cox ends at ground."""
+    half = step / 2.0
+    lines = [f"Cox_{net}_{k}_{side} {line_node} {GROUND} {value(shunt[f'Cox{index + 1}'] * half)}"
+             for net, index, line_node in wired]
+    if len(wired) == 2:
+        (_, _, first_node), (_, _, second_node) = wired
+        lines.append(f"Cm_{k}_{side} {first_node} {second_node} {value(shunt['Cm'] * half)}")
     return lines
 
 
@@ -142,12 +156,14 @@ def render(cell, length, cells, notes):
     for k in range(1, cells + 1):
         body += cell_lines(cell, wired, k, cells, step)
     source = (cell.get("sources") or {}).get("case") or {"path": "not recorded", "sha256": "not recorded"}
+    silicon_note = ("The silicon is undoped, so each Cox ends at ground\n* and no silicon branch is written."
+                    if undoped(cell["shunt"]) else "Cf is written where it is zero.")
     template = Template((DECKS / "ladder.sp").read_text())
     return template.substitute(
         case=cell["case"], length_um=f"{length * 1e6:g}", cells=cells, step_um=f"{step * 1e6:g}",
         case_file=source["path"], case_sha256=source["sha256"], port_rows="\n".join(port_rows(cell["names"])),
         subckt=subcircuit_name(cell["case"]), ports=" ".join(ports(cell["names"])),
-        body="\n".join(body), **notes)
+        body="\n".join(body), silicon_note=silicon_note, **notes)
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ Stage 2 turns the solver's per-unit-length matrices into the element values of o
 1.1 Shunt network
 ~~~~~~~~~~~~~~~~~
 
-The pair's shunt network is that of figure 8. Cox1 and Cox2 join each line to the silicon node under it, Cm joins the lines, and a silicon pi network joins the two silicon nodes and ground. Each of its three branches (1, 2 and 12) is Csi || Gsi || Cf, with Gsi = Csi sigma / (eps0 eps_si) exactly and Cf a lossless capacitor bounded at zero. The single line is Cox1 in series with branch 1.
+The pair's shunt network is that of figure 8. Cox1 and Cox2 join each line to the silicon node under it, Cm joins the lines, and a silicon pi network joins the two silicon nodes and ground. Each of its three branches (1, 2 and 12) is Csi || Gsi || Cf, with Gsi = Csi sigma / (eps0 eps_si) exactly and Cf a lossless capacitor bounded at zero. The single line is Cox1 in series with branch 1. Undoped silicon has no silicon branch (section 5.2).
 
 The fit starts from eq 15. Every entry of jw [Zy] = jw [Ysh]^-1 is fitted by a rational function with two shared real poles, and its value at w = 0 gives the residue matrix of the pole at zero. Its inverse is the low-frequency capacitance matrix, which yields Cox1, Cox2 and Cm. The silicon branches are then fitted one by one to the entries of ([Zy] - [Zox])^-1 by bounded linear least squares.
 
@@ -86,7 +86,7 @@ The table below gives the keys of ``cell.json``. Values are per metre in SI unit
    * - ``fit``
      - ``loops`` (the count of each entry 11, 22 and 12), ``tried`` (the worst training error of each row of each entry at every count tried), ``iterations`` (Sanathanan-Koerner steps), ``shunt_evaluations``, ``margin``, ``f_max`` (Hz) of the Re Z rows, and ``training`` with the worst error and entry of each row at the training frequencies
    * - ``shunt``
-     - ``Cox1``, ``Cox2``, ``Cm`` (F/m), and ``Csi``, ``Gsi`` (S/m), ``Cf`` of branches ``1``, ``2`` and ``12``. Cf is written where it is zero.
+     - ``Cox1``, ``Cox2``, ``Cm`` (F/m), and ``Csi``, ``Gsi`` (S/m), ``Cf`` of branches ``1``, ``2`` and ``12``. Cf is written where it is zero. A cell over undoped silicon holds ``Cox1``, ``Cox2`` and ``Cm`` alone.
    * - ``series.11``, ``series.22``
      - ``Rdc`` (ohm/m), ``L0`` (H/m) and ``loops``, each with ``Ls``, ``Rs``, ``M`` and ``K``
    * - ``series.12``
@@ -110,7 +110,7 @@ The rows are those of architecture section 7. The table below gives each with it
      - C of y11, y22 and y12 against its own value
      - 1 %
    * - G
-     - G of y11, y22 and y12 against its own value
+     - G of y11, y22 and y12 against its own value, or exactly zero where the solver's G of the entry is zero at every frequency (section 5.2)
      - 5 %
    * - R
      - R of z11 and z22 against its own value
@@ -128,7 +128,7 @@ The rows are those of architecture section 7. The table below gives each with it
 4. Structural checks
 --------------------
 
-``wireladder/synth/stored.py`` reads a written ``cell.json``, and ``wireladder/verify/structure.py`` returns every miss. A missing file, bad JSON, a missing key or a value that is no finite number raises ``CellError``. The checks are below.
+``wireladder/synth/stored.py`` reads a written ``cell.json``, and ``wireladder/verify/structure.py`` returns every miss. A missing file, bad JSON, a missing key, a shunt key that is no element of the cell, part of a silicon branch without the rest, or a value that is no finite number raises ``CellError``. The checks are below.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,8 @@ The rows are those of architecture section 7. The table below gives each with it
      - exact
    * - Gsi / Csi of every branch, Cf not included
      - sigma / (eps0 eps_si) of the case, within 1e-6 relative
+   * - no Gsi over undoped silicon, every Gsi over doped silicon
+     - exact
    * - M_i^2 below L0 Ls_i, every K below 1, K equal to M / sqrt(L0 Ls)
      - exact, and 1e-9 relative for the last
    * - L0 and L0 - sum c_i positive definite
@@ -152,9 +154,38 @@ f_max is 0.35 over the smallest slew index of the corner's Liberty header (archi
 5. Special cases
 ----------------
 
+5.1 Heavily doped silicon
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Over 0.01 ohm-cm silicon the relaxation lies near 15 THz, so Cf hardly changes Y(w) in the band and its fitted value carries little weight. The ratio fault of design review R2 in the large direction is then visible only to the ratio check.
 
 On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.06 % and 0.81 % worst, and z12 misses with three by 2.548 % on R12, with R12 and L12 at equal ripple. A search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. The committed ceiling is therefore four, tried only after three miss, and z12 of ``paper_pair`` takes four loops, whose errors ``reports/fit.md`` gives. The plan allows three, so the departure stands in ``signoff/pending`` as ``plan:synth:four_loops``.
+
+5.2 Undoped silicon
+~~~~~~~~~~~~~~~~~~~
+
+A case of ``silicon_ohm_cm = inf`` is undoped silicon, with sigma = 0 and a rate of 0. Its silicon carries no conduction current, so the solver's G is exactly zero and its C is the same at every frequency. Y(w) is then jw C, which fixes the three values of C and nothing more. In figure 8, Csi || Cf is one capacitance, and Cox in series with it is again one capacitance, so every split among Cox, Csi and Cf fits equally well. Holding Cf at zero alone would leave the split of Cox and Csi free.
+
+The fit is therefore posed without silicon branches. The silicon nodes are taken as ground, and Cox1, Cox2 and Cm are the only unknowns. Their start is C averaged over the training frequencies, with Cox1 = C11 + C12, Cox2 = C22 + C12 and Cm = -C12, and the least squares of section 1.1 refines it. Cox1 and Cox2 then hold the oxide and the silicon in series, not the oxide alone. The cell holds no Csi, Gsi or Cf, and its ``silicon.rate`` is 0. The ladder writes each Cox from its line node to ``ground`` with no silicon node, and SPEF carries Cox and Cm as over doped silicon. On ``tests/cases/undoped_pair.toml`` the series side keeps no loop, since neither R nor L of the solver varies with frequency without a lossy substrate.
+
+The relative G error has no reference where the solver's G of an entry is zero at every frequency. The G row of such an entry is 0 where the model's G is exactly zero and infinite elsewhere, so a model that puts in any conductance fails the row. The row is judged and never skipped, and the cell without silicon branches meets it exactly. In the refinement the G residual of such an entry is taken against wC instead.
+
+The silicon rate must be 0 or a positive finite number. A negative, NaN or missing ``stack.silicon_ohm_cm`` stops the case loader, and a bad rate given to ``synthesise`` directly stops it as well. Each error names the key ``stack.silicon_ohm_cm`` and the case file. A ``cell.json`` with any Gsi fails the structure check against undoped silicon, and stage 3 refuses it, as it refuses a cell without Gsi over doped silicon.
+
+The table below gives the tests of this case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - test
+     - what it shows
+   * - ``tests/test_synth_shunt.py``
+     - a figure 8 network with every Gsi at zero synthesises to Cox1, Cox2 and Cm, and a conductance of 1e-30 S/m in any entry fails the G row
+   * - ``tests/test_structure.py``
+     - an undoped cell passes, Gsi over undoped silicon and no Gsi over doped silicon each fail, and part of a silicon branch is refused
+   * - ``tests/test_undoped_line.py``
+     - stages 1 to 3 of ``undoped_pair`` write a ladder with no silicon element, whose capacitance in ngspice at 1 MHz equals the cell's and the solver's within 1e-5, a cell given Gsi is refused by the structure check and by stage 3, and a negative, NaN or missing resistivity stops stage 2 with the key and the file named
 
 6. Commands
 -----------

@@ -65,3 +65,10 @@ def test_failed_case_stops_the_report(tmp_path, monkeypatch):
                             "paper_pair"])
     assert code == 1
     assert not (tmp_path / "fit.md").exists()
+
+
+def test_undoped_cell_gives_its_silicon_branches_as_none():
+    found = figures()
+    found["paper_pair"]["cell"] = {"shunt": {"Cox1": 2.5e-11, "Cox2": 1.9e-11, "Cm": 2.8e-11}}
+    text = render(found, "run")
+    assert "| paper_pair | 25 | 19 | 28 | none | none | none | none | none | none | none | none | none |" in text

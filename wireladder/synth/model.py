@@ -33,10 +33,6 @@ def shunt_names(count, undoped=False):
     return names
 
 
-def silicon_names(count):
-    return [n for n in shunt_names(count) if n not in shunt_names(count, undoped=True)]
-
-
 def undoped(shunt):
     """True for a cell without silicon branches, whose silicon nodes are ground."""
     return not any(n.startswith(("Csi", "Gsi", "Cf")) for n in shunt)

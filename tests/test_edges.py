@@ -2,7 +2,6 @@
 # test_edges.py  Edge extensions and the finite-difference C and G rows
 # ============================================================================
 
-import dataclasses
 import json
 
 import numpy as np
@@ -10,7 +9,7 @@ import pytest
 
 from wireladder.solver import edges
 from wireladder.solver.__main__ import main
-from wireladder.solver.cases import load_case
+from wireladder.solver.cases import load_case, with_silicon
 from wireladder.solver.edges import EdgeError, fit
 from wireladder.solver.series import air_inductance
 from wireladder.solver.shunt import CONDUCTOR, DIELECTRIC, static_capacitance
@@ -97,10 +96,6 @@ def test_single_equivalent_width_misses(edge_fits):
 # ----------------------------------------------------------------------------
 # Series extensions
 # ----------------------------------------------------------------------------
-
-def with_silicon(case, conductivity):
-    return dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=conductivity))
-
 
 @pytest.mark.parametrize("name", ["paper_pair", "paper_microstrip", "paper_fig2_single"])
 def test_series_fit_within_its_bound(series_fits, name):

@@ -13,7 +13,7 @@ from scipy.special import jv
 
 from wireladder.solver import frequencies, spectral, tables
 from wireladder.solver.__main__ import main
-from wireladder.solver.cases import CaseError, load_case
+from wireladder.solver.cases import CaseError, load_case, with_silicon
 from wireladder.solver.frequencies import FrequencyError
 from wireladder.solver.series import series
 from wireladder.solver.shunt import CONDUCTOR, DIELECTRIC, air_capacitance, shunt, static_capacitance
@@ -24,7 +24,7 @@ ALL   = PAIRS + ["paper_fig3_pair", "paper_microstrip", "paper_fig2_single"]
 
 
 def with_conductivity(case, value):
-    return dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=value))
+    return with_silicon(case, value)
 
 
 def eigenvalues(matrices):

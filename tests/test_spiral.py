@@ -2,7 +2,6 @@
 # test_spiral.py  Spiral cases, filament field solution and its checks
 # ============================================================================
 
-import dataclasses
 import json
 import os
 import subprocess
@@ -14,7 +13,7 @@ from conftest import CASES, ROOT
 from scipy import integrate
 from scipy.constants import mu_0
 
-from wireladder.solver.cases import load_case
+from wireladder.solver.cases import load_case, with_silicon
 from wireladder.solver.itf import ITFError, read_itf
 from wireladder.solver.series import series
 from wireladder.spiral.__main__ import main
@@ -205,7 +204,7 @@ def test_case_grid_against_a_grid_twice_as_fine(name, level):
 @pytest.fixture(scope="module")
 def spectral_increment():
     case = load_case(CASES / "spiral_loop.toml")
-    still = dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=1e-9))
+    still = with_silicon(case, 1e-9)
 
     def loop(variant):
         result = series(variant, np.array(CHECKED))

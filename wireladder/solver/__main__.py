@@ -46,9 +46,9 @@ def main(argv=None):
     end = time.process_time()
 
     folder = Path(args.build) / case.name
-    tables.write(folder / "shunt.csv", case.names, grid, training,
+    tables.write(folder / "shunt.csv", case.signals, grid, training,
                  {"G": admittance.conductance, "C": admittance.capacitance})
-    tables.write(folder / "params.csv", case.names, grid, training,
+    tables.write(folder / "params.csv", case.signals, grid, training,
                  {"R": impedance.resistance, "L": impedance.inductance,
                   "G": admittance.conductance, "C": admittance.capacitance})
     write_solved(folder, case.path, folder / "params.csv")

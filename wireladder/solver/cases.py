@@ -2,6 +2,7 @@
 # cases.py  Line cases from lines/*.toml, in SI units
 # ============================================================================
 
+import dataclasses
 import math
 import re
 import tomllib
@@ -19,6 +20,8 @@ OHM_CM  = 1e-2
 # silicon_NAME_K... and ground.
 NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 RESERVED = ("ground", "mutual", "silicon")
+RETURN   = "return"
+BELOW    = ("ground", "air")
 
 
 class CaseError(Exception):
@@ -30,12 +33,63 @@ class CaseError(Exception):
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class Layer:
+    name:         str
+    thickness:    float
+    permittivity: float
+    conductivity: float = 0.0
+
+
+@dataclass(frozen=True)
 class Stack:
-    silicon_thickness:    float
-    silicon_permittivity: float
-    silicon_conductivity: float
-    oxide_thickness:      float
-    oxide_permittivity:   float
+    # Layers from the top down, air above the first, silicon last, and below
+    # the silicon a ground plane (ground true) or air
+    layers: tuple
+    ground: bool = True
+
+    @property
+    def silicon(self):
+        return self.layers[-1]
+
+    @property
+    def silicon_thickness(self):
+        return self.silicon.thickness
+
+    @property
+    def silicon_permittivity(self):
+        return self.silicon.permittivity
+
+    @property
+    def silicon_conductivity(self):
+        return self.silicon.conductivity
+
+    @property
+    def oxide_thickness(self):
+        return sum(layer.thickness for layer in self.layers[:-1])
+
+    @property
+    def oxide_permittivity(self):
+        values = {layer.permittivity for layer in self.layers[:-1]}
+        if len(values) != 1:
+            raise CaseError("the layers above the silicon differ in permittivity, so the stack has "
+                            "no single oxide permittivity")
+        return values.pop()
+
+    @property
+    def depth(self):
+        return sum(layer.thickness for layer in self.layers)
+
+    def interface(self, index):
+        # Depth below the top of the stack of the top face of layer index
+        return sum(layer.thickness for layer in self.layers[:index])
+
+    def with_silicon(self, conductivity=None, permittivity=None):
+        silicon = self.silicon
+        if conductivity is not None:
+            silicon = dataclasses.replace(silicon, conductivity=conductivity)
+        if permittivity is not None:
+            silicon = dataclasses.replace(silicon, permittivity=permittivity)
+        return dataclasses.replace(self, layers=self.layers[:-1] + (silicon,))
 
 
 @dataclass(frozen=True)
@@ -45,6 +99,7 @@ class Conductor:
     width:       float
     thickness:   float
     resistivity: float
+    interface:   int = 0
 
     @property
     def right(self):
@@ -92,6 +147,18 @@ class Case:
     def names(self):
         return tuple(c.name for c in self.conductors)
 
+    @property
+    def coplanar(self):
+        return RETURN in self.names
+
+    @property
+    def signals(self):
+        return tuple(c.name for c in self.conductors if c.name != RETURN)
+
+
+def with_silicon(case, conductivity=None, permittivity=None):
+    return dataclasses.replace(case, stack=case.stack.with_silicon(conductivity, permittivity))
+
 
 # ----------------------------------------------------------------------------
 # Key checks
@@ -100,7 +167,9 @@ class Case:
 TABLES = {
     "case":      ({"title"}, {"length_um", "cells"}),
     "stack":     ({"silicon_um", "silicon_eps", "silicon_ohm_cm", "oxide_um", "oxide_eps"}, set()),
-    "conductor": ({"name", "left_um", "width_um", "thickness_um", "metal_ohm_m"}, set()),
+    "layers":    ({"below"}, set()),
+    "layer":     ({"name", "thickness_um", "eps"}, {"ohm_cm"}),
+    "conductor": ({"name", "left_um", "width_um", "thickness_um", "metal_ohm_m"}, {"on"}),
     "solver":    ({"basis", "low_panels", "high_panels", "points", "tail_argument"}, set()),
     "sweep":     ({"silicon_ohm_cm", "frequency_ghz"}, set()),
 }
@@ -188,6 +257,53 @@ def check_names(read, names):
                 read.fail(f"conductor '{second}'.name", f"clashes with the ladder's nodes of conductor '{first}'")
 
 
+def read_layer(read, entry, k):
+    label = f"layer[{k}]"
+    read.keys("layer", entry, label)
+    name = read.text(entry, "name", label)
+    label = f"layer '{name}'"
+    thickness = read.positive(entry, "thickness_um", label) * MICRON
+    permittivity = read.permittivity(entry, "eps", label)
+    conductivity = 0.0
+    if "ohm_cm" in entry:
+        conductivity = read.conductivity(read.number(entry, "ohm_cm", label), f"{label}.ohm_cm")
+    return Layer(name, thickness, permittivity, conductivity)
+
+
+def read_stack(read, data):
+    table = data["stack"]
+    if "layer" not in data:
+        # Two-layer form of the first release, oxide over silicon over a ground plane
+        read.keys("stack", table, "stack")
+        resistivity = read.number(table, "silicon_ohm_cm", "stack")
+        return Stack((
+            Layer("oxide", read.positive(table, "oxide_um", "stack") * MICRON,
+                  read.permittivity(table, "oxide_eps", "stack")),
+            Layer("silicon", read.positive(table, "silicon_um", "stack") * MICRON,
+                  read.permittivity(table, "silicon_eps", "stack"),
+                  read.conductivity(resistivity, "stack.silicon_ohm_cm")),
+        ), True)
+    read.keys("layers", table, "stack")
+    below = table["below"]
+    if below not in BELOW:
+        read.fail("stack.below", f"is neither '{BELOW[0]}' nor '{BELOW[1]}' ({below!r})")
+    entries = data["layer"]
+    if not isinstance(entries, list) or not entries:
+        read.fail("layer", "must be one [[layer]] table or more")
+    layers = tuple(read_layer(read, entry, k) for k, entry in enumerate(entries))
+    names = [layer.name for layer in layers]
+    for name in names:
+        if names.count(name) > 1:
+            read.fail(f"layer '{name}'.name", "is given twice")
+    if names[-1] != "silicon":
+        read.fail(f"layer '{names[-1]}'.name", "is the last layer, which must be the silicon")
+    if "silicon" in names[:-1]:
+        read.fail("layer 'silicon'.name", "is not the last layer")
+    if "ohm_cm" not in entries[-1]:
+        read.fail("layer 'silicon'.ohm_cm", "is missing")
+    return Stack(layers, below == "ground")
+
+
 def case_path(name):
     path = Path(name)
     if path.suffix == ".toml" or path.is_file():
@@ -212,7 +328,7 @@ def load_case(name=DEFAULT):
     read = Reader(path)
 
     for table in data:
-        if table not in TABLES:
+        if table not in TABLES or table == "layers":
             read.fail(table, "is not a known table")
     for table in REQUIRED:
         if table not in data:
@@ -232,16 +348,7 @@ def load_case(name=DEFAULT):
         cells = read.count(head, "cells", "case")
 
     # Stack
-    layers = data["stack"]
-    read.keys("stack", layers, "stack")
-    resistivity = read.number(layers, "silicon_ohm_cm", "stack")
-    stack = Stack(
-        silicon_thickness    = read.positive(layers, "silicon_um", "stack") * MICRON,
-        silicon_permittivity = read.permittivity(layers, "silicon_eps", "stack"),
-        silicon_conductivity = read.conductivity(resistivity, "stack.silicon_ohm_cm"),
-        oxide_thickness      = read.positive(layers, "oxide_um", "stack") * MICRON,
-        oxide_permittivity   = read.permittivity(layers, "oxide_eps", "stack"),
-    )
+    stack = read_stack(read, data)
 
     # Conductors
     entries = data["conductor"]
@@ -265,17 +372,33 @@ def load_case(name=DEFAULT):
             read.fail(f"{label}.metal_ohm_m", f"must be zero or above and finite ({metal:g})")
         if thickness == 0.0 and metal > 0.0:
             read.fail(f"{label}.thickness_um", "is zero while metal_ohm_m is not, an infinite resistance")
-        conductors.append(Conductor(name, left * MICRON, width * MICRON, thickness * MICRON, metal))
+        interface = 0
+        if "on" in entry:
+            layer = read.text(entry, "on", label)
+            places = [k for k, item in enumerate(stack.layers) if item.name == layer]
+            if not places:
+                read.fail(f"{label}.on", f"names no layer of the stack ('{layer}')")
+            interface = places[0]
+        if interface > 0 and not thickness * MICRON < stack.layers[interface - 1].thickness:
+            read.fail(f"{label}.thickness_um", f"reaches through the layer '{stack.layers[interface - 1].name}' "
+                                               f"above its interface")
+        conductors.append(Conductor(name, left * MICRON, width * MICRON, thickness * MICRON, metal, interface))
     names = [c.name for c in conductors]
     for name in names:
         if names.count(name) > 1:
             read.fail(f"conductor '{name}'.name", "is given twice")
     check_names(read, names)
-    ordered = sorted(conductors, key=lambda c: c.left)
-    for first, second in zip(ordered, ordered[1:]):
-        if second.left <= first.right:
-            read.fail(f"conductor '{second.name}'.left_um",
-                      f"overlaps or touches conductor '{first.name}'")
+    for level in {c.interface for c in conductors}:
+        ordered = sorted((c for c in conductors if c.interface == level), key=lambda c: c.left)
+        for first, second in zip(ordered, ordered[1:]):
+            if second.left <= first.right:
+                read.fail(f"conductor '{second.name}'.left_um",
+                          f"overlaps or touches conductor '{first.name}'")
+    if RETURN in names and len(names) < 2:
+        read.fail(f"conductor '{RETURN}'.name", "is the return of a case with no signal conductor")
+    if not stack.ground and RETURN not in names:
+        read.fail("stack.below", f"is air, so the case needs a conductor named '{RETURN}' as the return "
+                                 f"of its signals")
 
     # Counts
     solver = data["solver"]

@@ -39,6 +39,7 @@ class Strip:
     left:      float
     width:     float
     thickness: float
+    depth:     float = 0.0      # of its bottom face below the top of the layers
 
 
 @dataclass(frozen=True)
@@ -122,10 +123,16 @@ def check_strips(strips):
         thickness = strip.thickness
         if not (isinstance(thickness, (int, float)) and math.isfinite(thickness) and thickness >= 0):
             raise DifferenceError(f"strip {k} thickness is {thickness!r}; it must be zero or positive")
-    order = sorted(range(len(strips)), key=lambda k: strips[k].left)
-    for a, b in zip(order, order[1:]):
-        if strips[a].left + strips[a].width >= strips[b].left:
-            raise DifferenceError(f"strips {a} and {b} overlap or touch")
+        if not (isinstance(strip.depth, (int, float)) and math.isfinite(strip.depth) and strip.depth >= 0):
+            raise DifferenceError(f"strip {k} depth is {strip.depth!r}; it must be zero or positive")
+    for a in range(len(strips)):
+        for b in range(a + 1, len(strips)):
+            first, second = strips[a], strips[b]
+            across = (first.left <= second.left + second.width and second.left <= first.left + first.width)
+            upright = (first.depth - first.thickness <= second.depth
+                       and second.depth - second.thickness <= first.depth)
+            if across and upright:
+                raise DifferenceError(f"strips {a} and {b} overlap or touch")
     return strips
 
 
@@ -149,10 +156,11 @@ def check_enclosure(enclosure, strips, surface):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise DifferenceError(f"enclosure {name} is {value!r}; it must be finite")
     for k, strip in enumerate(strips):
+        top = surface - strip.depth + strip.thickness
         inside = (enclosure.left <= strip.left and strip.left + strip.width <= enclosure.right
-                  and surface + strip.thickness <= enclosure.top)
+                  and top <= enclosure.top and strip.depth < surface)
         touches = (enclosure.left == strip.left or strip.left + strip.width == enclosure.right
-                   or surface + strip.thickness == enclosure.top)
+                   or top == enclosure.top)
         if not inside or (touches and enclosure.wall == "ground"):
             raise DifferenceError(f"strip {k} does not lie inside the enclosure")
 
@@ -208,8 +216,9 @@ def base_grid(layers, strips, enclosure):
     surface = tops[-1]
     sizes = [s.width for s in strips] + [s.thickness for s in strips if s.thickness > 0]
     sizes.append(layers[-1].thickness)
-    order = sorted(strips, key=lambda s: s.left)
-    sizes += [b.left - (a.left + a.width) for a, b in zip(order, order[1:])]
+    for depth in {s.depth for s in strips}:
+        order = sorted((s for s in strips if s.depth == depth), key=lambda s: s.left)
+        sizes += [b.left - (a.left + a.width) for a, b in zip(order, order[1:])]
     fine = min(sizes) / DIVISIONS
     scale = max(surface, max(s.left + s.width for s in strips) - min(s.left for s in strips))
 
@@ -222,8 +231,10 @@ def base_grid(layers, strips, enclosure):
     for k in range(len(layers) - 1):
         thinner = min(layers[k].thickness, layers[k + 1].thickness)
         y_features.append((tops[k], thinner / DIVISIONS))
-    y_features += [(surface + s.thickness, fine) for s in strips if s.thickness > 0]
-    y_breaks = list(bottoms) + [surface + s.thickness for s in strips] + [enclosure.top]
+    y_features += [(surface - s.depth, fine) for s in strips if s.depth > 0]
+    y_features += [(surface - s.depth + s.thickness, fine) for s in strips if s.thickness > 0]
+    y_breaks = list(bottoms) + [surface - s.depth for s in strips] \
+        + [surface - s.depth + s.thickness for s in strips] + [enclosure.top]
 
     x = graded_axis(merge_close(x_breaks, scale), x_features)
     y = graded_axis(merge_close(y_breaks, scale), y_features)
@@ -237,6 +248,48 @@ def default_enclosure(layers, strips):
     distance = REACH * max(surface, right - left)
     top = surface + max(s.thickness for s in strips) + distance
     return Enclosure(left - distance, right + distance, top, "ground")
+
+
+# ----------------------------------------------------------------------------
+# Cross-section of a line case
+# ----------------------------------------------------------------------------
+
+def case_section(stack, conductors, conductivity=None, reach=REACH):
+    # Layers from the bottom up. Without a ground plane an air layer as deep
+    # as the box is wide fills the space under the silicon.
+    silicon = stack.silicon_conductivity if conductivity is None else conductivity
+    layers = [Layer(layer.thickness, layer.permittivity, layer.conductivity) for layer in reversed(stack.layers)]
+    layers[0] = Layer(layers[0].thickness, layers[0].permittivity, silicon)
+    strips = [Strip(c.left, c.width, c.thickness, stack.interface(c.interface)) for c in conductors]
+    left = min(s.left for s in strips)
+    right = max(s.left + s.width for s in strips)
+    distance = reach * max(stack.depth, right - left)
+    if not stack.ground:
+        layers.insert(0, Layer(distance, 1.0))
+    surface = sum(layer.thickness for layer in layers)
+    top = surface + max(s.thickness for s in strips) + distance
+    return tuple(layers), tuple(strips), Enclosure(left - distance, right + distance, top, "ground")
+
+
+def loop_map(count, returned):
+    mapping = np.delete(np.eye(count), returned, axis=1)
+    mapping[returned, :] = -1.0
+    return mapping
+
+
+def loop_capacitance(matrix, returned):
+    # Charge of the signals per loop voltage, the return holding minus their sum
+    if returned is None:
+        return matrix
+    mapping = loop_map(matrix.shape[0], returned)
+    return np.linalg.inv(mapping.T @ np.linalg.inv(matrix) @ mapping)
+
+
+def loop_inductance(matrix, returned):
+    if returned is None:
+        return matrix
+    mapping = loop_map(matrix.shape[0], returned)
+    return mapping.T @ matrix @ mapping
 
 
 # ----------------------------------------------------------------------------
@@ -302,7 +355,8 @@ def labels(layers, strips, enclosure, x, y, scale):
     surface = bottom
     for k, strip in enumerate(strips):
         columns = (x >= strip.left - tolerance) & (x <= strip.left + strip.width + tolerance)
-        rows = (y >= surface - tolerance) & (y <= surface + strip.thickness + tolerance)
+        base = surface - strip.depth
+        rows = (y >= base - tolerance) & (y <= base + strip.thickness + tolerance)
         label[np.ix_(rows, columns)] = k + 1
     return label.ravel()
 
@@ -378,11 +432,12 @@ def extrapolate_complex(levels):
     return real[0] + 1j * imaginary[0], real[1] + 1j * imaginary[1], real[2], imaginary[2]
 
 
-def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None):
+def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None, returned=None):
     layers, strips, enclosure = prepared(layers, strips, refinements, enclosure)
     check_frequency(frequency, layers)
     levels, nodes = refined(layers, strips, enclosure, refinements,
                             lambda x, y, scale: charge_matrix(layers, strips, enclosure, frequency, x, y, scale))
+    levels = [loop_capacitance(level, returned) for level in levels]
     return Solution(float(frequency), *extrapolate_complex(levels), tuple(levels), tuple(nodes))
 
 

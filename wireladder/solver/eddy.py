@@ -35,7 +35,8 @@ class Solution:
     @property
     def resistance(self):
         # Complex inductance L + R / jw, so the silicon's R is -w Im
-        return -2 * math.pi * self.frequency * self.matrix.imag + np.diag(self.metal) + 0.0
+        metal = self.metal if self.metal.ndim == 2 else np.diag(self.metal)
+        return -2 * math.pi * self.frequency * self.matrix.imag + metal + 0.0
 
     @property
     def resistance_error(self):
@@ -68,6 +69,8 @@ def check_metal(metal, count):
     if metal is None:
         return np.zeros(count)
     values = np.asarray(metal, dtype=float)
+    if values.ndim == 2 and values.shape[0] == values.shape[1] and np.all(np.isfinite(values)):
+        return values
     if values.shape != (count,) or not np.all(np.isfinite(values)) or np.any(values < 0):
         raise DifferenceError(f"metal resistance {metal!r} is not one value of zero or more per strip")
     return values
@@ -107,14 +110,14 @@ def current_matrix(layers, strips, enclosure, frequency, x, y, scale):
 # Solution
 # ----------------------------------------------------------------------------
 
-def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None, metal=None):
+def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None, metal=None, returned=None):
     layers, strips, enclosure = difference.prepared(layers, strips, refinements, enclosure)
     check_frequency(frequency)
     metal = check_metal(metal, len(strips))
     currents, nodes = difference.refined(
         layers, strips, enclosure, refinements,
         lambda x, y, scale: current_matrix(layers, strips, enclosure, frequency, x, y, scale))
-    levels = [np.linalg.inv(matrix) for matrix in currents]
+    levels = [difference.loop_inductance(np.linalg.inv(matrix), returned) for matrix in currents]
     value, error, inductance_order, resistance_order = difference.extrapolate_complex(levels)
     return Solution(float(frequency), value, error, metal, inductance_order, resistance_order,
                     tuple(levels), tuple(nodes))
@@ -124,19 +127,16 @@ def solve(layers, strips, frequency, refinements=REFINEMENTS, enclosure=None, me
 # Line cases
 # ----------------------------------------------------------------------------
 
-def cross_section(case, conductivity=None):
-    stack = case.stack
-    sigma = stack.silicon_conductivity if conductivity is None else conductivity
-    layers = (difference.Layer(stack.silicon_thickness, stack.silicon_permittivity, sigma),
-              difference.Layer(stack.oxide_thickness, stack.oxide_permittivity))
-    strips = tuple(difference.Strip(c.left, c.width, c.thickness) for c in case.conductors)
-    return layers, strips
+def cross_section(case, conductivity=None, reach=difference.REACH):
+    return difference.case_section(case.stack, case.conductors, conductivity, reach)[:2]
 
 
-def case_solution(case, frequency, refinements=REFINEMENTS, enclosure=None):
-    layers, strips = cross_section(case)
-    return solve(list(layers), list(strips), frequency, refinements, enclosure,
-                 [c.dc_resistance for c in case.conductors])
+def case_solution(case, frequency, refinements=REFINEMENTS, enclosure=None, reach=difference.REACH):
+    from .series import metal_resistance
+    from .shunt import returned
+    layers, strips, box = difference.case_section(case.stack, case.conductors, reach=reach)
+    return solve(list(layers), list(strips), frequency, refinements, enclosure or box,
+                 metal_resistance(case), returned(case))
 
 
 # ----------------------------------------------------------------------------

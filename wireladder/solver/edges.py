@@ -17,7 +17,7 @@ from scipy.constants import epsilon_0, mu_0
 from ..files import write_atomically
 from . import difference
 from .series import air_inductance
-from .shunt import CONDUCTOR, DIELECTRIC, static_capacitance
+from .shunt import CONDUCTOR, DIELECTRIC, returned, static_capacitance
 
 RESIDUAL = 0.01       # largest relative error a shunt fit may leave
 SERIES   = 0.02       # the same for a series fit, the bound of the R and L rows
@@ -25,7 +25,7 @@ FILE     = "edges.json"
 FORMAT   = 2
 LIMITS   = (CONDUCTOR, DIELECTRIC)
 PLANES   = ("bottom", "top")        # ground plane at the silicon's bottom and top
-SOURCES  = ("spectral.py", "shunt.py", "series.py", "difference.py", "edges.py")
+SOURCES  = ("cases.py", "green.py", "spectral.py", "shunt.py", "series.py", "difference.py", "edges.py")
 HERE     = Path(__file__).resolve().parent
 
 # Fit bounds and start
@@ -109,37 +109,55 @@ def checked(reference, count, limits=LIMITS, sign=-1.0, quantity="capacitance"):
 # Finite-difference reference of the thick strips
 # ----------------------------------------------------------------------------
 
-def cross_section(case, limit):
-    stack = case.stack
+def cross_section(case, limit, reach=difference.REACH):
     silicon = math.inf if limit == CONDUCTOR else 0.0
-    layers = (difference.Layer(stack.silicon_thickness, stack.silicon_permittivity, silicon),
-              difference.Layer(stack.oxide_thickness, stack.oxide_permittivity))
-    strips = tuple(difference.Strip(c.left, c.width, c.thickness) for c in case.conductors)
-    return layers, strips
+    return difference.case_section(case.stack, case.conductors, silicon, reach)[:2]
 
 
 @lru_cache(maxsize=32)
-def solved(layers, strips, frequency, refinements):
-    return difference.solve(list(layers), list(strips), frequency, refinements)
+def solved(layers, strips, frequency, refinements, enclosure=None, returned=None):
+    return difference.solve(list(layers), list(strips), frequency, refinements, enclosure, returned)
 
 
 def static_solutions(case, refinements=difference.REFINEMENTS):
-    return {limit: solved(*cross_section(case, limit), 0.0, refinements) for limit in LIMITS}
+    solutions = {}
+    for limit in LIMITS:
+        layers, strips, box = difference.case_section(case.stack, case.conductors,
+                                                      math.inf if limit == CONDUCTOR else 0.0)
+        solutions[limit] = solved(layers, strips, 0.0, refinements, None if case.stack.ground else box,
+                                  returned(case))
+    return solutions
 
 
 def depth(case, plane):
+    # None where no ground plane lies under the silicon
     stack = case.stack
     if plane == "bottom":
-        return stack.oxide_thickness + stack.silicon_thickness
+        return stack.depth if stack.ground else None
     if plane == "top":
         return stack.oxide_thickness
     raise ValueError(f"ground plane '{plane}' is neither 'bottom' nor 'top'")
 
 
+def air_section(case, plane, reach=difference.REACH):
+    strips = tuple(difference.Strip(c.left, c.width, c.thickness, case.stack.interface(c.interface))
+                   for c in case.conductors)
+    plane_depth = depth(case, plane)
+    if plane_depth is not None:
+        return (difference.Layer(plane_depth, 1.0),), strips, None
+    air = dataclasses.replace(case.stack, layers=tuple(dataclasses.replace(layer, permittivity=1.0,
+                                                                             conductivity=0.0)
+                                                       for layer in case.stack.layers))
+    layers, _, box = difference.case_section(air, case.conductors, 0.0, reach)
+    return (difference.Layer(sum(layer.thickness for layer in layers), 1.0),), strips, box
+
+
 def air_solutions(case, refinements=difference.REFINEMENTS):
-    strips = tuple(difference.Strip(c.left, c.width, c.thickness) for c in case.conductors)
-    return {plane: solved((difference.Layer(depth(case, plane), 1.0),), strips, 0.0, refinements)
-            for plane in PLANES}
+    solutions = {}
+    for plane in PLANES:
+        layers, strips, box = air_section(case, plane)
+        solutions[plane] = solved(layers, strips, 0.0, refinements, box, returned(case))
+    return solutions
 
 
 def air_inductances(case, refinements=difference.REFINEMENTS):
@@ -276,9 +294,11 @@ def series_search(case, reference, largest=True):
 def geometry(case):
     # The series fit sees the strips, the two depths and the counts alone, so
     # cases that differ in silicon or metal share one fit in a process
-    stack = dataclasses.replace(case.stack, silicon_permittivity=1.0, silicon_conductivity=0.0,
-                                oxide_permittivity=1.0)
-    conductors = tuple(dataclasses.replace(c, name=f"conductor {k}", resistivity=0.0)
+    stack = dataclasses.replace(case.stack, layers=tuple(
+        dataclasses.replace(layer, name=f"layer {k}", permittivity=1.0, conductivity=0.0)
+        for k, layer in enumerate(case.stack.layers)))
+    conductors = tuple(dataclasses.replace(c, name=c.name if c.name == "return" else f"conductor {k}",
+                                           resistivity=0.0)
                        for k, c in enumerate(case.conductors))
     return dataclasses.replace(case, name="", title="", path=Path(), stack=stack, conductors=conductors,
                                length=None, cells=None, sweep=None)

@@ -25,6 +25,11 @@ class GeometryError(Exception):
 class Strips:
     centres: np.ndarray
     halves:  np.ndarray
+    levels:  tuple = ()
+
+    @property
+    def interfaces(self):
+        return self.levels or (0,) * self.count
 
     @property
     def count(self):
@@ -49,12 +54,14 @@ def strips(conductors, extensions=None):
         rights.append(conductor.right + right)
         if not rights[-1] > lefts[-1]:
             raise GeometryError(f"edge extensions leave '{conductor.name}' no width")
-    order = np.argsort(lefts)
-    for i, j in zip(order, order[1:]):
-        if lefts[j] <= rights[i]:
-            raise GeometryError(f"widened '{conductors[i].name}' and '{conductors[j].name}' overlap")
+    levels = tuple(getattr(c, "interface", 0) for c in conductors)
+    for level in set(levels):
+        order = sorted((k for k in range(len(conductors)) if levels[k] == level), key=lambda k: lefts[k])
+        for i, j in zip(order, order[1:]):
+            if lefts[j] <= rights[i]:
+                raise GeometryError(f"widened '{conductors[i].name}' and '{conductors[j].name}' overlap")
     lefts, rights = np.array(lefts), np.array(rights)
-    return Strips(0.5 * (lefts + rights), 0.5 * (rights - lefts))
+    return Strips(0.5 * (lefts + rights), 0.5 * (rights - lefts), levels)
 
 
 # ----------------------------------------------------------------------------
@@ -149,51 +156,108 @@ def tail_block(a, b, d, basis, onset):
 # Galerkin tables
 # ----------------------------------------------------------------------------
 
+def blocks(geometry, basis, alpha):
+    # Galerkin integrand of every pair of Chebyshev charges, without kernel
+    n, size = geometry.count, geometry.count * basis
+    sign = order_sign(basis)
+    is_odd = odd(basis)
+    bessel = [jv(np.arange(basis)[:, None], alpha[None, :] * a) for a in geometry.halves]
+    values = np.zeros((alpha.size, size, size))
+    for k in range(n):
+        for l in range(k, n):
+            turn = alpha * (geometry.centres[l] - geometry.centres[k])
+            wave = np.where(is_odd[None], np.sin(turn)[:, None, None], np.cos(turn)[:, None, None])
+            block = sign[None] * wave * bessel[k].T[:, :, None] * bessel[l].T[:, None, :] / np.pi
+            rows, cols = slice(k * basis, (k + 1) * basis), slice(l * basis, (l + 1) * basis)
+            values[:, rows, cols] = block
+            if l != k:
+                values[:, cols, rows] = block.transpose(0, 2, 1)
+    return values
+
+
+def loop_map(count, basis, returned):
+    # Charge or current coefficients of the signals alone, the return's total
+    # being minus the sum of theirs, eqs 11 and 12 for several signals
+    size = count * basis
+    kept = [k for k in range(size) if k != returned * basis]
+    mapping = np.zeros((size, size - 1))
+    mapping[kept, np.arange(size - 1)] = 1.0
+    signals = [kept.index(k * basis) for k in range(count) if k != returned]
+    mapping[returned * basis, signals] = -1.0
+    return mapping, np.array(signals)
+
+
 class Galerkin:
-    def __init__(self, geometry, counts, depth, surface):
+    def __init__(self, geometry, counts, depth, surface, returned=None):
         self.geometry = geometry
         self.basis = basis = counts.basis
         self.alpha, weight, self.onset = quadrature(geometry, counts, depth, surface)
         n, size = geometry.count, geometry.count * basis
-        sign = order_sign(basis)
-        is_odd = odd(basis)
-        bessel = [jv(np.arange(basis)[:, None], self.alpha[None, :] * a) for a in geometry.halves]
-        self.weighted = np.zeros((self.alpha.size, size, size))
+        self.weighted = blocks(geometry, basis, self.alpha) * weight[:, None, None]
         self.tail = np.zeros((size, size))
+        levels = geometry.interfaces
         for k in range(n):
             for l in range(k, n):
+                if levels[k] != levels[l]:
+                    continue
                 d = geometry.centres[l] - geometry.centres[k]
-                turn = self.alpha * d
-                wave = np.where(is_odd[None], np.sin(turn)[:, None, None], np.cos(turn)[:, None, None])
-                block = (weight[:, None, None] / np.pi) * sign[None] * wave \
-                    * bessel[k].T[:, :, None] * bessel[l].T[:, None, :]
-                tail = sign * tail_block(geometry.halves[k], geometry.halves[l], d, basis, self.onset) / np.pi
+                tail = order_sign(basis) * tail_block(geometry.halves[k], geometry.halves[l], d, basis,
+                                                      self.onset) / np.pi
                 rows, cols = slice(k * basis, (k + 1) * basis), slice(l * basis, (l + 1) * basis)
-                self.weighted[:, rows, cols] = block
                 self.tail[rows, cols] = tail
                 if l != k:
-                    self.weighted[:, cols, rows] = block.transpose(0, 2, 1)
                     self.tail[cols, rows] = tail.T
         self.charges = np.arange(n) * basis
+        self.parts = self.split(levels)
+        if returned is not None:
+            mapping, self.charges = loop_map(n, basis, returned)
+            self.parts = {pair: (np.einsum("ia,kij,jb->kab", mapping, weighted, mapping, optimize=True),
+                                 mapping.T @ tail @ mapping)
+                          for pair, (weighted, tail) in self.parts.items()}
 
-    def matrices(self, kernel, asymptote):
-        flat = self.weighted.reshape(self.alpha.size, -1)
-        product = kernel.real @ flat + 1j * (kernel.imag @ flat)
-        size = self.tail.shape[0]
-        return product.reshape(-1, size, size) + np.asarray(asymptote)[:, None, None] * self.tail[None]
+    def split(self, levels):
+        # Integrand and tail of the blocks between the interfaces of each pair of strips
+        if len(set(levels)) == 1:
+            return {(levels[0], levels[0]): (self.weighted, self.tail)}
+        basis, size = self.basis, self.tail.shape[0]
+        masks = {}
+        for k, first in enumerate(levels):
+            for l, second in enumerate(levels):
+                mask = masks.setdefault((min(first, second), max(first, second)), np.zeros((size, size)))
+                mask[k * basis:(k + 1) * basis, l * basis:(l + 1) * basis] = 1.0
+        return {pair: (self.weighted * mask[None], self.tail * mask) for pair, mask in masks.items()}
+
+    @property
+    def size(self):
+        return next(iter(self.parts.values()))[1].shape[0]
+
+    def matrices(self, kernels, asymptotes):
+        if not isinstance(kernels, dict):
+            kernels, asymptotes = {(0, 0): kernels}, {(0, 0): asymptotes}
+        size = self.size
+        total = 0.0
+        for pair, (weighted, tail) in self.parts.items():
+            kernel = kernels[pair]
+            flat = weighted.reshape(self.alpha.size, -1)
+            product = kernel.real @ flat + 1j * (kernel.imag @ flat)
+            total = total + product.reshape(-1, size, size) \
+                + np.asarray(asymptotes[pair])[:, None, None] * tail[None]
+        return total
 
     def reduce(self, matrices):
-        size = self.tail.shape[0]
-        select = np.zeros((size, self.geometry.count))
-        select[self.charges, np.arange(self.geometry.count)] = 1.0
+        size = self.size
+        count = self.charges.size
+        select = np.zeros((size, count))
+        select[self.charges, np.arange(count)] = 1.0
         solved = np.linalg.solve(matrices, np.broadcast_to(select, matrices.shape[:-2] + select.shape))
         return solved[..., self.charges, :]
 
 
 @lru_cache(maxsize=4)
-def cached(centres, halves, counts, depth, surface):
-    return Galerkin(Strips(np.array(centres), np.array(halves)), counts, depth, surface)
+def cached(centres, halves, levels, counts, depth, surface, returned):
+    return Galerkin(Strips(np.array(centres), np.array(halves), levels), counts, depth, surface, returned)
 
 
-def galerkin(geometry, counts, depth, surface):
-    return cached(tuple(geometry.centres), tuple(geometry.halves), counts, float(depth), float(surface))
+def galerkin(geometry, counts, depth, surface, returned=None):
+    return cached(tuple(geometry.centres), tuple(geometry.halves), tuple(geometry.levels), counts,
+                  float(depth), float(surface), returned)

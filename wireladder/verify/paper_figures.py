@@ -4,7 +4,6 @@
 
 import argparse
 import contextlib
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from wireladder.solver.__main__ import main as solve
 from wireladder.synth.__main__ import main as synthesise
 from wireladder.synth.model import cell_impedance, shunt_admittance
 from wireladder.solver import frequencies
-from wireladder.solver.cases import load_case
+from wireladder.solver.cases import load_case, with_silicon
 from wireladder.solver.edges import extensions
 from wireladder.solver.series import series
 from wireladder.solver.shunt import shunt
@@ -57,7 +56,7 @@ def widened(name, build):
 
 
 def with_conductivity(case, value):
-    return dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=value))
+    return with_silicon(case, value)
 
 
 def phase_squared(case, frequency, edges):

@@ -257,7 +257,7 @@ def zero_fit(case):
 
 
 def fit(case, reference=None, single=False, limit=RESIDUAL, refinements=difference.REFINEMENTS):
-    count = len(case.conductors)
+    count = len(case.signals)
     if all(c.thickness == 0.0 for c in case.conductors):
         return zero_fit(case)
     if reference is None:
@@ -283,12 +283,12 @@ def series_fit(case, reference=None, limit=SERIES, refinements=difference.REFINE
 
 
 def series_search(case, reference, largest=True):
-    target = checked(reference, len(case.conductors), PLANES, 1.0, "inductance")
+    target = checked(reference, len(case.signals), PLANES, 1.0, "inductance")
 
     def model(pairs):
         return vector({plane: air_inductance(case, depth(case, plane), pairs) for plane in PLANES}, PLANES, 1.0)
 
-    return fitted(case, target, model, series_labels(len(case.conductors)), False, None, largest, "series edge fit")
+    return fitted(case, target, model, series_labels(len(case.signals)), False, None, largest, "series edge fit")
 
 
 def geometry(case):
@@ -315,7 +315,7 @@ def single_width(case, reference=None, refinements=difference.REFINEMENTS):
     # search finds from it, with its widening a side.
     if reference is None:
         reference = {k: s.capacitance for k, s in static_solutions(case, refinements).items()}
-    target = checked(reference, len(case.conductors))
+    target = checked(reference, len(case.signals))
     squares = fit(case, reference=reference, single=True, limit=None)
 
     def largest(x):

@@ -191,7 +191,8 @@ class Galerkin:
     def __init__(self, geometry, counts, depth, surface, returned=None):
         self.geometry = geometry
         self.basis = basis = counts.basis
-        self.alpha, weight, self.onset = quadrature(geometry, counts, depth, surface)
+        self.alpha, self.weight, self.onset = quadrature(geometry, counts, depth, surface)
+        weight = self.weight
         n, size = geometry.count, geometry.count * basis
         self.weighted = blocks(geometry, basis, self.alpha) * weight[:, None, None]
         self.tail = np.zeros((size, size))

@@ -206,3 +206,38 @@ The series fit too holds the static limits only, and six targets for three numbe
 The closed-form tail keeps the Hankel expansion to second order. Between two different strips it errs by up to 1.6e-4 of the largest tail entry at orders 5 and 5 of a six-function test basis, which a test lists as a miss. Moving the tail onset four times further out changes no entry of R, L, G or C of ``paper_pair`` or ``paper_fig3_pair`` at 50 GHz by more than 1e-6 of the largest entry of its matrix, which a test holds.
 
 Figure 2's sweep of ``paper_fig2_single`` spans 1e5 to 1e-4 ohm-cm. At 0.1 GHz the skin depth at 1e-4 ohm-cm is 50.3 um, so no point of the sweep reaches the skin-effect mode by the test's criterion of a tenth of the silicon thickness, and that frequency is a listed miss. At 10 GHz no conductivity lies both ten times above the relaxation and below three silicon thicknesses of skin depth, so the test finds no slow-wave point there, as the physics gives.
+
+11. Layered stacks and coplanar lines
+-------------------------------------
+
+A case may list its stack as layers from the top down, with the silicon last and below it a ground plane or air (architecture 3.5). The first release's ``[stack]`` table with ``silicon_um`` and ``oxide_um`` stays valid and reads as an oxide layer over a silicon layer over a ground plane. The table below gives the keys of the layered form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - table
+     - key
+     - meaning
+   * - ``[stack]``
+     - ``below``
+     - ``ground`` for a ground plane under the silicon, ``air`` for none
+   * - ``[[layer]]``
+     - ``name``, ``thickness_um``, ``eps``
+     - unique name, thickness above zero, relative permittivity of 1 or more. The last layer is named ``silicon``
+   * - ``[[layer]]``
+     - ``ohm_cm`` (optional)
+     - resistivity, lossless where absent. The silicon must give it
+   * - ``[[conductor]]``
+     - ``on`` (optional)
+     - the layer on whose top face the strip lies, the first layer where absent. A thick strip may not reach through the layer above that face
+
+Both Green's functions come from one transverse transmission-line recursion over the layers (``wireladder/solver/green.py``). Each layer is a section with propagation constant alpha_i = sqrt(alpha^2 + j w mu0 sigma_i) on the series side, and with propagation constant alpha and weight eps_i - j sigma_i / (w eps0) on the shunt side. The admittance below an interface starts from the ground plane as a short or from the air as alpha, and the admittance above it from the air as alpha. The function at an interface is the inverse of their sum, and the function between two interfaces carries the transfer ratio of each layer between them. Blocks between strips on one interface take the closed-form tail with the limit 1 / (w_above + w_below), and blocks between two interfaces decay as exp(-alpha d) and take none. Eqs 7 and 8 and eqs 9 and 10 are special cases. Eq 9 as printed lacks the factor mu0 of eq 7, and the recursion keeps it.
+
+A conductor named ``return`` makes the case coplanar. It carries minus the sum of the other conductors' charges and currents, and each Galerkin integrand is mapped onto the signals' loops at every alpha before the integral, the generalisation of eqs 11 and 12 to several signals. The matrices then hold the signals alone, against the return, and ``params.csv`` names the signals only. The metal adds the return's DC resistance to every entry and each signal's own to its diagonal. A stack with air below needs a return.
+
+The finite-difference solvers take the same stacks. Without a ground plane an air layer as deep as the box reach lies under the silicon, and the grounded box lies 100 times the larger of the stack depth and the strip span from the strips on every side. Their partial matrices are mapped onto the loops by the same rule. The edge extensions of a coplanar case are fitted to the loop entries of both static limits, two targets a side for one signal and three free numbers, so the fits meet their targets and the extensions are not unique.
+
+``tests/test_reference.py`` holds the five first-release cases to the ``params.csv`` and ``shunt.csv`` of the solver before the recursion, committed in ``tests/cases/reference/`` with the extensions of that run, within 1e-9 relative. ``tests/test_green.py`` holds the recursion to eqs 7 to 10 within 1e-12 relative from alpha = 0.01 to 1e9 per metre at five frequencies and three conductivities, and a buried interface to its downward recursion. ``tests/test_layered_cases.py`` holds the layered loader and its errors. ``tests/test_coplanar.py`` shows the loop integrand finite at alpha = 0 while each partial entry grows at least as 1 / alpha, the loop entry equal to L_s + L_g - 2 L_sg of the partial matrices over a ground plane, the statement of section III.A, and C, G, R and L of ``paper_coplanar`` against both finite-difference solvers within 2 % at 0.3, 3 and 30 GHz, with a doubled box moving no entry by more than 0.2 %. These use grids one refinement coarser than the default, and ``reports/solver.md``, section 9, gives the default grids.
+
+The layered stack is not yet read from the kit's ITF, and the SG13G2 coplanar cases of architecture 3.5 are not written. The synthesis, the ladder and SPEF of a coplanar case follow in a later issue, and the synthesis stops on ``paper_coplanar`` with an error that names the return's missing column.

@@ -97,8 +97,8 @@ def test_eqs_11_and_12_over_a_ground_plane():
 # Interconnect paper section III.A, coplanar against microstrip
 # ----------------------------------------------------------------------------
 
-def spread(values):
-    return float(np.max(values) / np.min(values) - 1)
+def change(values):
+    return float(abs(values[-1] / values[0] - 1))
 
 
 def test_coplanar_depends_less_on_the_silicon():
@@ -110,12 +110,10 @@ def test_coplanar_depends_less_on_the_silicon():
     for name in ("paper_coplanar", "paper_microstrip"):
         case = load_case(name)
         impedance, admittance = series(case, band), shunt(case, band)
-        metal = impedance.resistance[0, 0, 0]
-        figures[name] = (spread(impedance.inductance[:, 0, 0]),
-                         float(impedance.resistance[-1, 0, 0] / metal - 1),
-                         spread(admittance.capacitance[:, 0, 0]))
+        figures[name] = (change(impedance.inductance[:, 0, 0]), change(impedance.resistance[:, 0, 0]),
+                         change(admittance.capacitance[:, 0, 0]))
     coplanar, microstrip = figures["paper_coplanar"], figures["paper_microstrip"]
-    print(f"\nspread over 1 MHz to 50 GHz, coplanar against microstrip: L {100 * coplanar[0]:.2f} % / "
+    print(f"\nchange from 1 MHz to 50 GHz, coplanar against microstrip: L {100 * coplanar[0]:.2f} % / "
           f"{100 * microstrip[0]:.2f} %, R rise {100 * coplanar[1]:.1f} % / {100 * microstrip[1]:.1f} %, "
           f"C {100 * coplanar[2]:.4f} % / {100 * microstrip[2]:.4f} %")
     assert all(c < m for c, m in zip(coplanar, microstrip))
@@ -133,9 +131,7 @@ AGREEMENT   = 0.02
 
 
 def difference_entries(case, frequency, reach=difference.REACH):
-    layers, strips, box = difference.case_section(case.stack, case.conductors, reach=reach)
-    shunt_side = difference.solve(list(layers), list(strips), frequency, COARSE, box, returned(case))
-    series_side = eddy.case_solution(case, frequency, COARSE, reach=reach)
+    shunt_side, series_side = eddy.second_simulation(case, frequency, COARSE, reach)
     return {"C": shunt_side.capacitance[0, 0], "G": shunt_side.conductance[0, 0],
             "L": series_side.inductance[0, 0], "R": series_side.resistance[0, 0]}
 

@@ -13,7 +13,7 @@ from scipy.constants import epsilon_0, mu_0
 from wireladder.solver import difference, eddy, edges
 from wireladder.solver.cases import load_case
 from wireladder.solver.series import series
-from wireladder.solver.shunt import air_capacitance
+from wireladder.solver.shunt import air_capacitance, shunt
 from wireladder.verify import admittance, impedance
 from wireladder.verify import paper_figures as figures
 
@@ -334,6 +334,109 @@ def section_eddy(fits, series_fits):
     return lines
 
 
+def coplanar_fit_lines(case, shunt_fit, series_fit):
+    lines = ["### 9.1 Stack, loop matrices and edge extensions", "",
+             "The case lists 2 um of oxide over 500 um of 0.01 ohm-cm silicon with air below it, and the "
+             "4 x 1 um signal 8 um from the 8 x 1 um return on the oxide surface. Both Green's functions come "
+             "from the transverse transmission-line recursion over the layers, which "
+             "`tests/test_green.py` holds to eqs 7 to 10 within 1e-12. Without a ground plane every "
+             "partial self term diverges at alpha = 0, so the return carries minus the signal's charge and "
+             "current, and the Galerkin integrand is mapped onto the signal's loop before the integral, "
+             "eqs 11 and 12. The finite-difference solvers take the same stack, with an air layer under the "
+             "silicon and a grounded box "
+             f"{difference.REACH} times the stack depth from the strips on every side, and form the loop "
+             "from their partial matrices. The edge extensions are fitted as in sections 2 and 8, to the "
+             "loop entries of the thick strips. The table below gives them.", ""]
+    rows = []
+    for side, fit, unit, scale in (("shunt", shunt_fit, "pF/m", 1e12), ("series", series_fit, "uH/m", 1e6)):
+        widths = ", ".join(f"{c.name} {left * 1e6:.4f} / {right * 1e6:.4f}"
+                           for c, (left, right) in zip(case.conductors, fit.extensions))
+        targets = ", ".join(f"{label} {reference * scale:.4f} {unit} ({percent(f / reference - 1)})"
+                            for label, reference, f in zip(fit.labels, fit.reference, fit.fitted))
+        rows.append([side, widths, targets])
+    lines += table(["side", "left / right (um)", "targets, finite difference (error)"], rows)
+    bounded = [f"the {side} fit's {('left', 'right')[k]} side of {c.name}"
+               for side, fit in (("shunt", shunt_fit), ("series", series_fit))
+               for c, pair in zip(case.conductors, fit.extensions)
+               for k, value in enumerate(pair) if value >= (1 - 1e-3) * edges.OUTER * c.thickness]
+    lines += ["", "One signal gives two targets a side for three free numbers, so the fits meet their targets "
+              "and the extensions are not unique."]
+    if bounded:
+        lines[-1] += " Within 0.1 % of the bound of one thickness stand " + ", ".join(bounded) + "."
+    return lines + [""]
+
+
+def coplanar_comparison_lines(case, shunt_fit, series_fit):
+    frequencies = (0.3e9, 3e9, 30e9)
+    spectral_series = series(case, frequencies, extensions=series_fit.extensions)
+    spectral_shunt = shunt(case, frequencies, extensions=shunt_fit.extensions)
+    lines = ["### 9.2 C, G, R and L against the finite-difference solvers", "",
+             "The table below compares the loop entries of the spectral side with both finite-difference "
+             f"solvers at {difference.REFINEMENTS} refinements, extrapolated, at the three frequencies of "
+             "architecture 3.5. The bound is 2 %. R is in kohm/m, L in uH/m, C in pF/m and G in S/m.", ""]
+    rows, misses = [], []
+    for k, frequency in enumerate(frequencies):
+        shunt_side, series_side = eddy.second_simulation(case, frequency)
+        values = (("C", spectral_shunt.capacitance[k, 0, 0], shunt_side.capacitance[0, 0], 1e12),
+                  ("G", spectral_shunt.conductance[k, 0, 0], shunt_side.conductance[0, 0], 1.0),
+                  ("R", spectral_series.resistance[k, 0, 0], series_side.resistance[0, 0], 1e-3),
+                  ("L", spectral_series.inductance[k, 0, 0], series_side.inductance[0, 0], 1e6))
+        for entry, ours, theirs, scale in values:
+            error = ours / theirs - 1
+            if abs(error) > 0.02:
+                misses.append(f"{entry}11 at {frequency / 1e9:g} GHz")
+            rows.append([f"{frequency / 1e9:g}", f"{entry}11", f"{ours * scale:.5g}", f"{theirs * scale:.5g}",
+                         percent(error), "within" if abs(error) <= 0.02 else "miss"])
+    lines += table(["GHz", "entry", "spectral", "finite difference", "error", "2 %"], rows)
+    lines += ["", "The C row holds by construction, since the silicon acts as a conductor throughout the band "
+              "and the shunt fit meets that static limit. G, R and L are the comparison.", ""]
+    if misses:
+        lines += ["The entries outside 2 % are " + ", ".join(misses) + ".", ""]
+    shunt_base, series_base = eddy.second_simulation(case, 3e9)
+    shunt_wide, series_wide = eddy.second_simulation(case, 3e9, reach=2 * difference.REACH)
+    moved = {"C11": shunt_wide.capacitance[0, 0] / shunt_base.capacitance[0, 0] - 1,
+             "G11": shunt_wide.conductance[0, 0] / shunt_base.conductance[0, 0] - 1,
+             "R11": series_wide.resistance[0, 0] / series_base.resistance[0, 0] - 1,
+             "L11": series_wide.inductance[0, 0] / series_base.inductance[0, 0] - 1}
+    lines += ["Doubling the box and the air under the silicon at 3 GHz moves the entries as the table below "
+              "gives. The bound is 0.2 %.", ""]
+    lines += table(["entry", "change"], [[k, f"{100 * v:+.5f} %"] for k, v in moved.items()])
+    return lines + [""]
+
+
+def coplanar_statement_lines():
+    band = np.geomspace(1e6, 50e9, 12)
+    rows = []
+    for name in ("paper_coplanar", "paper_microstrip"):
+        case = load_case(name)
+        impedance_side, admittance_side = series(case, band), shunt(case, band)
+        inductance = impedance_side.inductance[:, 0, 0]
+        resistance = impedance_side.resistance[:, 0, 0]
+        capacitance = admittance_side.capacitance[:, 0, 0]
+        rows.append([name, percent(inductance[-1] / inductance[0] - 1), percent(resistance[-1] / resistance[0] - 1),
+                     f"{100 * (capacitance[0] / capacitance[-1] - 1):+.4f} %"])
+    lines = ["### 9.3 Statement of section III.A", "",
+             "The paper states that the lossy silicon changes the line parameters of the microstrip with "
+             "frequency more than those of the coplanar strips. The table below gives the change of each "
+             "from 1 MHz to 50 GHz on the zero-thickness strips, and `tests/test_coplanar.py` holds the "
+             "coplanar change below half the microstrip's for L and R and below it for C.", ""]
+    lines += table(["case", "L", "R", "C"], rows)
+    lines += ["", "`make figures` draws the coplanar curves of figures 6 and 7 into "
+              "build/figures/figure_6_coplanar.png and figure_7_coplanar.png, beside the microstrip's, and "
+              "leaves figure_6.png and figure_7.png of the first release as they were.", ""]
+    return lines
+
+
+def section_coplanar():
+    case = load_case("paper_coplanar")
+    shunt_fit, series_fit = edges.fit(case), edges.series_fit(case)
+    lines = ["## 9. Coplanar strips without a ground plane, paper_coplanar", ""]
+    lines += coplanar_fit_lines(case, shunt_fit, series_fit)
+    lines += coplanar_comparison_lines(case, shunt_fit, series_fit)
+    lines += coplanar_statement_lines()
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -361,6 +464,7 @@ def render(build):
     lines += figure_lines
     lines += section_statements(build, sweep_two)
     lines += section_eddy(fits, series_fits)
+    lines += section_coplanar()
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -139,6 +139,15 @@ def case_solution(case, frequency, refinements=REFINEMENTS, enclosure=None, reac
                  metal_resistance(case), returned(case))
 
 
+def second_simulation(case, frequency, refinements=REFINEMENTS, reach=difference.REACH):
+    # Finite-difference C, G, R and L of a line case, the loop entries where it has a return
+    from .shunt import returned
+    layers, strips, box = difference.case_section(case.stack, case.conductors, reach=reach)
+    shunt_side = difference.solve(list(layers), list(strips), frequency, refinements, box, returned(case))
+    series_side = case_solution(case, frequency, refinements, reach=reach)
+    return shunt_side, series_side
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------

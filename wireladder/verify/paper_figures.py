@@ -31,6 +31,7 @@ CASES = {
     "12": "paper_pair",
     "13": "paper_pair",
 }
+COPLANAR = "paper_coplanar"
 
 # Entries of figure 12, driven at the aggressor's near end
 DRIVEN_ENTRIES = ((0, "S11"), (1, "S21"), (2, "S31"), (3, "S41"))
@@ -108,13 +109,13 @@ def panels(title, count):
     return plt, figure, list(axes[0])
 
 
-def frequency_panel(axes, grid, curves, symbol, unit, scale, label, model=None):
+def frequency_panel(axes, grid, curves, symbol, unit, scale, label, model=None, dashed="model"):
     for key, values in curves.items():
         name = f"{symbol}m{key}" if symbol == "C" and key[0] != key[1] else f"{symbol}{key}"
         line, = axes.semilogx(grid / 1e9, values / scale, label=name)
         if model is not None:
             axes.semilogx(grid / 1e9, model[key] / scale, "--", color=line.get_color(),
-                          label=f"{name} model")
+                          label=f"{name} {dashed}")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel(f"{label} ({unit})")
     axes.grid(True, which="both", linewidth=0.3)
@@ -185,6 +186,33 @@ def plot_shunt(build, folder, number, title, model=False):
     return [save(plt, figure, folder / f"figure_{number}.png")]
 
 
+def plot_coplanar(build, folder):
+    # Solver curves of the coplanar strips beside those of the microstrip,
+    # into files of their own so that figures 6 and 7 stay as they were
+    _, admittance, impedance = sweep(COPLANAR, build)
+    _, strip_admittance, strip_impedance = sweep(CASES["6"], build)
+    grid = impedance.frequencies
+    pages = (
+        ("6", "series", ((impedance.resistance, strip_impedance.resistance, "R", "kohm/m", KILOOHM, "resistance"),
+                         (impedance.inductance, strip_impedance.inductance, "L", "uH/m", MICROHENRY,
+                          "inductance"))),
+        ("7", "shunt", ((admittance.capacitance, strip_admittance.capacitance, "C", "pF/m", PICOFARAD,
+                         "capacitance"),
+                        (admittance.conductance, strip_admittance.conductance, "G", "S/m", 1.0, "conductance"))),
+    )
+    written = []
+    for number, side, quantities in pages:
+        plt, figure, axes = panels(f"Figure {number}, paper_coplanar, 4 x 1 um signal and 8 x 1 um return 8 um "
+                                   f"apart, no ground plane (solid), paper_microstrip (dashed), {side} side", 2)
+        for panel, (coplanar, strip, symbol, unit, scale, label) in zip(axes, quantities):
+            frequency_panel(panel, grid, {"11": coplanar[:, 0, 0]}, symbol, unit, scale, label,
+                            {"11": strip[:, 0, 0]}, "microstrip")
+            if symbol == "G":
+                panel.set_yscale("log")
+        written.append(save(plt, figure, folder / f"figure_{number}_coplanar.png"))
+    return written
+
+
 # ----------------------------------------------------------------------------
 # Ladder against the exact line, figures 12 and 13
 # ----------------------------------------------------------------------------
@@ -247,6 +275,7 @@ def make_all(build="build", folder=None):
                            "solver (solid) and model (dashed)", model=True)
     written += plot_shunt(build, folder, "7", "Figure 7, paper_microstrip, 4 x 1 um over 0.01 ohm-cm Si, "
                           "solver (solid) and model (dashed)", model=True)
+    written += plot_coplanar(build, folder)
     written += plot_shunt(build, folder, "10", "Figure 10, paper_pair, shunt admittance, "
                           "solver (solid) and model (dashed)", model=True)
     written += plot_series(build, folder, "11", "Figure 11, paper_pair, series impedance, "

@@ -320,7 +320,8 @@ def comparison_lines(fits, series_fits):
         lines += ["", "The entries outside 2 % are " + ", ".join(misses) + ". Each stands as a listed miss in "
                   "`tests/test_eddy.py` and in the row `plan:solver:thick_inductance`. Two extensions per "
                   "conductor fitted to the static limits do not follow the thick strips through the lossy "
-                  "band, and the two-sheet form of architecture 3.1 is the planned remedy.", ""]
+                  "band. The two-sheet form of architecture 3.1 meets these rows on a copy of the pair "
+                  "(section 10), and the shipped cases still use the extensions.", ""]
     else:
         lines += ["", "Every entry lies within 2 %.", ""]
     return lines
@@ -437,6 +438,41 @@ def section_coplanar():
     return lines
 
 
+def section_sheets(build):
+    source = load_case("paper_pair")
+    path = Path(build) / "report" / "sheet_pair.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(source.path.read_text().replace("tail_argument = 400.0",
+                                                    'tail_argument = 400.0\nseries_form   = "sheets"', 1))
+    case = load_case(path)
+    fit = edges.series_fit(case)
+    lines = ["## 10. Two-sheet form of the thick pair", "",
+             "With `series_form = \"sheets\"` in its `[solver]` table a case models each thick conductor on the "
+             "series side as two zero-thickness sheets at its bottom and top faces, on an interface added at "
+             "the top face, held at one vector potential and carrying the conductor's current between them "
+             "(architecture 3.1). Both sheets of a conductor take its two edge extensions, fitted as in "
+             "section 8 to mu0 eps0 C_air^-1 of the thick strips at both ground planes. The run below uses "
+             "paper_pair with that one line added, written to build/report/sheet_pair.toml. The sheet fit "
+             f"leaves a residual of {percent(fit.residual)} with the extensions "
+             + ", ".join(f"{c.name} {left * 1e6:.4f} / {right * 1e6:.4f} um"
+                         for c, (left, right) in zip(case.conductors, fit.extensions))
+             + ". The table below gives R and L against the eddy-current solver as in section 8.3, with the "
+               "same bound.", ""]
+    rows = []
+    for frequency in impedance.GHZ:
+        solution = eddy.case_solution(case, frequency)
+        spectral = series(case, [frequency], extensions=fit.extensions)
+        found = {**impedance.entry_errors("R", spectral.resistance[0], solution.resistance),
+                 **impedance.entry_errors("L", spectral.inductance[0], solution.inductance)}
+        rows.append([f"{frequency / 1e9:g}"] + [percent(v) for v in found.values()]
+                    + ["within" if admittance.within(found, impedance.LIMIT) else "miss"])
+    lines += table(["GHz"] + list(found) + ["2 %"], rows)
+    lines += ["", "The shipped cases keep the edge extensions on the series side, because the sheet form moves "
+              "the first release's values, figures and library. The rows of section 8.3 therefore stay listed.",
+              ""]
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -465,6 +501,7 @@ def render(build):
     lines += section_statements(build, sweep_two)
     lines += section_eddy(fits, series_fits)
     lines += section_coplanar()
+    lines += section_sheets(build)
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -22,6 +22,7 @@ NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 RESERVED = ("ground", "mutual", "silicon")
 RETURN   = "return"
 BELOW    = ("ground", "air")
+FORMS    = ("extensions", "sheets")   # thick conductors on the series side, architecture 3.1
 
 
 class CaseError(Exception):
@@ -133,15 +134,16 @@ class Sweep:
 
 @dataclass(frozen=True)
 class Case:
-    name:       str
-    title:      str
-    path:       Path
-    stack:      Stack
-    conductors: tuple
-    counts:     Counts
-    length:     float | None = None
-    cells:      int | None = None
-    sweep:      Sweep | None = None
+    name:        str
+    title:       str
+    path:        Path
+    stack:       Stack
+    conductors:  tuple
+    counts:      Counts
+    length:      float | None = None
+    cells:       int | None = None
+    sweep:       Sweep | None = None
+    series_form: str = "extensions"
 
     @property
     def names(self):
@@ -170,7 +172,7 @@ TABLES = {
     "layers":    ({"below"}, set()),
     "layer":     ({"name", "thickness_um", "eps"}, {"ohm_cm"}),
     "conductor": ({"name", "left_um", "width_um", "thickness_um", "metal_ohm_m"}, {"on"}),
-    "solver":    ({"basis", "low_panels", "high_panels", "points", "tail_argument"}, set()),
+    "solver":    ({"basis", "low_panels", "high_panels", "points", "tail_argument"}, {"series_form"}),
     "sweep":     ({"silicon_ohm_cm", "frequency_ghz"}, set()),
 }
 REQUIRED = ("case", "stack", "conductor", "solver")
@@ -430,4 +432,11 @@ def load_case(name=DEFAULT):
         sweep = Sweep(tuple(read.conductivity(v, "sweep.silicon_ohm_cm") for v in lists["silicon_ohm_cm"]),
                       tuple(v * 1e9 for v in lists["frequency_ghz"]))
 
-    return Case(path.stem, title, path, stack, tuple(conductors), counts, length, cells, sweep)
+    form = FORMS[0]
+    if "series_form" in solver:
+        form = solver["series_form"]
+        if form not in FORMS:
+            read.fail("solver.series_form", f"is neither '{FORMS[0]}' nor '{FORMS[1]}' ({form!r})")
+        if form == "sheets" and RETURN in names:
+            read.fail("solver.series_form", "is sheets, which a case with a return does not take yet")
+    return Case(path.stem, title, path, stack, tuple(conductors), counts, length, cells, sweep, form)

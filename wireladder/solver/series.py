@@ -9,7 +9,7 @@ from scipy.constants import epsilon_0, mu_0
 
 from .frequencies import check
 from .green import series_green
-from .shunt import air_capacitance, conductivity, table
+from .shunt import air_capacitance, conductivity, sheet_form, table
 from .spectral import strips
 
 
@@ -35,15 +35,22 @@ def series(case, frequencies, extensions=None, counts=None):
     frequencies = check(frequencies)
     conductivity(case.stack)
     omega = 2 * np.pi * frequencies
-    geometry = strips(case.conductors, extensions)
-    galerkin_table = table(case, case.stack, geometry, counts)
-    kernels, asymptotes = series_green(galerkin_table.alpha, omega, case.stack, geometry.interfaces)
+    stack, conductors, terminals = case.stack, case.conductors, None
+    if sheets(case):
+        stack, conductors, extensions, terminals = sheet_form(stack, conductors, extensions)
+    geometry = strips(conductors, extensions)
+    galerkin_table = table(case, stack, geometry, counts, terminals)
+    kernels, asymptotes = series_green(galerkin_table.alpha, omega, stack, geometry.interfaces)
     complex_inductance = mu_0 * np.linalg.inv(galerkin_table.reduce(galerkin_table.matrices(kernels, asymptotes)))
     impedance = 1j * omega[:, None, None] * complex_inductance
     impedance += metal_resistance(case)[None]
     return Series(frequencies, impedance.real, impedance.imag / omega[:, None, None])
 
 
+def sheets(case):
+    return case.series_form == "sheets"
+
+
 def air_inductance(case, depth, extensions=None, counts=None):
     # Perfect conductors in a uniform medium, architecture 3.3
-    return mu_0 * epsilon_0 * np.linalg.inv(air_capacitance(case, depth, extensions, counts))
+    return mu_0 * epsilon_0 * np.linalg.inv(air_capacitance(case, depth, extensions, counts, sheets(case)))

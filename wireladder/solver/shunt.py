@@ -46,14 +46,55 @@ def nearest(stack, levels):
     return min(distances)
 
 
-def table(case, stack, geometry, counts):
+def table(case, stack, geometry, counts, terminals=None):
     return galerkin(geometry, counts or case.counts, stack.depth, nearest(stack, geometry.interfaces),
-                    returned(case))
+                    returned(case), terminals)
 
 
-def solve(case, stack, omega, extensions=None, counts=None):
-    geometry = strips(case.conductors, extensions)
-    galerkin_table = table(case, stack, geometry, counts)
+def sheet_form(stack, conductors, extensions=None):
+    # Each thick conductor as two sheets at its bottom and top faces, on an
+    # interface added at the top face, architecture 3.1
+    extensions = list(extensions or [(0.0, 0.0)] * len(conductors))
+    faces = sorted({stack.interface(c.interface) - c.thickness for c in conductors if c.thickness > 0})
+    start = min([0.0] + faces)
+    segments = []
+    if start < 0.0:
+        segments.append([start, Layer("air", -start, 1.0)])
+    for k, layer in enumerate(stack.layers):
+        segments.append([stack.interface(k), layer])
+    for face in faces:
+        for segment in segments:
+            top, layer = segment
+            if top < face - 1e-15 and face < top + layer.thickness - 1e-15:
+                segment[1] = dataclasses.replace(layer, thickness=face - top)
+                segments.append([face, dataclasses.replace(layer, thickness=top + layer.thickness - face)])
+                break
+        segments.sort(key=lambda item: item[0])
+    tops = [top for top, _ in segments]
+
+    def level(depth):
+        return min(range(len(tops)), key=lambda k: abs(tops[k] - depth))
+
+    sheets, pairs, terminals = [], [], []
+    for k, conductor in enumerate(conductors):
+        sheets.append(dataclasses.replace(conductor, interface=level(stack.interface(conductor.interface))))
+        pairs.append(extensions[k])
+        terminals.append(k)
+    for k, conductor in enumerate(conductors):
+        if conductor.thickness > 0:
+            depth = stack.interface(conductor.interface) - conductor.thickness
+            sheets.append(dataclasses.replace(conductor, name=f"{conductor.name} top", interface=level(depth)))
+            pairs.append(extensions[k])
+            terminals.append(k)
+    return Stack(tuple(layer for _, layer in segments), stack.ground), tuple(sheets), pairs, terminals
+
+
+def solve(case, stack, omega, extensions=None, counts=None, sheets=False):
+    conductors, terminals = case.conductors, None
+    if sheets:
+        stack, conductors, extensions, terminals = sheet_form(stack, case.conductors, extensions)
+    geometry = strips(conductors, extensions)
+    galerkin_table = table(case, stack, geometry, counts, terminals)
     kernels, asymptotes = shunt_green(galerkin_table.alpha, omega, stack, geometry.interfaces)
     return epsilon_0 * galerkin_table.reduce(galerkin_table.matrices(kernels, asymptotes))
 
@@ -122,7 +163,7 @@ def static_capacitance(case, limit, extensions=None, counts=None):
     return solve(case, stack, np.array([1.0]), extensions, counts)[0].real
 
 
-def air_capacitance(case, depth, extensions=None, counts=None):
+def air_capacitance(case, depth, extensions=None, counts=None, sheets=False):
     stack = air_stack(case.stack, depth)
     check_levels(case, stack)
-    return solve(case, stack, np.array([1.0]), extensions, counts)[0].real
+    return solve(case, stack, np.array([1.0]), extensions, counts, sheets)[0].real

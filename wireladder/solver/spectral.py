@@ -188,7 +188,7 @@ def loop_map(count, basis, returned):
 
 
 class Galerkin:
-    def __init__(self, geometry, counts, depth, surface, returned=None):
+    def __init__(self, geometry, counts, depth, surface, returned=None, terminals=None):
         self.geometry = geometry
         self.basis = basis = counts.basis
         self.alpha, self.weight, self.onset = quadrature(geometry, counts, depth, surface)
@@ -209,8 +209,12 @@ class Galerkin:
                 if l != k:
                     self.tail[cols, rows] = tail.T
         self.charges = np.arange(n) * basis
+        # Terminal of each strip, where sheets of one conductor share one
+        self.terminals = np.arange(n) if terminals is None else np.asarray(terminals)
         self.parts = self.split(levels)
         if returned is not None:
+            if terminals is not None:
+                raise GeometryError("a return and sheets of one conductor are not solved together")
             mapping, self.charges = loop_map(n, basis, returned)
             self.parts = {pair: (np.einsum("ia,kij,jb->kab", mapping, weighted, mapping, optimize=True),
                                  mapping.T @ tail @ mapping)
@@ -247,18 +251,20 @@ class Galerkin:
 
     def reduce(self, matrices):
         size = self.size
-        count = self.charges.size
+        terminals = self.terminals if self.terminals.size == self.charges.size else np.arange(self.charges.size)
+        count = int(np.max(terminals)) + 1
         select = np.zeros((size, count))
-        select[self.charges, np.arange(count)] = 1.0
+        select[self.charges, terminals] = 1.0
         solved = np.linalg.solve(matrices, np.broadcast_to(select, matrices.shape[:-2] + select.shape))
-        return solved[..., self.charges, :]
+        return np.swapaxes(select, 0, 1) @ solved
 
 
 @lru_cache(maxsize=4)
-def cached(centres, halves, levels, counts, depth, surface, returned):
-    return Galerkin(Strips(np.array(centres), np.array(halves), levels), counts, depth, surface, returned)
+def cached(centres, halves, levels, counts, depth, surface, returned, terminals):
+    return Galerkin(Strips(np.array(centres), np.array(halves), levels), counts, depth, surface, returned,
+                    terminals)
 
 
-def galerkin(geometry, counts, depth, surface, returned=None):
+def galerkin(geometry, counts, depth, surface, returned=None, terminals=None):
     return cached(tuple(geometry.centres), tuple(geometry.halves), tuple(geometry.levels), counts,
-                  float(depth), float(surface), returned)
+                  float(depth), float(surface), returned, None if terminals is None else tuple(terminals))

@@ -208,8 +208,9 @@ def spectral_increment():
 
     def loop(variant):
         result = series(variant, np.array(CHECKED))
+        # The case names its second strip return, so the solver gives the loop itself
         z = result.resistance + 2j * np.pi * result.frequencies[:, None, None] * result.inductance
-        return z[:, 0, 0] + z[:, 1, 1] - z[:, 0, 1] - z[:, 1, 0]
+        return z[:, 0, 0]
 
     return case, loop(case) - loop(still)
 

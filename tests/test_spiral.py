@@ -2,7 +2,6 @@
 # test_spiral.py  Spiral cases, filament field solution and its checks
 # ============================================================================
 
-import dataclasses
 import json
 import os
 import subprocess
@@ -14,7 +13,7 @@ from conftest import CASES, ROOT
 from scipy import integrate
 from scipy.constants import mu_0
 
-from wireladder.solver.cases import load_case
+from wireladder.solver.cases import load_case, with_silicon
 from wireladder.solver.itf import ITFError, read_itf
 from wireladder.solver.series import series
 from wireladder.spiral.__main__ import main
@@ -205,12 +204,13 @@ def test_case_grid_against_a_grid_twice_as_fine(name, level):
 @pytest.fixture(scope="module")
 def spectral_increment():
     case = load_case(CASES / "spiral_loop.toml")
-    still = dataclasses.replace(case, stack=dataclasses.replace(case.stack, silicon_conductivity=1e-9))
+    still = with_silicon(case, 1e-9)
 
     def loop(variant):
         result = series(variant, np.array(CHECKED))
+        # The case names its second strip return, so the solver gives the loop itself
         z = result.resistance + 2j * np.pi * result.frequencies[:, None, None] * result.inductance
-        return z[:, 0, 0] + z[:, 1, 1] - z[:, 0, 1] - z[:, 1, 0]
+        return z[:, 0, 0]
 
     return case, loop(case) - loop(still)
 

@@ -70,7 +70,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - Built. ``tests/test_energy.py`` holds the rise and fall internal energy of sg13g2_inv_2 at 0.3294 ns and 0.3 pF to a separate transient whose supply integral is ngspice's own ``.meas`` INTEG, with the load's C V^2 taken off by hand, within 5 %. It also fails when the load energy is left in or taken twice and when rise and fall are swapped. ``tests/test_leakage.py`` holds every state to its own ``.op`` deck and rejects a state whose inputs sit off their levels, and ``tests/test_second.py`` holds one pin capacitance to an AC run within 5 %.
    * - T1
      - Strips widened by the extensions fitted to capacitance carry too much inductance. Against the real 1 um thick strips of the paper pair, L11 is 5.4 % high at 1 MHz and 9.0 % at 50 GHz, and L22 7.3 % and 11.8 %.
-     - Not built. Series extensions of their own (architecture 3.1) and the finite-difference eddy-current solver as the second simulation for R and L within 2 % (architecture 3.4) will show it, by the R and L rows against that solver. The rows ``plan:solver:series_extensions``, ``plan:solver:two_sheets`` and ``plan:solver:eddy_current`` of ``signoff/pending`` hold it, beside ``plan:solver:thick_inductance`` for the present miss. Issue 24 builds it.
+     - Built in part. The series side has extensions of its own fitted to mu0 eps0 C_air^-1 of the thick strips, and ``wireladder/solver/eddy.py`` is the second simulation for R and L (``tests/test_eddy.py``, ``reports/solver.md`` section 8). Every entry of ``paper_pair_50ohmcm`` holds 2 %, and L22 of ``paper_pair`` fell from +11.78 % to +1.10 % at 50 GHz, but L12 of ``paper_pair`` stays 2.08 to 2.80 % high and R12 2.50 % at 50 GHz. The two-sheet form holds every entry of a copy of the pair within 0.087 % (``tests/test_sheets.py``, section 10 of the report), and the shipped case does not use it yet. ``plan:solver:thick_inductance`` holds the miss.
    * - T2
      - A table value depends on the settle before its edge. sg13g2_xor2_1 B to X with A high, rising, at 18.6 ps and 1 fF took 63.5 ps 0.5 ns after the opposite edge and 68.3 ps from DC, and the tenth off-grid miss lay in the centre of a grid cell, which refinement never probes.
      - Built. Every edge runs in a transient of its own from the DC state before it (``decks/arc.sp``), and ``tests/test_start.py`` holds both edges of an own test cell with a 1 ns internal node to a hand calculation from a hand-set start within 0.2 %. Refinement probes every cell centre and passes a probe at 0.8 of the bound, and ``tests/test_grid.py`` finds a bump that only a centre sees. The ten review points (``tests/fixtures/review_points.toml``) lie within 0.42 of the bound on the new library in ``tests/test_offgrid.py``. The spread to a start 0.5 ns after the opposite output edge is reported per arc in ``reports/characterisation.md``, with -4.68 ps (-6.85 %) on that xor2_1 edge as the largest.

@@ -30,7 +30,7 @@ The line model runs in three stages, each of which reads only what the stage bef
 | 2 synthesise | `python3 -m wireladder.synth CASE` | `cell.json` | `doc/synthesis.rst` |
 | 3 cascade | `python3 -m wireladder.cascade CASE` | `ladder.sp`, `line.spef` | `doc/cascade.rst` |
 
-The solver is the quasi-static spectral-domain method of the interconnect paper's section II, for strips on the oxide over silicon and a ground plane. It gives R, L, G and C on 41 training frequencies from 1 MHz to 50 GHz and 60 held-out frequencies. Conductor thickness enters through two edge extensions per conductor on each side. The shunt side's are fitted to a finite-difference solver of the real cross-section in both static limits of the silicon, and the series side's to mu0 eps0 C_air^-1 of the real strips with the ground plane at the silicon's bottom and at its top. A finite-difference eddy-current solver of the real cross-section checks R and L. The metal adds its DC resistance. A case may also list a stack of any number of layers with a ground plane or air under the silicon, and strips on any interface. A conductor named `return` makes a coplanar case, whose matrices hold the signals' loops, and `paper_coplanar` is solved per unit length and checked against both finite-difference solvers. Its synthesis and ladder are not built yet.
+The solver is the quasi-static spectral-domain method of the interconnect paper's section II, for strips on the oxide over silicon and a ground plane. It gives R, L, G and C on 41 training frequencies from 1 MHz to 50 GHz and 60 held-out frequencies. Conductor thickness enters through two edge extensions per conductor on each side. The shunt side's are fitted to a finite-difference solver of the real cross-section in both static limits of the silicon, and the series side's to mu0 eps0 C_air^-1 of the real strips with the ground plane at the silicon's bottom and at its top. A finite-difference eddy-current solver of the real cross-section checks R and L. The metal adds its DC resistance. A case may also list a stack of any number of layers with a ground plane or air under the silicon, and strips on any interface. A conductor named `return` makes a coplanar case, whose matrices hold the signals' loops, and `paper_coplanar` is solved per unit length and checked against both finite-difference solvers. Its synthesis and ladder are not built yet. Setting `series_form = "sheets"` in a case's `[solver]` table models each thick conductor on the series side as two sheets at its faces (architecture 3.1). No shipped case sets it yet.
 
 The synthesis follows the paper's section III. The shunt network is that of figure 8, in which every silicon branch is Csi || Gsi || Cf with Gsi / Csi = sigma / eps0 eps_si exactly and Cf a lossless capacitor. The series impedance is the eq 14 cell, and z11, z22 and z12 each have substrate loops and poles of their own, as figure 9 gives each its own network, fitted under linear constraints that make the cell passive. The four shared loops of the first release were replaced by loops per entry, the least count that meets the fit rows at the training frequencies. The plan allows three per entry. On `paper_pair` z11 and z22 meet with three, but z12 misses R12 by 2.55 % with three, so it takes a fourth, which synthesis tries only after three miss. That departure stands in `signoff/pending` (`reports/fit.md`, section 3).
 
@@ -221,7 +221,7 @@ The spiral half follows "A Simple Equivalent Circuit Model for CMOS Multi-Level 
 
 Each segment is divided into filaments graded towards its edges, with the counts in the case file. Parallel filaments couple by the Hoer and Love form for rectangular bars, filaments at 45 degrees by the closed form for inclined filaments, and perpendicular ones not at all. The lossy silicon adds a complex image at depth h + 2 / sqrt(j w mu0 sigma). Nodal analysis of the whole network gives the two-port Y at the 41 training and 60 held-out frequencies, and L, R and Q follow the spiral paper's eqs 1 to 3.
 
-The solution runs as an RL network. Segment capacitances come from the layered 2-D shunt solver of architecture 3.5, which is not built yet, so no capacitance enters the solution and the self-resonance is not computed. `wireladder/spiral/capacitance.py` takes that solver's per-unit-length values when it exists. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`.
+The solution runs as an RL network. Segment capacitances are to come from the layered 2-D shunt solver of architecture 3.5. That solver now exists in `wireladder/solver/`, but `wireladder/spiral/capacitance.py` does not call it yet, so no capacitance enters the solution and the self-resonance is not computed. Three of the five checks of architecture 12.2 miss in part and are listed in `signoff/pending`.
 
 Each level of the model is L0 in series with R0, and one to three RL branches stand in parallel with R0. The levels stand in shunt between the ports, and K couples the L0 of each pair of levels. Stage 3 fits the elements to -1 / Y21 at the 41 training frequencies by least squares on their logarithms, with K a logistic function, so every element is positive and every K lies in (0, 1) by construction. The branch count is the least that meets 2 % on L and 5 % on R at the training frequencies. -1 / Y21 does not decide how two levels in shunt share the current, so stage 2 also solves each level fed alone at DC, and stage 3 pulls the levels' DC resistance and inductance softly towards that split. A case that no count fits writes no model and stage 3 exits 1 with its error.
 

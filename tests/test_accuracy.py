@@ -8,7 +8,8 @@ import math
 import pytest
 
 from wireladder.reports.accuracy import (KINDS, SHARES, Kind, Point, Printed, Run, bin_index, gather, histogram,
-                                        main, median, read_config, read_report, render, text_histogram, worst)
+                                        half_unit, main, median, read_config, read_report, render, text_histogram,
+                                        worst)
 from wireladder.reports.report import ReportError
 
 CORNER = "corner_a"
@@ -125,10 +126,10 @@ ARCS = [
 
 REFERENCE = [
     ("cell_a", "52.9556", "59.4867"),
-    ("cell_a", "100", "100"),
-    ("cell_a", "90", "100"),
-    ("cell_b", "110", "100"),
-    ("cell_b", "99", "100"),
+    ("cell_a", "100.000", "100.000"),
+    ("cell_a", "90.0000", "100.000"),
+    ("cell_b", "110.000", "100.000"),
+    ("cell_b", "99.0000", "100.000"),
 ]
 
 FIT_POINTS = [
@@ -402,6 +403,35 @@ def test_reference_csv_of_another_run_fails(tmp_path):
     write_run(tmp_path, kit_median=reference_median() * 1.001)
     with pytest.raises(ReportError, match="not of this run"):
         gather(load(tmp_path))
+
+
+# The median entries are 90.0000 against 100.000 and 110.000 against 100.000,
+# whose printed digits allow 9.99950 to 10.00050 and 9.99895 to 10.00105 %.
+# The medians of the least and greatest values are 9.99895 and 10.00050 %.
+@pytest.mark.parametrize("printed, passes", [
+    (10.0, True),
+    (9.99896, True),
+    (10.00049, True),
+    (9.99894, False),
+    (10.00051, False),
+])
+def test_reference_median_within_the_printed_digits(tmp_path, printed, passes):
+    write_run(tmp_path, kit_median=printed)
+    if passes:
+        gather(load(tmp_path))
+    else:
+        with pytest.raises(ReportError, match="not of this run"):
+            gather(load(tmp_path))
+
+
+@pytest.mark.parametrize("text, step", [("52.9556", 5e-5), ("100", 0.5), ("1.5e2", 5.0), ("0.25E-3", 5e-6)])
+def test_half_unit_of_a_printed_number(text, step):
+    assert half_unit(text) == pytest.approx(step, rel=1e-12)
+
+
+def test_half_unit_of_a_garbled_number_fails():
+    with pytest.raises(ReportError, match="not a printed number"):
+        half_unit("1.5e")
 
 
 def test_missing_or_foreign_fit_points_fail(tmp_path):

@@ -7,6 +7,7 @@ import bisect
 import csv
 import json
 import math
+import re
 import statistics
 import sys
 import tomllib
@@ -208,16 +209,41 @@ class Arcs:
         return points, 1.0, "of the bound"
 
 
-def reference_points(run, corner, cells):
+PRINTED = re.compile(r"^[+-]?(\d+)(?:\.(\d*))?(?:e([+-]?\d+))?$")
+
+
+def half_unit(text):
+    """Half a unit in the last digit of a number as printed."""
+    found = PRINTED.match(text.strip().lower())
+    if not found:
+        raise ReportError(f"'{text}' is not a printed number")
+    return 0.5 * 10.0 ** (int(found.group(3) or 0) - len(found.group(2) or ""))
+
+
+def error_bounds(row):
+    """Least and greatest |own - kit| / kit in % that the printed digits allow."""
+    own, kit = float(row["own_ps"]), float(row["kit_ps"])
+    own_step, kit_step = half_unit(row["own_ps"]), half_unit(row["kit_ps"])
+    errors = [100.0 * abs(o - k) / abs(k) for o in (own - own_step, own + own_step)
+              for k in (kit - kit_step, kit + kit_step)]
+    overlap = abs(own - kit) <= own_step + kit_step
+    return (0.0 if overlap else min(errors)), max(errors)
+
+
+def reference_rows(run, corner, cells):
     path = run.signoff / "models" / f"reference.{corner}.csv"
     errors = reference_errors(path)
-    points = []
+    found = []
     for cell in cells:
         if cell not in errors:
             raise ReportError(f"{path} has no entry of {cell}")
-        points += [Point(e, f"{cell} {r['arc']} {r['table']} [{r['index']}], own {r['own_ps']} ps, "
-                            f"kit {r['kit_ps']} ps") for e, r in errors[cell]]
-    return points
+        found += errors[cell]
+    return found
+
+
+def reference_points(run, corner, cells):
+    return [Point(e, f"{r['cell']} {r['arc']} {r['table']} [{r['index']}], own {r['own_ps']} ps, kit {r['kit_ps']} ps")
+            for e, r in reference_rows(run, corner, cells)]
 
 
 class ReferenceCorner:
@@ -226,7 +252,7 @@ class ReferenceCorner:
 
     def about(self, run):
         return (f"Every entry of signoff's reference CSV of {self.corner}, |own - kit| / kit. Its median "
-                f"equals signoff's own figure of the run.")
+                f"agrees with signoff's own figure of the run within the CSV's printed digits.")
 
     def __call__(self, run):
         points = reference_points(run, self.corner, run.config["cells"])
@@ -235,9 +261,13 @@ class ReferenceCorner:
             printed = run.report["checks"]["reference"]["figures"][name]["value"]
         except (KeyError, TypeError):
             raise ReportError(f"report.json has no reference figure {name}")
-        if not number(printed) or not math.isclose(median(points), printed, rel_tol=1e-9):
-            raise ReportError(f"the reference CSV of {self.corner} is not of this run: its median is "
-                              f"{median(points):.6g} %, report.json gives {printed!r}")
+        # The CSV prints six digits, so its median is known only to their rounding
+        bounds = [error_bounds(row) for _, row in reference_rows(run, self.corner, run.config["cells"])]
+        lowest = statistics.median(low for low, _ in bounds)
+        highest = statistics.median(high for _, high in bounds)
+        if not number(printed) or not lowest <= printed <= highest:
+            raise ReportError(f"the reference CSV of {self.corner} is not of this run: its median lies in "
+                              f"{lowest:.6g} to {highest:.6g} %, report.json gives {printed!r}")
         return points, run.limit("reference_extracted_pct"), "%"
 
 

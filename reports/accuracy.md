@@ -6,7 +6,7 @@ Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from the last `signoff run signoff/wireladder.toml` in a tree at commit 8c0a448, read by `make report`. The run's verdict was PASS.
+The figures come from the last `signoff run signoff/wireladder.toml` in a tree at commit d03b085, read by `make report`. The run's verdict was PASS.
 
 ## 2. Summary
 
@@ -17,49 +17,49 @@ and this report holds each cell's median to the same limit as well.
 
 | figure | points | median | worst | limit | judged on | result |
 |---|---|---|---|---|---|---|
-| Liberty delay against fresh ngspice | 128 | 0.03689 of the bound | 0.6912 of the bound | 1 of the bound | worst | pass |
-| Liberty slew against fresh ngspice | 128 | 0.06891 of the bound | 0.7872 of the bound | 1 of the bound | worst | pass |
-| Liberty against the kit's tables, all cells at slow_1p08V_125C | 7772 | 2.328 % | 67.35 % | 10 % | median | pass |
-| Liberty against the kit's tables, sg13g2_a21oi_1 at slow_1p08V_125C | 2304 | 3.399 % | 20.76 % | 10 % | median | pass |
+| Liberty delay against fresh ngspice | 116 | 0.03096 of the bound | 0.4959 of the bound | 1 of the bound | worst | pass |
+| Liberty slew against fresh ngspice | 116 | 0.07782 of the bound | 0.4823 of the bound | 1 of the bound | worst | pass |
+| Liberty against the kit's tables, all cells at slow_1p08V_125C | 9716 | 2.802 % | 38.8 % | 10 % | median | pass |
+| Liberty against the kit's tables, sg13g2_a21oi_1 at slow_1p08V_125C | 3200 | 4.157 % | 21.84 % | 10 % | median | pass |
 | Liberty against the kit's tables, sg13g2_buf_8 at slow_1p08V_125C | 252 | 5.461 % | 18.97 % | 10 % | median | pass |
-| Liberty against the kit's tables, sg13g2_inv_2 at slow_1p08V_125C | 320 | 5.016 % | 29.14 % | 10 % | median | pass |
-| Liberty against the kit's tables, sg13g2_mux2_1 at slow_1p08V_125C | 2016 | 1.182 % | 50.33 % | 10 % | median | pass |
-| Liberty against the kit's tables, sg13g2_nand2_1 at slow_1p08V_125C | 1152 | 3.345 % | 22.92 % | 10 % | median | pass |
-| Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C | 1728 | 1.811 % | 67.35 % | 10 % | median | pass |
-| Shunt fit at held-out frequencies, C | 360 | 0.0006261 % | 0.02951 % | 1 % | worst | pass |
+| Liberty against the kit's tables, sg13g2_inv_2 at slow_1p08V_125C | 396 | 5.777 % | 30.84 % | 10 % | median | pass |
+| Liberty against the kit's tables, sg13g2_mux2_1 at slow_1p08V_125C | 2268 | 1.312 % | 38.8 % | 10 % | median | pass |
+| Liberty against the kit's tables, sg13g2_nand2_1 at slow_1p08V_125C | 1440 | 3.976 % | 24.41 % | 10 % | median | pass |
+| Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C | 2160 | 2.005 % | 15.31 % | 10 % | median | pass |
+| Shunt fit at held-out frequencies, C | 360 | 0.0006262 % | 0.02951 % | 1 % | worst | pass |
 | Shunt fit at held-out frequencies, G | 360 | 0.0004523 % | 0.1611 % | 5 % | worst | pass |
-| Series fit at held-out frequencies, R | 240 | 0.0006227 % | 0.456 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, L | 240 | 0.0009384 % | 0.5266 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, R12 | 120 | 0.0001203 % | 0.9595 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, L12 | 120 | 0.0003838 % | 0.811 % | 2 % | worst | pass |
-| Four-port S of the ladder against the exact line | 2 | 0.008718 | 0.01001 | 0.02 | worst | pass |
-| Far-end step of the ladder against the exact line | 2 | 0.5142 % | 0.6143 % | 2 % | worst | pass |
-| Stage delay and slew against a dense cascade, error over its bound | 3 | 0.02257 | 0.02794 | 1 | worst | pass |
-| OpenSTA path delay against ngspice, per neighbour case | 4 | 7.947 % | 9.314 % | 10 % | worst | pass |
+| Series fit at held-out frequencies, R | 240 | 6.145e-05 % | 1.098 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, L | 240 | 0.004039 % | 1.064 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, R12 | 120 | 0.0002643 % | 0.9484 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, L12 | 120 | 0.1181 % | 0.8332 % | 2 % | worst | pass |
+| Four-port S of the ladder against the exact line | 2 | 0.008648 | 0.009939 | 0.02 | worst | pass |
+| Far-end step of the ladder against the exact line | 2 | 0.4749 % | 0.5589 % | 2 % | worst | pass |
+| Stage delay and slew against a dense cascade, error over its bound | 3 | 0.0225 | 0.02817 | 1 | worst | pass |
+| OpenSTA path delay against ngspice, per neighbour case | 4 | 8.579 % | 9.477 % | 10 % | worst | pass |
 
 The table below names the point that set each worst error.
 
 | figure | worst point |
 |---|---|
-| Liberty delay against fresh ngspice | sg13g2_nand2_1/slow_1p08V_125C/delay/A-Y@B/fall/between, 16.2 ps of 469.2 ps (3.46 %) |
-| Liberty slew against fresh ngspice | sg13g2_mux2_1/slow_1p08V_125C/slew/A0-X@!A1&!S/fall, 6.78 ps of 172.2 ps (3.94 %) |
-| Liberty against the kit's tables, all cells at slow_1p08V_125C | sg13g2_xor2_1 A-X fall_transition [7 0], own 95.257 ps, kit 291.781 ps |
-| Liberty against the kit's tables, sg13g2_a21oi_1 at slow_1p08V_125C | sg13g2_a21oi_1 B1-Y@!A1&A2 cell_fall [7 1], own 416.999 ps, kit 345.323 ps |
+| Liberty delay against fresh ngspice | sg13g2_a21oi_1/slow_1p08V_125C/delay/A1-Y/rise/between, 10.7 ps of 433 ps (2.48 %) |
+| Liberty slew against fresh ngspice | sg13g2_a21oi_1/slow_1p08V_125C/slew/A1-Y/fall/between, 38.6 ps of 1600 ps (2.41 %) |
+| Liberty against the kit's tables, all cells at slow_1p08V_125C | sg13g2_mux2_1 A1-X@A0&S rise_transition [6 0], own 130.744 ps, kit 94.194 ps |
+| Liberty against the kit's tables, sg13g2_a21oi_1 at slow_1p08V_125C | sg13g2_a21oi_1 B1-Y@!A1&A2 cell_fall [8 2], own 370.473 ps, kit 304.056 ps |
 | Liberty against the kit's tables, sg13g2_buf_8 at slow_1p08V_125C | sg13g2_buf_8 A-X rise_transition [2 0], own 24.1877 ps, kit 29.8508 ps |
-| Liberty against the kit's tables, sg13g2_inv_2 at slow_1p08V_125C | sg13g2_inv_2 A-Y cell_rise [7 2], own 355.438 ps, kit 275.224 ps |
-| Liberty against the kit's tables, sg13g2_mux2_1 at slow_1p08V_125C | sg13g2_mux2_1 S-X rise_transition [6 0], own 41.3206 ps, kit 83.192 ps |
-| Liberty against the kit's tables, sg13g2_nand2_1 at slow_1p08V_125C | sg13g2_nand2_1 A-Y@B cell_rise [7 1], own 396.574 ps, kit 322.615 ps |
-| Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C | sg13g2_xor2_1 A-X fall_transition [7 0], own 95.257 ps, kit 291.781 ps |
+| Liberty against the kit's tables, sg13g2_inv_2 at slow_1p08V_125C | sg13g2_inv_2 A-Y cell_rise [7 3], own 321.278 ps, kit 245.557 ps |
+| Liberty against the kit's tables, sg13g2_mux2_1 at slow_1p08V_125C | sg13g2_mux2_1 A1-X@A0&S rise_transition [6 0], own 130.744 ps, kit 94.194 ps |
+| Liberty against the kit's tables, sg13g2_nand2_1 at slow_1p08V_125C | sg13g2_nand2_1 A-Y@B cell_rise [7 2], own 358.501 ps, kit 288.155 ps |
+| Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C | sg13g2_xor2_1 B-X@A fall_transition [6 6], own 712.729 ps, kit 841.562 ps |
 | Shunt fit at held-out frequencies, C | paper_pair_50ohmcm C of y12 at 2.921 GHz |
 | Shunt fit at held-out frequencies, G | paper_pair_50ohmcm G of y22 at 1.7 GHz |
-| Series fit at held-out frequencies, R | paper_pair R of z11 at 19.4 GHz |
-| Series fit at held-out frequencies, L | paper_pair L of z11 at 43.67 GHz |
+| Series fit at held-out frequencies, R | paper_pair R of z11 at 33.32 GHz |
+| Series fit at held-out frequencies, L | paper_pair L of z11 at 0.3156 GHz |
 | Series fit at held-out frequencies, R12 | paper_pair R12 of z12 at 19.4 GHz |
-| Series fit at held-out frequencies, L12 | paper_pair L12 of z12 at 43.67 GHz |
+| Series fit at held-out frequencies, L12 | paper_pair L12 of z12 at 5.829 GHz |
 | Four-port S of the ladder against the exact line | sparams_paper_pair_50ohmcm |
 | Far-end step of the ladder against the exact line | step_paper_pair_50ohmcm |
 | Stage delay and slew against a dense cascade, error over its bound | stage_near_delay |
-| OpenSTA path delay against ngspice, per neighbour case | paths_quiet |
+| OpenSTA path delay against ngspice, per neighbour case | paths_against |
 
 ## 3. Figures not measured
 
@@ -80,12 +80,12 @@ equal to the limit counts within it.
 Each delay item of signoff's arcs check gives the difference of the Liberty table to fresh ngspice, over the larger of 5 % of ngspice and 2 ps. An item of a group without a side state is held to the slowest state's delay and to the range of the states' slews. The PNG is `build/reports/arcs_delay.png`.
 
 ```
-0 to 0.001 of the bound          3  ##
-0.001 to 0.01 of the bound      25  ###############
-0.01 to 0.1 of the bound        69  ########################################
-0.1 to 0.25 of the bound        12  #######
-0.25 to 0.5 of the bound        16  ##########
-0.5 to 0.75 of the bound         3  ##
+0 to 0.001 of the bound          4  ###
+0.001 to 0.01 of the bound      18  ###########
+0.01 to 0.1 of the bound        67  ########################################
+0.1 to 0.25 of the bound        15  #########
+0.25 to 0.5 of the bound        12  ########
+0.5 to 0.75 of the bound         0
 0.75 to 1 of the bound           0
 --------------------------  limit 1 of the bound
 1 to 1.5 of the bound            0
@@ -98,13 +98,13 @@ over 2 of the bound              0
 Each slew item of signoff's arcs check gives the difference of the Liberty table to fresh ngspice, over the larger of 5 % of ngspice and 2 ps. An item of a group without a side state is held to the slowest state's delay and to the range of the states' slews. The PNG is `build/reports/arcs_slew.png`.
 
 ```
-0 to 0.001 of the bound         15  #########
-0.001 to 0.01 of the bound       2  ##
-0.01 to 0.1 of the bound        68  ########################################
-0.1 to 0.25 of the bound        28  #################
-0.25 to 0.5 of the bound        12  ########
-0.5 to 0.75 of the bound         2  ##
-0.75 to 1 of the bound           1  #
+0 to 0.001 of the bound         14  ###########
+0.001 to 0.01 of the bound       3  ###
+0.01 to 0.1 of the bound        52  ########################################
+0.1 to 0.25 of the bound        34  ###########################
+0.25 to 0.5 of the bound        13  ##########
+0.5 to 0.75 of the bound         0
+0.75 to 1 of the bound           0
 --------------------------  limit 1 of the bound
 1 to 1.5 of the bound            0
 1.5 to 2 of the bound            0
@@ -113,20 +113,20 @@ over 2 of the bound              0
 
 ### 4.3 Liberty against the kit's tables, all cells at slow_1p08V_125C
 
-Every entry of signoff's reference CSV of slow_1p08V_125C, |own - kit| / kit. Its median equals signoff's own figure of the run. The PNG is `build/reports/reference_slow_1p08V_125C.png`.
+Every entry of signoff's reference CSV of slow_1p08V_125C, |own - kit| / kit. Its median agrees with signoff's own figure of the run within the CSV's printed digits. The PNG is `build/reports/reference_slow_1p08V_125C.png`.
 
 ```
-0 to 0.01 %        22  #
-0.01 to 0.1 %     143  ###
-0.1 to 1 %       2314  ########################################
-1 to 2.5 %       1512  ###########################
-2.5 to 5 %       1491  ##########################
-5 to 7.5 %        970  #################
-7.5 to 10 %       551  ##########
+0 to 0.01 %        15  #
+0.01 to 0.1 %     177  ###
+0.1 to 1 %       2585  ########################################
+1 to 2.5 %       1799  ############################
+2.5 to 5 %       1951  ###############################
+5 to 7.5 %       1321  #####################
+7.5 to 10 %       807  #############
 -------------  limit 10 %
-10 to 15 %        505  #########
-15 to 20 %        140  ###
-over 20 %         124  ###
+10 to 15 %        747  ############
+15 to 20 %        237  ####
+over 20 %          77  ##
 ```
 
 ### 4.4 Liberty against the kit's tables, sg13g2_a21oi_1 at slow_1p08V_125C
@@ -135,16 +135,16 @@ Every entry of sg13g2_a21oi_1 in signoff's reference CSV of slow_1p08V_125C, |ow
 
 ```
 0 to 0.01 %         2  #
-0.01 to 0.1 %      18  ##
-0.1 to 1 %        542  ########################################
-1 to 2.5 %        395  ##############################
-2.5 to 5 %        476  ####################################
-5 to 7.5 %        386  #############################
-7.5 to 10 %       206  ################
+0.01 to 0.1 %      25  ##
+0.1 to 1 %        624  #####################################
+1 to 2.5 %        511  ###############################
+2.5 to 5 %        677  ########################################
+5 to 7.5 %        556  #################################
+7.5 to 10 %       335  ####################
 -------------  limit 10 %
-10 to 15 %        208  ################
-15 to 20 %         67  #####
-over 20 %           4  #
+10 to 15 %        330  ####################
+15 to 20 %        130  ########
+over 20 %          10  #
 ```
 
 ### 4.5 Liberty against the kit's tables, sg13g2_buf_8 at slow_1p08V_125C
@@ -171,16 +171,16 @@ Every entry of sg13g2_inv_2 in signoff's reference CSV of slow_1p08V_125C, |own 
 
 ```
 0 to 0.01 %         0
-0.01 to 0.1 %       1  #
-0.1 to 1 %         50  ##################################
-1 to 2.5 %         48  ################################
-2.5 to 5 %         60  ########################################
-5 to 7.5 %         39  ##########################
-7.5 to 10 %        33  ######################
+0.01 to 0.1 %       2  ##
+0.1 to 1 %         51  ###########################
+1 to 2.5 %         51  ###########################
+2.5 to 5 %         76  ########################################
+5 to 7.5 %         46  #########################
+7.5 to 10 %        41  ######################
 -------------  limit 10 %
-10 to 15 %         49  #################################
-15 to 20 %         28  ###################
-over 20 %          12  ########
+10 to 15 %         69  #####################################
+15 to 20 %         38  ####################
+over 20 %          22  ############
 ```
 
 ### 4.7 Liberty against the kit's tables, sg13g2_mux2_1 at slow_1p08V_125C
@@ -188,17 +188,17 @@ over 20 %          12  ########
 Every entry of sg13g2_mux2_1 in signoff's reference CSV of slow_1p08V_125C, |own - kit| / kit. The PNG is `build/reports/reference_sg13g2_mux2_1_slow_1p08V_125C.png`.
 
 ```
-0 to 0.01 %        13  #
-0.01 to 0.1 %      67  ####
-0.1 to 1 %        843  ########################################
-1 to 2.5 %        495  ########################
-2.5 to 5 %        330  ################
-5 to 7.5 %        141  #######
-7.5 to 10 %        41  ##
+0 to 0.01 %         6  #
+0.01 to 0.1 %      75  ####
+0.1 to 1 %        907  ########################################
+1 to 2.5 %        550  #########################
+2.5 to 5 %        395  ##################
+5 to 7.5 %        185  #########
+7.5 to 10 %        61  ###
 -------------  limit 10 %
-10 to 15 %         34  ##
-15 to 20 %         15  #
-over 20 %          37  ##
+10 to 15 %         32  ##
+15 to 20 %         22  #
+over 20 %          35  ##
 ```
 
 ### 4.8 Liberty against the kit's tables, sg13g2_nand2_1 at slow_1p08V_125C
@@ -207,16 +207,16 @@ Every entry of sg13g2_nand2_1 in signoff's reference CSV of slow_1p08V_125C, |ow
 
 ```
 0 to 0.01 %         4  #
-0.01 to 0.1 %      28  #####
-0.1 to 1 %        264  ########################################
-1 to 2.5 %        176  ###########################
-2.5 to 5 %        238  #####################################
-5 to 7.5 %        168  ##########################
-7.5 to 10 %       136  #####################
+0.01 to 0.1 %      28  ####
+0.1 to 1 %        280  #######################################
+1 to 2.5 %        206  #############################
+2.5 to 5 %        288  ########################################
+5 to 7.5 %        210  ##############################
+7.5 to 10 %       178  #########################
 -------------  limit 10 %
-10 to 15 %        120  ###################
-15 to 20 %         14  ###
-over 20 %           4  #
+10 to 15 %        200  ############################
+15 to 20 %         36  #####
+over 20 %          10  ##
 ```
 
 ### 4.9 Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C
@@ -225,16 +225,16 @@ Every entry of sg13g2_xor2_1 in signoff's reference CSV of slow_1p08V_125C, |own
 
 ```
 0 to 0.01 %         3  #
-0.01 to 0.1 %      28  ##
-0.1 to 1 %        603  ########################################
-1 to 2.5 %        350  ########################
-2.5 to 5 %        330  ######################
-5 to 7.5 %        184  #############
-7.5 to 10 %        88  ######
+0.01 to 0.1 %      46  ###
+0.1 to 1 %        711  ########################################
+1 to 2.5 %        433  #########################
+2.5 to 5 %        458  ##########################
+5 to 7.5 %        272  ################
+7.5 to 10 %       145  #########
 -------------  limit 10 %
-10 to 15 %         68  #####
-15 to 20 %          7  #
-over 20 %          67  #####
+10 to 15 %         90  ######
+15 to 20 %          2  #
+over 20 %           0
 ```
 
 ### 4.10 Shunt fit at held-out frequencies, C
@@ -278,12 +278,12 @@ over 10 %             0
 Every held-out frequency and entry of row R in each fit case, as the fit bench wrote them to `build/benches/fit/CASE/held_out.csv`. The worst of each case equals the figure the bench printed. The PNG is `build/reports/fit_r.png`.
 
 ```
-0 to 0.002 %        121  ########################################
-0.002 to 0.02 %      86  #############################
-0.02 to 0.2 %        26  #########
-0.2 to 0.5 %          7  ###
-0.5 to 1 %            0
-1 to 1.5 %            0
+0 to 0.002 %        168  ########################################
+0.002 to 0.02 %      14  ####
+0.02 to 0.2 %        30  ########
+0.2 to 0.5 %         17  #####
+0.5 to 1 %            9  ###
+1 to 1.5 %            2  #
 1.5 to 2 %            0
 ---------------  limit 2 %
 2 to 3 %              0
@@ -296,12 +296,12 @@ over 4 %              0
 Every held-out frequency and entry of row L in each fit case, as the fit bench wrote them to `build/benches/fit/CASE/held_out.csv`. The worst of each case equals the figure the bench printed. The PNG is `build/reports/fit_l.png`.
 
 ```
-0 to 0.002 %        122  ########################################
-0.002 to 0.02 %      22  ########
-0.02 to 0.2 %        92  ###############################
-0.2 to 0.5 %          3  #
-0.5 to 1 %            1  #
-1 to 1.5 %            0
+0 to 0.002 %        120  ########################################
+0.002 to 0.02 %       1  #
+0.02 to 0.2 %        18  ######
+0.2 to 0.5 %         38  #############
+0.5 to 1 %           60  ####################
+1 to 1.5 %            3  #
 1.5 to 2 %            0
 ---------------  limit 2 %
 2 to 3 %              0
@@ -315,10 +315,10 @@ Every held-out frequency and entry of row R12 in each fit case, as the fit bench
 
 ```
 0 to 0.002 %         69  ########################################
-0.002 to 0.02 %       7  #####
-0.02 to 0.2 %        12  #######
-0.2 to 0.5 %         19  ############
-0.5 to 1 %           13  ########
+0.002 to 0.02 %       6  ####
+0.02 to 0.2 %        11  #######
+0.2 to 0.5 %         14  #########
+0.5 to 1 %           20  ############
 1 to 1.5 %            0
 1.5 to 2 %            0
 ---------------  limit 2 %
@@ -332,11 +332,11 @@ over 4 %              0
 Every held-out frequency and entry of row L12 in each fit case, as the fit bench wrote them to `build/benches/fit/CASE/held_out.csv`. The worst of each case equals the figure the bench printed. The PNG is `build/reports/fit_l12.png`.
 
 ```
-0 to 0.002 %         62  ########################################
-0.002 to 0.02 %      22  ###############
-0.02 to 0.2 %        25  #################
-0.2 to 0.5 %         10  #######
-0.5 to 1 %            1  #
+0 to 0.002 %         60  ########################################
+0.002 to 0.02 %       0
+0.02 to 0.2 %         0
+0.2 to 0.5 %         33  ######################
+0.5 to 1 %           27  ##################
 1 to 1.5 %            0
 1.5 to 2 %            0
 ---------------  limit 2 %
@@ -354,8 +354,8 @@ One point per line case, the worst figure the sparams bench printed, as signoff'
 2e-05 to 0.0002       0
 0.0002 to 0.002       0
 0.002 to 0.005        0
-0.005 to 0.01         1  ########################################
-0.01 to 0.015         1  ########################################
+0.005 to 0.01         2  ########################################
+0.01 to 0.015         0
 0.015 to 0.02         0
 ---------------  limit 0.02
 0.02 to 0.03          0

@@ -2,6 +2,7 @@
 # test_eddy.py  Eddy-current solver and the R and L rows against it
 # ============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -161,22 +162,6 @@ def test_command_line_prints_every_run(tmp_path, capsys):
 # R and L rows, spectral with series extensions against this solver
 # ----------------------------------------------------------------------------
 
-# Listed misses of the series extensions in the lossy band (signoff/pending,
-# plan:solver:thick_inductance), each with its error at the default grids.
-MISSES = {
-    ("paper_pair", 1e9,  "L"): "L12 +2.08 %",
-    ("paper_pair", 10e9, "L"): "L12 +2.57 %",
-    ("paper_pair", 50e9, "L"): "L12 +2.80 %",
-    ("paper_pair", 50e9, "R"): "R12 +2.50 % of its own value",
-}
-
-
-def listed(point):
-    if point in MISSES:
-        return pytest.param(*point, marks=pytest.mark.xfail(strict=True, reason=MISSES[point]))
-    return point
-
-
 @pytest.fixture(scope="module")
 def impedance_rows(series_fits):
     rows = {}
@@ -187,7 +172,7 @@ def impedance_rows(series_fits):
     return rows
 
 
-@pytest.mark.parametrize("name, frequency, quantity", [listed(point) for point in impedance.POINTS])
+@pytest.mark.parametrize("name, frequency, quantity", impedance.POINTS)
 def test_impedance_against_eddy_current(impedance_rows, name, frequency, quantity):
     row = impedance_rows[(name, frequency, quantity)]
     label, error = row.worst
@@ -196,15 +181,18 @@ def test_impedance_against_eddy_current(impedance_rows, name, frequency, quantit
     assert admittance.within(row.errors, impedance.LIMIT), f"{label} misses by {100 * error:+.3f} %"
 
 
-def test_series_extensions_improve_on_shunt_ones(impedance_rows, edge_fits):
-    # The figures: the shunt extensions leave L22 about 8.5 % high at 1 GHz
-    row = impedance_rows[("paper_pair", 1e9, "L")]
-    shunt_side = impedance.compare("paper_pair", 1e9, edge_fits("paper_pair").extensions, COARSE,
-                                   solution=eddy.case_solution(load_case(), 1e9, COARSE))
-    before = {k: v for r in shunt_side if r.quantity == "L" for k, v in r.errors.items()}
+def test_series_extensions_improve_on_shunt_ones(edge_fits):
+    # The figures: the shunt extensions leave L22 about 8.5 % high at
+    # 1 GHz. paper_pair now takes the two-sheet form, so the extensions form
+    # is forced here.
+    case = dataclasses.replace(load_case(), series_form="extensions")
+    solution = eddy.case_solution(case, 1e9, COARSE)
+    after, before = ({k: v for r in impedance.compare("paper_pair", 1e9, extensions, COARSE, solution, case)
+                      if r.quantity == "L" for k, v in r.errors.items()}
+                     for extensions in (edges.series_fit(case).extensions, edge_fits("paper_pair").extensions))
     print("\nshunt extensions at 1 GHz: " + ", ".join(f"{k} {100 * v:+.3f} %" for k, v in before.items()))
     assert before["L22"] > 0.08
-    assert all(abs(row.errors[k]) < abs(before[k]) for k in ("L11", "L22"))
+    assert all(abs(after[k]) < abs(before[k]) for k in ("L11", "L22"))
 
 
 # ----------------------------------------------------------------------------

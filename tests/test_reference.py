@@ -2,6 +2,7 @@
 # test_reference.py  First-release cases against their committed solution
 # ============================================================================
 
+import dataclasses
 import json
 
 import numpy as np
@@ -31,7 +32,10 @@ def largest_error(ours, theirs):
 
 @pytest.mark.parametrize("name", FIRST)
 def test_first_release_reproduced(name):
-    case = load_case(name)
+    # The first release solved every case with the series edge extensions.
+    # paper_pair has since moved to the two-sheet form, so its form is forced
+    # back here and the reference stays the first release's own.
+    case = dataclasses.replace(load_case(name), series_form="extensions")
     grid, training = frequencies.sweep()
     stored, marks, matrices = tables.read(REFERENCE / name / "params.csv", case.names, "RLGC")
     _, _, shunt_only = tables.read(REFERENCE / name / "shunt.csv", case.names, "GC")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,10 @@ COMMAND = "PYTHONPATH=. OMP_NUM_THREADS=1 python3 -m wireladder.reports.solver_r
 TABLED  = (1e9, 10e9, 50e9)
 THICK   = ("paper_pair", "paper_pair_50ohmcm", "paper_microstrip", "paper_fig2_single")
 ALL     = THICK + ("paper_fig3_pair",)
+
+
+def extensions_form(name):
+    return dataclasses.replace(load_case(name), series_form="extensions")
 
 
 def commit():
@@ -224,7 +229,7 @@ def series_extension_lines(fits, series_fits):
                          f"{100 * series_fits[name].residual:.3f} %"])
     lines += table(["case", "conductor", "w x t (um)", "shunt, left / right (um)", "series, left / right (um)",
                     "series residual"], rows)
-    case = load_case("paper_pair")
+    case = extensions_form("paper_pair")
     squares = edges.series_search(case, edges.air_inductances(case), largest=False)
     lines += ["", "The targets of paper_pair and the fitted values are given below in uH/m. The least-squares "
               f"point alone leaves a largest error of {100 * squares.residual:.3f} %, and the search ends at "
@@ -291,17 +296,17 @@ def solver_check_lines():
 def comparison_lines(fits, series_fits):
     lines = ["### 8.3 R and L against the eddy-current solver", "",
              "The spectral side with the series extensions is compared entry by entry with the eddy-current "
-             "solver on the real 1 um thick strips. L and the self resistances are held to their own values, "
+             "solver on the real 1 um thick strips, with paper_pair held to the extensions form here. L and the self resistances are held to their own values, "
              "and R12 to 1 % of sqrt(R11 R22) where that is larger (architecture 7). The bound is 2 %. The "
              "last column gives the error of the spectral side with the shunt extensions, which it used "
              "before. R is in kohm/m and L in uH/m.", ""]
     rows, misses = [], []
     for name in impedance.CASES:
-        case = load_case(name)
+        case = extensions_form(name)
         for frequency in impedance.GHZ:
             solution = eddy.case_solution(case, frequency)
-            now = impedance.compare(name, frequency, series_fits[name].extensions, solution=solution)
-            before = impedance.compare(name, frequency, fits[name].extensions, solution=solution)
+            now = impedance.compare(name, frequency, series_fits[name].extensions, solution=solution, case=case)
+            before = impedance.compare(name, frequency, fits[name].extensions, solution=solution, case=case)
             for row, old in zip(now, before):
                 scale = 1e-3 if row.quantity == "R" else 1e6
                 for i in range(2):
@@ -317,11 +322,10 @@ def comparison_lines(fits, series_fits):
                                      percent(old.errors[entry])])
     lines += table(["case", "GHz", "entry", "spectral", "eddy current", "error", "2 %", "shunt extensions"], rows)
     if misses:
-        lines += ["", "The entries outside 2 % are " + ", ".join(misses) + ". Each stands as a listed miss in "
-                  "`tests/test_eddy.py` and in the row `plan:solver:thick_inductance`. Two extensions per "
+        lines += ["", "The entries outside 2 % are " + ", ".join(misses) + ". Two extensions per "
                   "conductor fitted to the static limits do not follow the thick strips through the lossy "
-                  "band. The two-sheet form of architecture 3.1 meets these rows on a copy of the pair "
-                  "(section 10), and the shipped cases still use the extensions.", ""]
+                  "band. lines/paper_pair.toml therefore takes the two-sheet form of architecture 3.1, "
+                  "which section 10 gives and `tests/test_eddy.py` holds to these rows.", ""]
     else:
         lines += ["", "Every entry lies within 2 %.", ""]
     return lines
@@ -438,39 +442,35 @@ def section_coplanar():
     return lines
 
 
-def section_sheets(build):
-    source = load_case("paper_pair")
-    path = Path(build) / "report" / "sheet_pair.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(source.path.read_text().replace("tail_argument = 400.0",
-                                                    'tail_argument = 400.0\nseries_form   = "sheets"', 1))
-    case = load_case(path)
+def section_sheets():
+    case = load_case("paper_pair")
     fit = edges.series_fit(case)
     lines = ["## 10. Two-sheet form of the thick pair", "",
              "With `series_form = \"sheets\"` in its `[solver]` table a case models each thick conductor on the "
              "series side as two zero-thickness sheets at its bottom and top faces, on an interface added at "
              "the top face, held at one vector potential and carrying the conductor's current between them "
              "(architecture 3.1). Both sheets of a conductor take its two edge extensions, fitted as in "
-             "section 8 to mu0 eps0 C_air^-1 of the thick strips at both ground planes. The run below uses "
-             "paper_pair with that one line added, written to build/report/sheet_pair.toml. The sheet fit "
-             f"leaves a residual of {percent(fit.residual)} with the extensions "
+             "section 8 to mu0 eps0 C_air^-1 of the thick strips at both ground planes. paper_pair takes "
+             "this form, and paper_pair_50ohmcm keeps the extensions, which meet section 8.3. The sheet fit "
+             f"of paper_pair leaves a residual of {percent(fit.residual)} with the extensions "
              + ", ".join(f"{c.name} {left * 1e6:.4f} / {right * 1e6:.4f} um"
                          for c, (left, right) in zip(case.conductors, fit.extensions))
              + ". The table below gives R and L against the eddy-current solver as in section 8.3, with the "
-               "same bound.", ""]
+               "same bound. R is in kohm/m and L in uH/m.", ""]
     rows = []
     for frequency in impedance.GHZ:
         solution = eddy.case_solution(case, frequency)
-        spectral = series(case, [frequency], extensions=fit.extensions)
-        found = {**impedance.entry_errors("R", spectral.resistance[0], solution.resistance),
-                 **impedance.entry_errors("L", spectral.inductance[0], solution.inductance)}
-        rows.append([f"{frequency / 1e9:g}"] + [percent(v) for v in found.values()]
-                    + ["within" if admittance.within(found, impedance.LIMIT) else "miss"])
-    lines += table(["GHz"] + list(found) + ["2 %"], rows)
-    lines += ["", "The shipped cases keep the edge extensions on the series side, because the sheet form moves "
-              "the first release's values, figures and library. The rows of section 8.3 therefore stay listed.",
-              ""]
-    return lines
+        for row in impedance.compare("paper_pair", frequency, fit.extensions, solution=solution, case=case):
+            scale = 1e-3 if row.quantity == "R" else 1e6
+            for i in range(2):
+                for j in range(i, 2):
+                    entry = f"{row.quantity}{i + 1}{j + 1}"
+                    error = row.errors[entry]
+                    rows.append([f"{frequency / 1e9:g}", entry, f"{row.spectral[i, j] * scale:.5f}",
+                                 f"{row.reference[i, j] * scale:.5f} +- {abs(row.estimate[i, j]) * scale:.1e}",
+                                 percent(error), "within" if abs(error) <= impedance.LIMIT else "miss"])
+    lines += table(["GHz", "entry", "spectral, sheets", "eddy current", "error", "2 %"], rows)
+    return lines + [""]
 
 
 # ----------------------------------------------------------------------------
@@ -479,7 +479,7 @@ def section_sheets(build):
 
 def render(build):
     fits = {name: edges.fit(load_case(name)) for name in ALL}
-    series_fits = {name: edges.series_fit(load_case(name)) for name in ALL}
+    series_fits = {name: edges.series_fit(extensions_form(name)) for name in ALL}
     squares, least, widths = edges.single_width(load_case("paper_pair"))
     figure_lines, sweep_two = section_figures(build)
     lines = [
@@ -495,13 +495,13 @@ def render(build):
     ]
     lines += section_edges(fits)
     lines += section_single(squares, least, widths)
-    lines += section_series(load_case("paper_pair"), fits["paper_pair"], series_fits["paper_pair"])
+    lines += section_series(extensions_form("paper_pair"), fits["paper_pair"], series_fits["paper_pair"])
     lines += section_comparison(fits)
     lines += figure_lines
     lines += section_statements(build, sweep_two)
     lines += section_eddy(fits, series_fits)
     lines += section_coplanar()
-    lines += section_sheets(build)
+    lines += section_sheets()
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -43,8 +43,8 @@ def entry_errors(quantity, values, reference):
     raise ComparisonError(f"quantity '{quantity}' is neither R nor L")
 
 
-def compare(name, frequency, extensions, refinements=REFINEMENTS, solution=None):
-    case = load_case(name)
+def compare(name, frequency, extensions, refinements=REFINEMENTS, solution=None, case=None):
+    case = case or load_case(name)
     spectral = series(case, [frequency], extensions=extensions)
     solution = solution or eddy.case_solution(case, frequency, refinements)
     rows = []

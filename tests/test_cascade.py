@@ -110,7 +110,7 @@ def test_band_against_hand_calculation(cell):
     top = cascade.band(cell, LENGTH, 10)
     theta = hand_beta(cell, top) * LENGTH / 10
     assert 10 * theta**3 / 24 == pytest.approx(0.02, rel=1e-9, abs=0)
-    assert top == pytest.approx(13.13e9, rel=1e-3, abs=0)
+    assert top == pytest.approx(13.26e9, rel=1e-3, abs=0)
 
 
 def length_for(cell, f_max, count):

@@ -159,7 +159,7 @@ def test_command_line_prints_every_run(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# R and L rows, spectral with series extensions against this solver
+# R and L rows of both pairs against this solver
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -183,8 +183,8 @@ def test_impedance_against_eddy_current(impedance_rows, name, frequency, quantit
 
 def test_series_extensions_improve_on_shunt_ones(edge_fits):
     # The figures: the shunt extensions leave L22 about 8.5 % high at
-    # 1 GHz. paper_pair now takes the two-sheet form, so the extensions form
-    # is forced here.
+    # 1 GHz. paper_pair ships the two-sheet form, so the extensions form is
+    # forced here.
     case = dataclasses.replace(load_case(), series_form="extensions")
     solution = eddy.case_solution(case, 1e9, COARSE)
     after, before = ({k: v for r in impedance.compare("paper_pair", 1e9, extensions, COARSE, solution, case)

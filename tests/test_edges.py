@@ -2,6 +2,7 @@
 # test_edges.py  Edge extensions and the finite-difference C and G rows
 # ============================================================================
 
+import dataclasses
 import json
 
 import numpy as np
@@ -127,8 +128,10 @@ def test_series_fit_no_worse_than_least_squares(series_fits):
 
 
 def test_series_fit_shared_by_cases_of_one_geometry(series_fits):
-    # paper_pair_50ohmcm differs from paper_pair in its silicon alone
-    assert series_fits("paper_pair") is series_fits("paper_pair_50ohmcm")
+    # paper_pair_50ohmcm differs from paper_pair in its silicon and its series form
+    extensions_pair = dataclasses.replace(load_case("paper_pair"), series_form="extensions")
+    assert edges.series_fit(extensions_pair) is series_fits("paper_pair_50ohmcm")
+    assert series_fits("paper_pair") is not series_fits("paper_pair_50ohmcm")
     microstrip = load_case("paper_microstrip")
     assert edges.geometry(microstrip) != edges.geometry(load_case())
     assert edges.geometry(microstrip) == edges.geometry(with_silicon(microstrip, 1.0))

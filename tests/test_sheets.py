@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -19,7 +20,7 @@ FORM   = 'tail_argument = 400.0\nseries_form   = "sheets"'
 
 
 def sheet_case(tmp_path, source="paper_pair", form=FORM):
-    text = (LINES / f"{source}.toml").read_text()
+    text = re.sub(r"^series_form .*\n", "", (LINES / f"{source}.toml").read_text(), flags=re.M)
     path = tmp_path / f"{source.replace('paper', 'sheet')}.toml"
     path.write_text(text.replace("tail_argument = 400.0", form, 1))
     return load_case(path)
@@ -67,7 +68,7 @@ def test_sheets_hold_the_air_identity(tmp_path):
     identity = mu_0 * epsilon_0 * np.linalg.inv(air_capacitance(case, case.stack.depth, sheets=True))
     assert np.allclose(ours, identity, rtol=1e-9, atol=0)
     assert np.allclose(identity, air_inductance(case, case.stack.depth), rtol=1e-12, atol=0)
-    single = air_inductance(load_case("paper_pair"), case.stack.depth)
+    single = air_inductance(dataclasses.replace(case, series_form="extensions"), case.stack.depth)
     # Two sheets carry the current over a taller section, so less inductance
     assert np.all(np.diag(identity) < np.diag(single))
 
@@ -83,10 +84,15 @@ def test_sheet_form_errors(tmp_path):
 # R and L of the pair against the eddy-current solver
 # ----------------------------------------------------------------------------
 
+def test_paper_pair_ships_the_sheet_form():
+    assert load_case("paper_pair").series_form == "sheets"
+    assert load_case("paper_pair_50ohmcm").series_form == "extensions"
+
+
 @pytest.fixture(scope="module")
-def sheet_rows(tmp_path_factory):
-    case = sheet_case(tmp_path_factory.mktemp("sheets"))
-    fit = edges.series_search(case, edges.air_inductances(load_case("paper_pair"), COARSE))
+def sheet_rows():
+    case = load_case("paper_pair")
+    fit = edges.series_search(case, edges.air_inductances(case, COARSE))
     rows = {}
     for frequency in impedance.GHZ:
         solution = eddy.case_solution(case, frequency, COARSE)

@@ -11,7 +11,7 @@ from numpy.polynomial.legendre import leggauss
 from scipy.constants import c as light, epsilon_0, mu_0
 from scipy.special import jv
 
-from wireladder.solver import frequencies, spectral, tables
+from wireladder.solver import edges, frequencies, spectral, tables
 from wireladder.solver.__main__ import main
 from wireladder.solver.cases import CaseError, load_case, with_silicon
 from wireladder.solver.frequencies import FrequencyError
@@ -97,15 +97,21 @@ def test_later_tail_moves_nothing(name):
 WIDTHS = ["drawn", "series"]
 
 
-def widening(series_fits, width):
-    return None if width == "drawn" else series_fits("paper_pair").extensions
+def extensions_pair():
+    # The identity of architecture 3.3 for single strips, which paper_pair
+    # leaves for its two sheets (tests/test_sheets.py holds theirs)
+    return dataclasses.replace(load_case(), series_form="extensions")
+
+
+def widening(width):
+    return None if width == "drawn" else edges.series_fit(extensions_pair()).extensions
 
 
 @pytest.mark.parametrize("width", WIDTHS)
-def test_lossless_silicon_inductance_from_air_capacitance(series_fits, width):
-    case = load_case()
+def test_lossless_silicon_inductance_from_air_capacitance(width):
+    case = extensions_pair()
     stack = case.stack
-    extensions = widening(series_fits, width)
+    extensions = widening(width)
     impedance = series(with_conductivity(case, 0.0), [1e9], extensions=extensions)
     reference = mu_0 * epsilon_0 * np.linalg.inv(
         air_capacitance(case, stack.oxide_thickness + stack.silicon_thickness, extensions=extensions))
@@ -114,9 +120,9 @@ def test_lossless_silicon_inductance_from_air_capacitance(series_fits, width):
 
 
 @pytest.mark.parametrize("width", WIDTHS)
-def test_conducting_silicon_inductance_from_air_capacitance(series_fits, width):
-    case = load_case()
-    extensions = widening(series_fits, width)
+def test_conducting_silicon_inductance_from_air_capacitance(width):
+    case = extensions_pair()
+    extensions = widening(width)
     impedance = series(with_conductivity(case, 1e12), [50e9], extensions=extensions)
     reference = mu_0 * epsilon_0 * np.linalg.inv(
         air_capacitance(case, case.stack.oxide_thickness, extensions=extensions))
@@ -127,11 +133,11 @@ def test_conducting_silicon_inductance_from_air_capacitance(series_fits, width):
     assert abs(resistance[0, 1]) < 0.005 * np.sqrt(metal[0] * metal[1])
 
 
-def test_fitted_extensions_move_the_inductance(series_fits):
+def test_fitted_extensions_move_the_inductance():
     # The identity tests above must not pass through two unwidened sides
-    case = load_case()
+    case = extensions_pair()
     drawn = series(case, [1e9]).inductance[0]
-    widened = series(case, [1e9], extensions=series_fits("paper_pair").extensions).inductance[0]
+    widened = series(case, [1e9], extensions=widening("series")).inductance[0]
     assert np.all(np.diag(widened) < 0.97 * np.diag(drawn))
 
 

@@ -5,7 +5,7 @@ afresh. Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from `make fit-report` on the tree of commit 918ed75.
+The figures come from `make fit-report` on the tree of commit eedc77d.
 
 ## 2. Shunt elements
 
@@ -14,7 +14,7 @@ conductances in S/m. Cf is the lossless part of each silicon branch.
 
 | case | Cox1 | Cox2 | Cm | Csi1 | Gsi1 | Cf1 | Csi2 | Gsi2 | Cf2 | Csi12 | Gsi12 | Cf12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_pair | 57.31 | 42.94 | 15.59 | 37.16 | 3527 | 3.849 | 33.52 | 3181 | 3.823 | 279.3 | 2.65e+04 | 69.27 |
+| paper_pair | 57.31 | 42.94 | 15.59 | 37.16 | 3527 | 3.851 | 33.52 | 3181 | 3.821 | 279.3 | 2.65e+04 | 69.27 |
 | paper_pair_50ohmcm | 57.32 | 42.94 | 15.59 | 37.18 | 0.7058 | 3.75 | 33.54 | 0.6366 | 3.609 | 278.9 | 5.295 | 67.16 |
 
 ## 3. Loop count of each entry
@@ -26,12 +26,12 @@ search stopped short of is marked with a dash.
 
 | case | entry | loops | 1 loop | 2 loops | 3 loops | 4 loops |
 |---|---|---|---|---|---|---|
-| paper_pair | z11 | 3 | 14.6 % (L) | 3.78 % (L) | 1.07 % (R) | - |
-| paper_pair | z22 | 3 | 12.7 % (L) | 2.93 % (R) | 0.855 % (R) | - |
-| paper_pair | z12 | 4 | 67.6 % (R12) | 14.9 % (R12) | 2.55 % (L12) | 0.832 % (R12) |
-| paper_pair_50ohmcm | z11 | 1 | 5.98e-05 % (R) | - | - | - |
+| paper_pair | z11 | 3 | 14.7 % (R) | 3.77 % (L) | 1.07 % (R) | - |
+| paper_pair | z22 | 3 | 12.7 % (R) | 2.91 % (L) | 0.844 % (R) | - |
+| paper_pair | z12 | 4 | 67.5 % (R12) | 14.9 % (L12) | 2.54 % (R12) | 0.827 % (R12) |
+| paper_pair_50ohmcm | z11 | 1 | 5.98e-05 % (L) | - | - | - |
 | paper_pair_50ohmcm | z22 | 1 | 3.18e-05 % (R) | - | - | - |
-| paper_pair_50ohmcm | z12 | 1 | 0.000363 % (R12) | - | - | - |
+| paper_pair_50ohmcm | z12 | 1 | 0.000363 % (L12) | - | - | - |
 
 ## 4. Errors at held-out frequencies
 
@@ -40,7 +40,7 @@ with the entry that set it, beside the specification's limit.
 
 | case | loops (z11, z22, z12) | C (1 %) | G (5 %) | R (2 %) | L (2 %) | R12 (2 %) | L12 (2 %) |
 |---|---|---|---|---|---|---|---|
-| paper_pair | 3, 3, 4 | 2.76e-07 % (11) | 1.71e-06 % (12) | 1.1 % (11) | 1.06 % (11) | 0.948 % (12) | 0.833 % (12) |
+| paper_pair | 3, 3, 4 | 2.79e-07 % (11) | 1.71e-06 % (12) | 1.1 % (11) | 1.06 % (11) | 0.942 % (12) | 0.829 % (12) |
 | paper_pair_50ohmcm | 1, 1, 1 | 0.0295 % (12) | 0.161 % (22) | 6.31e-05 % (11) | 5.2e-05 % (11) | 0.000373 % (12) | 0.000363 % (12) |
 
 ## 5. Shunt fit without Cf
@@ -50,7 +50,7 @@ gives its worst C and G errors at the held-out frequencies beside those of the w
 
 | case | C with Cf | G with Cf | C without Cf | G without Cf |
 |---|---|---|---|---|
-| paper_pair | 2.76e-07 % (11) | 1.71e-06 % (12) | 0.000162 % (12) | 0.000419 % (11) |
+| paper_pair | 2.79e-07 % (11) | 1.71e-06 % (12) | 0.000162 % (12) | 0.000419 % (11) |
 | paper_pair_50ohmcm | 0.0295 % (12) | 0.161 % (22) | 1.84 % (12) | 10.7 % (22) |
 
 ## 6. Comparison with scikit-rf
@@ -63,7 +63,7 @@ lowest frequency. This is a benchmark, not a gate.
 
 | case | poles | fit | R | L | R12 | L12 | elements | passive to 100 f_max |
 |---|---|---|---|---|---|---|---|---|
-| paper_pair | 10 | wireladder | 1.1 % (11) | 1.06 % (11) | 0.948 % (12) | 0.833 % (12) | 54 | yes |
-| paper_pair | 10 | scikit-rf | 0.0029 % (11) | 0.00141 % (11) | 0.00436 % (12) | 0.00179 % (12) | 132 | yes |
+| paper_pair | 10 | wireladder | 1.1 % (11) | 1.06 % (11) | 0.942 % (12) | 0.829 % (12) | 54 | yes |
+| paper_pair | 10 | scikit-rf | 0.00284 % (11) | 0.00143 % (11) | 0.0043 % (12) | 0.00183 % (12) | 132 | yes |
 | paper_pair_50ohmcm | 3 | wireladder | 6.31e-05 % (11) | 5.2e-05 % (11) | 0.000373 % (12) | 0.000363 % (12) | 24 | yes |
-| paper_pair_50ohmcm | 3 | scikit-rf | 1.86e-07 % (11) | 1.57e-08 % (11) | 5.24e-06 % (12) | 2e-08 % (12) | 48 | yes |
+| paper_pair_50ohmcm | 3 | scikit-rf | 1.87e-07 % (11) | 1.57e-08 % (11) | 5.24e-06 % (12) | 2e-08 % (12) | 48 | yes |

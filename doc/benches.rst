@@ -150,7 +150,7 @@ Each command was timed once on two cores with ``/usr/bin/time taskset -c 4,5``, 
 4. Special cases and limits
 ---------------------------
 
-The ten cells of both cases hold both rows up to their band. Up to f_max (18.82 GHz) the ten-cell ``paper_pair`` ladder errs by 0.0115 in S, and 8 cells are the least from which every larger count holds 0.02 there (``reports/cells.md``).
+The ten cells of both cases hold both rows up to their band. Up to f_max (18.82 GHz) the ten-cell ``paper_pair`` ladder errs by 0.0101 in S, and 8 cells are the least from which every larger count holds 0.02 there (``reports/cells.md``, ``make cells-report`` at commit eedc77d).
 
 From 20 to 40 cells the S error falls as the square of the cell length, and the step error by a factor of 1.56 only. A finer interval, a finer ngspice step and a longer window each move the ten-cell responses by less than 2e-4 of the step, and the cause has not been found.
 

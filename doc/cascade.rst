@@ -118,7 +118,7 @@ The table below lists the checks of stage 3 and their tests. The per-net referen
 3. Results on paper_pair
 ------------------------
 
-The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``python3 -m wireladder.verify.nets paper_pair``, run after stages 1 and 2 at commit 781d066, with the shunt and series edge extensions of ``doc/solver.rst``.
+The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``python3 -m wireladder.verify.nets paper_pair``, run after stages 1 and 2 at commit eedc77d, with the shunt edge extensions and the two-sheet series side of ``doc/solver.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +133,9 @@ The figures below come from ``python3 -m wireladder.cascade paper_pair`` and ``p
    * - cells written, as the case gives
      - 10
    * - band of the ten-cell ladder
-     - 13.13 GHz
+     - 13.26 GHz
    * - R_dc of aggressor and victim against rho l / (w t)
-     - +0.0116 % and +0.0125 %
+     - +0.0010 % and +0.0010 %
    * - C to ground of aggressor and victim
      - +0.019 % and +0.006 %
    * - C between the nets

@@ -19,7 +19,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - shown by
    * - R1
      - A cell count taken from the lowest phase velocity over the band asked for 850 to 1150 cells on the paper pair, because the line is RC-like at low frequency and its phase velocity tends to zero there.
-     - Built. ``wireladder/cascade.py`` takes f_max = 0.35 / t_r from the smallest slew index of the written Liberty (18.82 GHz). ``tests/test_cascade.py`` checks the rule's 17 cells on the paper pair against a hand calculation of beta, raises the error at 201 cells and not at 200, and checks the ten-cell band of 13.13 GHz against a hand calculation of theta. ``reports/cells.md`` gives S and step error against N from 2 to 40 with the rule's choice and N = 10 marked. Stage delay and slew against N wait for the stage bench.
+     - Built. ``wireladder/cascade.py`` takes f_max = 0.35 / t_r from the smallest slew index of the written Liberty (18.82 GHz). ``tests/test_cascade.py`` checks the rule's 17 cells on the paper pair against a hand calculation of beta, raises the error at 201 cells and not at 200, and checks the ten-cell band of 13.26 GHz against a hand calculation of theta. ``reports/cells.md`` gives S and step error against N from 2 to 40 with the rule's choice and N = 10 marked. Stage delay and slew against N wait for the stage bench.
    * - R2
      - A Gsi / Csi ratio 1000 times too large leaves every impedance below 50 GHz unchanged on 0.01 ohm-cm silicon, which relaxes at about 15 THz, so no fit or S figure would catch it.
      - Built. ``wireladder/verify/structure.py`` holds every written Gsi / Csi to sigma / (eps0 eps_si) of the case within 1e-6, and ``tests/test_structure.py`` fails at 2e-6 in both directions. The faults ``ratio_high`` and ``ratio_low`` of ``signoff/wireladder.toml`` plant each direction. The first is caught by the ratio check of ``tests/test_written_cells.py``. The second makes the shunt fit miss its own rows, so the synthesis writes no cell and the same test fails. The ``fit`` bench runs the pair over 50 ohm-cm silicon as well.
@@ -70,7 +70,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - Built. ``tests/test_energy.py`` holds the rise and fall internal energy of sg13g2_inv_2 at 0.3294 ns and 0.3 pF to a separate transient whose supply integral is ngspice's own ``.meas`` INTEG, with the load's C V^2 taken off by hand, within 5 %. It also fails when the load energy is left in or taken twice and when rise and fall are swapped. ``tests/test_leakage.py`` holds every state to its own ``.op`` deck and rejects a state whose inputs sit off their levels, and ``tests/test_second.py`` holds one pin capacitance to an AC run within 5 %.
    * - T1
      - Strips widened by the extensions fitted to capacitance carry too much inductance. Against the real 1 um thick strips of the paper pair, L11 is 5.4 % high at 1 MHz and 9.0 % at 50 GHz, and L22 7.3 % and 11.8 %.
-     - Built in part. The series side has extensions of its own fitted to mu0 eps0 C_air^-1 of the thick strips, and ``wireladder/solver/eddy.py`` is the second simulation for R and L (``tests/test_eddy.py``, ``reports/solver.md`` section 8). Every entry of ``paper_pair_50ohmcm`` holds 2 %, and L22 of ``paper_pair`` fell from +11.78 % to +1.10 % at 50 GHz, but L12 of ``paper_pair`` stays 2.08 to 2.80 % high and R12 2.50 % at 50 GHz. The two-sheet form holds every entry of a copy of the pair within 0.087 % (``tests/test_sheets.py``, section 10 of the report), and the shipped case does not use it yet. ``plan:solver:thick_inductance`` holds the miss.
+     - Built. The series side has extensions of its own fitted to mu0 eps0 C_air^-1 of the thick strips, and ``wireladder/solver/eddy.py`` is the second simulation for R and L (``tests/test_eddy.py``, ``reports/solver.md`` section 8). Every entry of ``paper_pair_50ohmcm`` holds 2 % with the extensions. On ``paper_pair`` they leave L12 2.08 to 2.80 % high and R12 2.50 % at 50 GHz, so that case now takes the two-sheet form of architecture 3.1, which holds every R and L entry within 0.087 % at 1, 10 and 50 GHz (``reports/solver.md`` section 10, ``make solver-report`` at eedc77d). ``tests/test_eddy.py`` holds both cases to these rows with no listed miss.
    * - T2
      - A table value depends on the settle before its edge. sg13g2_xor2_1 B to X with A high, rising, at 18.6 ps and 1 fF took 63.5 ps 0.5 ns after the opposite edge and 68.3 ps from DC, and the tenth off-grid miss lay in the centre of a grid cell, which refinement never probes.
      - Built. Every edge runs in a transient of its own from the DC state before it (``decks/arc.sp``), and ``tests/test_start.py`` holds both edges of an own test cell with a 1 ns internal node to a hand calculation from a hand-set start within 0.2 %. Refinement probes every cell centre and passes a probe at 0.8 of the bound, and ``tests/test_grid.py`` finds a bump that only a centre sees. The ten review points (``tests/fixtures/review_points.toml``) lie within 0.42 of the bound on the new library in ``tests/test_offgrid.py``. The spread to a start 0.5 ns after the opposite output edge is reported per arc in ``reports/characterisation.md``, with -4.68 ps (-6.85 %) on that xor2_1 edge as the largest.
@@ -88,7 +88,7 @@ The design was reviewed four times. The second review's cases are numbered S1 to
      - Not built. Every area figure of the specification held inside its range, Metal1 to the substrate reported beside its range in ``reports/solver.md``, and fringe capacitance held to the finite-difference solver (architecture 3.5) will show it by the pytest rows of architecture 7. Rows ``plan:solver:area_capacitance`` and ``plan:solver:fringe``. Issue 28 builds it.
    * - T7
      - Shared poles need four loops where the brief allows three. With poles shared by z11, z22 and z12, the best three-loop fit of the paper pair missed R12 by 2.55 % at the training frequencies.
-     - Built in part. Each entry has poles of its own and Re Z is held by linear constraints on 400 frequencies to 100 f_max and at infinity (``wireladder/synth/series.py``, ``tests/test_synth_series.py``). z11 and z22 of ``paper_pair`` meet their rows with three loops, but z12 alone still misses by 2.55 % with three and takes a fourth, tried only after three miss, so the finding stands open as ``plan:synth:four_loops``. The ``fit`` rows hold with the counts of ``reports/fit.md`` (``make fit-report`` at 918ed75).
+     - Built in part. Each entry has poles of its own and Re Z is held by linear constraints on 400 frequencies to 100 f_max and at infinity (``wireladder/synth/series.py``, ``tests/test_synth_series.py``). z11 and z22 of ``paper_pair`` meet their rows with three loops, but z12 alone still misses by 2.54 % with three and takes a fourth, tried only after three miss, so the finding stands open as ``plan:synth:four_loops``. The ``fit`` rows hold with the counts of ``reports/fit.md`` (``make fit-report`` at eedc77d).
    * - T8
      - The group without ``when`` understated the slew. It carried the slowest state's own slew, 95 ps on sg13g2_xor2_1 A to X at the largest input slew, while the other state gives 301 ps.
      - Built. The group holds the largest delay and, separately, the largest slew over the states at every point (``wireladder/characterise/states.py``), and refinement judges both maxima. ``tests/test_states.py`` checks the pick with the slower state's slew the smaller one, in both orders of the states. At 8 ns and 1 fF the group held 188 ps for the rising output before, from the state with the larger delay, and holds the other state's 674 ps now.

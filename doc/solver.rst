@@ -201,7 +201,7 @@ Strips have zero thickness in the spectral domain, and the edge extensions stand
 
 The edge fit holds the static limits only. At frequencies between them the widened strips are compared with the finite-difference solver by the rows of section 8 alone, and G over 0.01 ohm-cm silicon lies nearest the 2 % bound there.
 
-The series fit too holds the static limits only, and six targets for three numbers leave a residual of about 1.7 % on ``paper_pair``. Over 50 ohm-cm silicon the series side holds every R and L entry within 2 % of the eddy-current solver. Over 0.01 ohm-cm silicon L12 misses at 1, 10 and 50 GHz and R12 at 50 GHz. Between the two static limits the thick strips and the widened ones part by more than the fit's residual, and the cause has not been studied apart. These rows are listed misses under ``plan:solver:thick_inductance``, and ``reports/solver.md``, section 8, gives every entry with the run that made it. The two-sheet form of section 12 meets them on a copy of the pair, and the shipped cases do not use it yet. The shunt extensions, used on the series side before, left L22 about 8.5 % high at 1 GHz.
+The series fit too holds the static limits only, and six targets for three numbers leave a residual of about 1.7 % on ``paper_pair``. Over 50 ohm-cm silicon the series side holds every R and L entry within 2 % of the eddy-current solver. Over 0.01 ohm-cm silicon L12 misses at 1, 10 and 50 GHz and R12 at 50 GHz. Between the two static limits the thick strips and the widened ones part by more than the fit's residual, and the cause has not been studied apart. ``reports/solver.md``, section 8, gives every entry with the run that made it. ``paper_pair`` therefore takes the two-sheet form of section 12, which meets these rows, and ``paper_pair_50ohmcm`` keeps the extensions. The shunt extensions, used on the series side before, left L22 about 8.5 % high at 1 GHz.
 
 The closed-form tail keeps the Hankel expansion to second order. Between two different strips it errs by up to 1.6e-4 of the largest tail entry at orders 5 and 5 of a six-function test basis, which a test lists as a miss. Moving the tail onset four times further out changes no entry of R, L, G or C of ``paper_pair`` or ``paper_fig3_pair`` at 50 GHz by more than 1e-6 of the largest entry of its matrix, which a test holds.
 
@@ -247,4 +247,6 @@ The layered stack is not yet read from the kit's ITF, and the SG13G2 coplanar ca
 
 The key ``series_form`` of ``[solver]`` takes ``extensions``, the default, or ``sheets``. With ``sheets`` the series side models each thick conductor as two zero-thickness sheets at its bottom and top faces (architecture 3.1). ``wireladder.solver.shunt.sheet_form`` adds an interface at each top face, splitting the layer it falls in or adding an air layer above the stack, and places the sheets on their interfaces. The two sheets of a conductor take one vector potential, and the conductor's current is the sum of theirs. Both sheets take the conductor's two edge extensions, and the series fit of section 6 fits them to mu0 eps0 C_air^-1 of the thick strips, with the air capacitance of the same sheets. A strip of zero thickness stays one sheet. The shunt side keeps its extensions. A case with a return does not take the sheet form yet.
 
-``tests/test_sheets.py`` holds the sheet geometry of the pair and of a buried strip, the zero-thickness pair unchanged, the identity of architecture 3.3 for the sheets, the loader's errors, and R and L of every entry of a copy of ``paper_pair`` with the sheet form against the eddy-current solver within 2 % at 1, 10 and 50 GHz on the coarse grids. ``reports/solver.md``, section 10, gives the default grids. The shipped cases keep the extensions, since the sheet form moves the first release's values, figures and library.
+``tests/test_sheets.py`` holds the sheet geometry of the pair and of a buried strip, the zero-thickness pair unchanged, the identity of architecture 3.3 for the sheets, the loader's errors, and R and L of every entry of ``paper_pair`` against the eddy-current solver within 2 % at 1, 10 and 50 GHz on the coarse grids. ``reports/solver.md``, section 10, gives the default grids, on which the largest error is +0.087 %, on L12 at 50 GHz (``make solver-report`` at commit eedc77d).
+
+``paper_pair`` is the one shipped case that sets ``sheets``. With the extensions its L12 lies 2.08, 2.57 and 2.80 % above the eddy-current solver at 1, 10 and 50 GHz and R12 2.50 % at 50 GHz, past the 2 % of the rows (architecture 3.1). The change moves its R and L, and through them its cell, its band of ten cells from 13.13 to 13.26 GHz and the figures of ``doc/benches.rst``. ``tests/test_reference.py`` forces the extensions form on every case, so ``paper_pair`` is still held to the first release's committed values.

@@ -159,7 +159,7 @@ f_max is 0.35 over the smallest slew index of the corner's Liberty header (archi
 
 Over 0.01 ohm-cm silicon the relaxation lies near 15 THz, so Cf hardly changes Y(w) in the band and its fitted value carries little weight. The ratio fault of design review R2 in the large direction is then visible only to the ratio check.
 
-On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.07 % and 0.855 % worst, and z12 misses with three by 2.55 %, with R12 and L12 at equal ripple. Before the series edge extensions, the same fit missed by 2.548 %, and a search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. The committed ceiling is therefore four, tried only after three miss, and z12 of ``paper_pair`` takes four loops, whose errors ``reports/fit.md`` gives. The plan allows three, so the departure stands in ``signoff/pending`` as ``plan:synth:four_loops``.
+On ``paper_pair`` (``make fit-report`` at the commit named in ``reports/fit.md``) z11 and z22 meet their rows with three loops, at 1.07 % and 0.844 % worst, and z12 misses with three by 2.54 %, set by R12. These figures are of the two-sheet series side that ``paper_pair`` takes now (``doc/solver.rst``, section 12). With the series edge extensions they were 1.07 %, 0.855 % and 2.55 % at commit 918ed75. Before the series edge extensions, the same fit missed by 2.548 %, and a search by differential evolution over the three poles of z12 in a scratch script, not kept in the repository, also found 2.548 %. The same search on the series side solved with the edge extensions set to zero, and set to -0.1 um, found 2.566 % both times, so the miss does not hinge on the strip widths. R12 rises about in proportion to frequency from 0.3 to 50 GHz, and eq 14 with three real poles and positive residues is the whole class of three-pole RL one-ports, so no three-loop z12 of this form meets the row. The committed ceiling is therefore four, tried only after three miss, and z12 of ``paper_pair`` takes four loops, whose errors ``reports/fit.md`` gives. The plan allows three, so the departure stands in ``signoff/pending`` as ``plan:synth:four_loops``.
 
 5.2 Undoped silicon
 ~~~~~~~~~~~~~~~~~~~

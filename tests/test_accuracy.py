@@ -7,8 +7,9 @@ import math
 
 import pytest
 
-from wireladder.reports.accuracy import (KINDS, SHARES, Kind, Point, Printed, Run, bin_index, gather, histogram,
-                                        main, median, read_config, read_report, render, text_histogram, worst)
+from wireladder.reports.accuracy import (KINDS, SHARES, Kind, Point, Printed, Run, bin_index, gather, half_unit,
+                                        histogram, main, median, read_config, read_report, render, rounding_slack,
+                                        text_histogram, worst)
 from wireladder.reports.report import ReportError
 
 CORNER = "corner_a"
@@ -396,6 +397,32 @@ def test_missing_reference_csv_or_cell_fails(tmp_path):
     write_run(tmp_path / "garbled", reference=REFERENCE + [("cell_b", "x", "100")])
     with pytest.raises(ReportError, match="does not parse"):
         gather(load(tmp_path / "garbled"))
+
+
+def test_half_unit_of_six_significant_digits():
+    assert half_unit("52.9556") == pytest.approx(5e-5, rel=1e-12)
+    assert half_unit("1891") == pytest.approx(5e-3, rel=1e-12)
+    assert half_unit("100") == pytest.approx(5e-4, rel=1e-12)
+    assert half_unit("1.2345678e2") == pytest.approx(5e-6, rel=1e-12)
+
+
+def test_rounding_slack_against_hand_calculation():
+    rows = [{"own_ps": "90", "kit_ps": "100"}, {"own_ps": "52.9556", "kit_ps": "59.4867"}]
+    first = 100 * (5e-5 + 5e-4 * 1.1) / 100
+    second = 100 * (5e-5 + 5e-5 * (1 + 6.5311 / 59.4867)) / 59.4867
+    assert rounding_slack(rows) == pytest.approx(max(first, second), rel=1e-9)
+    assert rounding_slack(list(reversed(rows))) == rounding_slack(rows)
+
+
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_reference_median_within_its_rounding(tmp_path, share, passes):
+    rows = [{"own_ps": own, "kit_ps": kit} for _, own, kit in REFERENCE]
+    write_run(tmp_path, kit_median=reference_median() + share * rounding_slack(rows))
+    if passes:
+        gather(load(tmp_path))
+    else:
+        with pytest.raises(ReportError, match="not of this run"):
+            gather(load(tmp_path))
 
 
 def test_reference_csv_of_another_run_fails(tmp_path):

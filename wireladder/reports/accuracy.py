@@ -220,6 +220,31 @@ def reference_points(run, corner, cells):
     return points
 
 
+# signoff writes own_ps and kit_ps to six significant digits, dropping trailing zeros
+SIGNIFICANT = 6
+
+
+def half_unit(text):
+    value = abs(float(text))
+    if value == 0.0:
+        return 0.0
+    mantissa, _, exponent = text.strip().lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    written = 0.5 * 10.0 ** (int(exponent or 0) - decimals)
+    return min(written, 0.5 * 10.0 ** (math.floor(math.log10(value)) - (SIGNIFICANT - 1)))
+
+
+def rounding_slack(rows):
+    # Each error moves by at most its own bound under the CSV's rounding, so
+    # the median moves by at most the largest of them.
+    slack = 0.0
+    for row in rows:
+        own, kit = float(row["own_ps"]), float(row["kit_ps"])
+        bound = (half_unit(row["own_ps"]) + half_unit(row["kit_ps"]) * (1.0 + abs(own - kit) / abs(kit))) / abs(kit)
+        slack = max(slack, 100.0 * bound)
+    return slack
+
+
 class ReferenceCorner:
     def __init__(self, corner):
         self.corner = corner
@@ -235,7 +260,10 @@ class ReferenceCorner:
             printed = run.report["checks"]["reference"]["figures"][name]["value"]
         except (KeyError, TypeError):
             raise ReportError(f"report.json has no reference figure {name}")
-        if not number(printed) or not math.isclose(median(points), printed, rel_tol=1e-9):
+        rows = [r for cell, entries in reference_errors(run.signoff / "models" / f"reference.{self.corner}.csv").items()
+                if cell in run.config["cells"] for _, r in entries]
+        slack = rounding_slack(rows) + 1e-9 * abs(median(points))
+        if not number(printed) or not abs(median(points) - printed) <= slack:
             raise ReportError(f"the reference CSV of {self.corner} is not of this run: its median is "
                               f"{median(points):.6g} %, report.json gives {printed!r}")
         return points, run.limit("reference_extracted_pct"), "%"

@@ -118,7 +118,7 @@ The tests below hold the two benches' parts and the study's counts to hand calcu
 3. Results
 ----------
 
-The figures below come from ``signoff sim signoff/wireladder.toml sparams`` and ``signoff sim signoff/wireladder.toml step``, which run ``benches/sparams.py`` and ``benches/step.py`` with ``paper_pair paper_pair_50ohmcm``, at commit e0aeaf3, with the series edge extensions of ``doc/solver.rst``. ``reports/cells.md`` gives the same figures of ``paper_pair`` against the cell count from 2 to 40.
+The figures below come from ``signoff sim signoff/wireladder.toml sparams`` and ``signoff sim signoff/wireladder.toml step``, which run ``benches/sparams.py`` and ``benches/step.py`` with ``paper_pair paper_pair_50ohmcm``, inside ``.ci/run`` on a clean clone of commit 4947e58, with the two-sheet series side of ``doc/solver.rst`` on ``paper_pair`` and the series edge extensions on ``paper_pair_50ohmcm``. ``reports/cells.md`` gives the same figures of ``paper_pair`` against the cell count from 2 to 40.
 
 .. list-table::
    :header-rows: 1
@@ -130,19 +130,19 @@ The figures below come from ``signoff sim signoff/wireladder.toml sparams`` and 
      - where
    * - ``paper_pair``, S
      - 10
-     - 0.00735
-     - S11 at 13.13 GHz, the ten-cell band
+     - 0.00734
+     - S33 at 13.26 GHz, the ten-cell band
    * - ``paper_pair_50ohmcm``, S
      - 10
      - 0.00994
      - S33 at 15.89 GHz, the ten-cell band
    * - ``paper_pair``, step
      - 10
-     - 0.356 %
+     - 0.372 %
      - victim far end at 43.0 ps
    * - ``paper_pair_50ohmcm``, step
      - 10
-     - 0.560 %
+     - 0.559 %
      - aggressor far end at 41.9 ps
 
 Each command was timed once on two cores with ``/usr/bin/time taskset -c 4,5``, from an empty ``build/benches/``, at commit 13135d9 with the shunt extensions on both sides. ``sparams`` took 19.9 s and ``step`` 32.2 s of wall time, each with a peak of 601 MB.

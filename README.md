@@ -52,15 +52,15 @@ The table below gives the file to read for each check. An arrival whose transiti
 
 This OpenSTA ignores `-coupling_reduction_factor` without `-keep_capacitive_coupling`, and `tests/test_paths.py` checks that factor 2 then adds exactly Cm to each net's load. The decoupled files hold no coupling capacitance, so they are read with no option.
 
-The `paths` bench times whole paths of all seven modules in OpenSTA and in ngspice, with every cell as its extracted netlist and the full ladder, and `reports/paths.md` gives every arrival. The specification holds each case to 10 % over whole paths. The table below gives what the bench measured inside `signoff run signoff/wireladder.toml` in `.ci/run` on a clean clone of commit b4ca66f, as (OpenSTA - ngspice) / ngspice.
+The `paths` bench times whole paths of all seven modules in OpenSTA and in ngspice, with every cell as its extracted netlist and the full ladder, and `reports/paths.md` gives every arrival. The specification holds each case to 10 % over whole paths. The table below gives what the bench measured inside `signoff run signoff/wireladder.toml` in `.ci/run` on a clean clone of commit 4947e58, as (OpenSTA - ngspice) / ngspice.
 
 | case | files | worst error in the row | most optimistic error | pairings listed as misses |
 |---|---|---|---|---|
 | quiet | `line.spef` | +9.41 % (pair_xor2_1, falling endpoint) | none, OpenSTA is slower on every path | none |
 | against | `line_against_*.spef` | -9.48 % (pair_xor2_1, rising endpoint) | -9.48 % (pair_xor2_1) | none |
-| with | `line_with_*.spef` | +7.75 % (pair_buf_8, rising endpoint) | -5.97 % (pair_strong) | pair_xor2_1 at +16.66 %, pair_a21oi_1 at +11.22 %, pair_mux2_1 at +10.27 %, pair_inv_2 at +10.25 % |
+| with | `line_with_*.spef` | +7.74 % (pair_buf_8, rising endpoint) | -5.98 % (pair_strong) | pair_xor2_1 at +16.66 %, pair_a21oi_1 at +11.22 %, pair_mux2_1 at +10.27 %, pair_inv_2 at +10.24 % |
 
-For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.48 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold three of the seven pairings. On pair_xor2_1, pair_a21oi_1, pair_mux2_1 and pair_inv_2 OpenSTA is 10.25 to 16.66 % slower than ngspice on one endpoint edge, so a hold check there is optimistic by that much. These pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once one of them meets 10 % again. pair_mux2_1 and pair_inv_2 crossed 10 % when the library moved to edges started from DC (section 2).
+For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.48 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold three of the seven pairings. On pair_xor2_1, pair_a21oi_1, pair_mux2_1 and pair_inv_2 OpenSTA is 10.24 to 16.66 % slower than ngspice on one endpoint edge, so a hold check there is optimistic by that much. These pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once one of them meets 10 % again. pair_mux2_1 and pair_inv_2 crossed 10 % when the library moved to edges started from DC (section 2).
 
 ## 5. Commands
 

@@ -6,7 +6,7 @@ Rerun the generator to change it.
 
 ## 1. Run
 
-The figures come from the last `signoff run signoff/wireladder.toml` in a tree at commit d03b085, read by `make report`. The run's verdict was PASS.
+The figures come from the last `signoff run signoff/wireladder.toml` in a tree at commit 2c0771c, read by `make report`. The run's verdict was PASS.
 
 ## 2. Summary
 
@@ -28,14 +28,14 @@ and this report holds each cell's median to the same limit as well.
 | Liberty against the kit's tables, sg13g2_xor2_1 at slow_1p08V_125C | 2160 | 2.005 % | 15.31 % | 10 % | median | pass |
 | Shunt fit at held-out frequencies, C | 360 | 0.0006262 % | 0.02951 % | 1 % | worst | pass |
 | Shunt fit at held-out frequencies, G | 360 | 0.0004523 % | 0.1611 % | 5 % | worst | pass |
-| Series fit at held-out frequencies, R | 240 | 6.145e-05 % | 1.098 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, L | 240 | 0.004039 % | 1.064 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, R12 | 120 | 0.0002643 % | 0.9484 % | 2 % | worst | pass |
-| Series fit at held-out frequencies, L12 | 120 | 0.1181 % | 0.8332 % | 2 % | worst | pass |
-| Four-port S of the ladder against the exact line | 2 | 0.008648 | 0.009939 | 0.02 | worst | pass |
-| Far-end step of the ladder against the exact line | 2 | 0.4749 % | 0.5589 % | 2 % | worst | pass |
-| Stage delay and slew against a dense cascade, error over its bound | 3 | 0.0225 | 0.02817 | 1 | worst | pass |
-| OpenSTA path delay against ngspice, per neighbour case | 4 | 8.579 % | 9.477 % | 10 % | worst | pass |
+| Series fit at held-out frequencies, R | 240 | 6.145e-05 % | 1.1 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, L | 240 | 0.0008692 % | 1.06 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, R12 | 120 | 0.0002643 % | 0.942 % | 2 % | worst | pass |
+| Series fit at held-out frequencies, L12 | 120 | 0.1139 % | 0.8285 % | 2 % | worst | pass |
+| Four-port S of the ladder against the exact line | 2 | 0.008638 | 0.009939 | 0.02 | worst | pass |
+| Far-end step of the ladder against the exact line | 2 | 0.4655 % | 0.5589 % | 2 % | worst | pass |
+| Stage delay and slew against a dense cascade, error over its bound | 3 | 0.02305 | 0.02798 | 1 | worst | pass |
+| OpenSTA path delay against ngspice, per neighbour case | 4 | 8.577 % | 9.477 % | 10 % | worst | pass |
 
 The table below names the point that set each worst error.
 
@@ -296,10 +296,10 @@ over 4 %              0
 Every held-out frequency and entry of row L in each fit case, as the fit bench wrote them to `build/benches/fit/CASE/held_out.csv`. The worst of each case equals the figure the bench printed. The PNG is `build/reports/fit_l.png`.
 
 ```
-0 to 0.002 %        120  ########################################
-0.002 to 0.02 %       1  #
+0 to 0.002 %        121  ########################################
+0.002 to 0.02 %       2  #
 0.02 to 0.2 %        18  ######
-0.2 to 0.5 %         38  #############
+0.2 to 0.5 %         36  ############
 0.5 to 1 %           60  ####################
 1 to 1.5 %            3  #
 1.5 to 2 %            0
@@ -335,8 +335,8 @@ Every held-out frequency and entry of row L12 in each fit case, as the fit bench
 0 to 0.002 %         60  ########################################
 0.002 to 0.02 %       0
 0.02 to 0.2 %         0
-0.2 to 0.5 %         33  ######################
-0.5 to 1 %           27  ##################
+0.2 to 0.5 %         35  ########################
+0.5 to 1 %           25  #################
 1 to 1.5 %            0
 1.5 to 2 %            0
 ---------------  limit 2 %

@@ -5,6 +5,9 @@
 read_liberty $::env(WIRELADDER_LIBERTY)
 read_verilog $::env(WIRELADDER_DESIGN)
 link_design  $::env(WIRELADDER_TOP)
+if {$::env(WIRELADDER_DELAY_CALCULATOR) ne ""} {
+    set_delay_calculator $::env(WIRELADDER_DELAY_CALCULATOR)
+}
 
 # ----------------------------------------------------------------------------
 # Parasitics or annotated delays

@@ -210,9 +210,9 @@ def module_spef(cell, length, cells, module, liberty, folder, decoupling=None):
 # SPICE netlist of one module
 # ----------------------------------------------------------------------------
 
-def spice_instances(module, ports, outputs, lines, ladder):
-    """X lines of every cell and of the ladder, each line split into its near and far end."""
-    drivers, rows = {}, []
+def cell_rows(module, ports, node=lambda instance, port, net: net):
+    """X lines of every cell, each net through `node` and each tie to its rail."""
+    rows = []
     for instance in module.instances.values():
         if instance.cell not in ports:
             raise DesignError(f"no extracted netlist of {instance.cell} ({instance.name})")
@@ -226,14 +226,25 @@ def spice_instances(module, ports, outputs, lines, ladder):
             net = instance.pins[port]
             if net in CONSTANTS:
                 nodes.append("VDD" if CONSTANTS[net] else "VSS")
-            elif net in lines:
-                # the driver of a line sits at its near end and its load at the far end
-                end = "near" if port == outputs[instance.cell] else "far"
-                drivers[net] = drivers.get(net, 0) + (end == "near")
-                nodes.append(f"{net}_{end}")
             else:
-                nodes.append(net)
+                nodes.append(node(instance, port, net))
         rows.append(f"X{instance.name} {' '.join(nodes)} {instance.cell}")
+    return rows
+
+
+def spice_instances(module, ports, outputs, lines, ladder):
+    """X lines of every cell and of the ladder, each line split into its near and far end."""
+    drivers = {}
+
+    def node(instance, port, net):
+        if net not in lines:
+            return net
+        # the driver of a line sits at its near end and its load at the far end
+        end = "near" if port == outputs[instance.cell] else "far"
+        drivers[net] = drivers.get(net, 0) + (end == "near")
+        return f"{net}_{end}"
+
+    rows = cell_rows(module, ports, node)
     for net in lines:
         if drivers.get(net) != 1:
             raise DesignError(f"module {module.name}: line {net} has {drivers.get(net, 0)} drivers, not one")

@@ -24,6 +24,7 @@ KNOWN = [re.compile(p) for p in (
     r"^ Number of (drivers|loads|pins): \d+$",
     r"^(Driver|Load) pins$",
     rf"^ \w+/\w+ (input|output) \(\w+\)( {RANGE})?$",
+    r"^ \w+ (input|output) port$",
 )]
 VALUE    = re.compile(rf"^wireladder (arrival|slew) ({NAME}) (rise|fall) ({NUMBER})$")
 CAPACITY = re.compile(rf"^ (Pin|Wire|Total) capacitance: ({NUMBER})(?:-({NUMBER}))?$")
@@ -47,10 +48,11 @@ class Timing:
 
 
 def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0, sdf_read=None,
-            sdf_write=None, wire_loads=None):
+            sdf_write=None, wire_loads=None, calculator=None):
     """Runs tcl/paths.tcl on one module and returns OpenSTA's exit code and log.
 
-    A factor of None reads the SPEF without -keep_capacitive_coupling."""
+    A factor of None reads the SPEF without -keep_capacitive_coupling, and a
+    calculator of None keeps OpenSTA's default delay calculator."""
     for path in (liberty, design, spef, sdf_read):
         if path is not None and not Path(path).is_file():
             raise StaError(f"{path} is missing")
@@ -65,7 +67,8 @@ def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0,
               "WIRELADDER_WIRE_LOADS":        loads,
               "WIRELADDER_INPUT_TRANSITION":  f"{transition:.9g}",
               "WIRELADDER_PINS":              " ".join(pins),
-              "WIRELADDER_NETS":              " ".join(nets)}
+              "WIRELADDER_NETS":              " ".join(nets),
+              "WIRELADDER_DELAY_CALCULATOR":  calculator or ""}
     return opensta(SCRIPT, values, top, error=StaError)
 
 

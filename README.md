@@ -14,6 +14,8 @@ Every side state in which an input controls the output is its own arc, simulated
 
 Leakage of every input state comes from its own operating point. One ngspice session per cell loops over the states, sets the input sources with `alter` and runs `op` (`decks/leak_states.sp`). The session prints each input node's voltage with the supply current, and a state whose inputs do not sit at their levels is an error.
 
+Each input pin's `rise_capacitance` and `fall_capacitance` is the median, over the cell's table points and side states, of the charge that the input takes over its whole rising or falling edge divided by VDD, and `capacitance` is their mean. OpenSTA reads the library with its default delay calculator, `dmp_ceff_elmore`, and needs no setting beyond `read_liberty`. It loads a driver with the sum of its receivers' pin capacitances and its wire. A receiving gate takes much of that charge after its driver's 50 % crossing, once its own output switches, so on a net loaded by gates OpenSTA puts the driver's crossing late and its slew short. On a path that ends at the output of such a net's driver, OpenSTA is then slower than ngspice by up to 12.83 % on the paths of `tests/cases/gate_paths.v`, above the 10 % path bound (section 4.1). Along a chain of gate-loaded stages the short slew makes each later stage fast, and the chains of that file lie up to 7.30 % faster than ngspice. The library writes no `receiver_capacitance` group, since no delay calculator of this OpenSTA moves an arrival for one. A hold check on a short path between gates therefore carries the error of section 4.1.
+
 Internal energy of an edge is the supply energy over the edge, less the leakage of the state it ends in over the same time and, on a rising output, less the load's C V^2. A power tool that adds the load's switching energy therefore counts it once. Liberty's `rise_power` holds the energy of a rising output and `fall_power` that of a falling one.
 
 Each cell's grid starts from the index of the kit header's delay template, extended to 8 ns and 0.8 pF (design review R3). `make models` then probes the midpoint of every interval of both axes and the centre of every grid cell, where bilinear interpolation errs most when delay bends in both slew and load. A probe passes within 0.8 of the bound of 5 % or 2 ps, which leaves room for points between probes. While a probe fails, the midpoint of the worst slew interval and of the worst load interval is added, for at most four rounds, and a failed centre counts for both its slew and its load interval. Every side state's delay and slew tables are judged, and so are the largest delay and the largest slew over each input's states, because where two states trade places between points their maximum bends. The chosen grids are committed in `lib/grids/`.
@@ -61,6 +63,25 @@ The `paths` bench times whole paths of all seven modules in OpenSTA and in ngspi
 | with | `line_with_*.spef` | +7.74 % (pair_buf_8, rising endpoint) | -5.98 % (pair_strong) | pair_xor2_1 at +16.66 %, pair_a21oi_1 at +11.22 %, pair_mux2_1 at +10.27 %, pair_inv_2 at +10.24 % |
 
 For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.48 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold three of the seven pairings. On pair_xor2_1, pair_a21oi_1, pair_mux2_1 and pair_inv_2 OpenSTA is 10.24 to 16.66 % slower than ngspice on one endpoint edge, so a hold check there is optimistic by that much. These pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once one of them meets 10 % again. pair_mux2_1 and pair_inv_2 crossed 10 % when the library moved to edges started from DC (section 2).
+
+### 4.1 Paths loaded by gates
+
+`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max analysis, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its run on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
+
+| path | input edge | OpenSTA | ngspice | error |
+|---|---|---|---|---|
+| gate_a21oi_1 | rise | 477.84 ps | 423.51 ps | +12.83 % |
+| gate_a21oi_1 | fall | 381.81 ps | 371.00 ps | +2.91 % |
+| gate_xor2_1 | rise | 466.77 ps | 432.87 ps | +7.83 % |
+| gate_xor2_1 | fall | 678.02 ps | 612.15 ps | +10.76 % |
+| gate_nand2_1 | rise | 382.10 ps | 350.47 ps | +9.03 % |
+| gate_nand2_1 | fall | 511.44 ps | 470.52 ps | +8.70 % |
+| gate_chain | rise | 1942.67 ps | 1954.74 ps | -0.62 % |
+| gate_chain | fall | 2629.92 ps | 2739.98 ps | -4.02 % |
+| gate_inv_chain | rise | 1135.12 ps | 1224.16 ps | -7.27 % |
+| gate_inv_chain | fall | 1149.48 ps | 1240.00 ps | -7.30 % |
+
+Two of the paths of one launch stage and one path cell lie beyond the 10 % bound, at +12.83 % and +10.76 % with OpenSTA slow, while the chains lie up to 7.30 % fast (section 2). A smaller pin capacitance would bring the first closer and take the second further out. `tests/test_gate_paths.py` holds every path to 10 % and keeps gate_a21oi_1 with a rising input and gate_xor2_1 with a falling input as listed misses, which `signoff/pending` names (plan:miss:gate_load). No signoff row judges these paths yet.
 
 ## 5. Commands
 

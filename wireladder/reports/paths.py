@@ -169,7 +169,9 @@ def result_section(rows):
                               f"{sta * 1e9:.4f} ns", f"{spice * 1e9:.4f} ns", f"{100 * (sta - spice) / spice:+.2f} %",
                               "" if case == "quiet" else f"{offset:+g}"])
         lines += ["", CASE_WORDS[case], ""]
-        lines += table(["module", "endpoint edge", "line edge", "k", "OpenSTA", "ngspice", "error", "offset"], found)
+        # the with case is read for hold, so its table names the analysis the bench ran
+        error = "error (max analysis)" if case == "with" else "error"
+        lines += table(["module", "endpoint edge", "line edge", "k", "OpenSTA", "ngspice", error, "offset"], found)
     return lines
 
 

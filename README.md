@@ -60,9 +60,9 @@ The `paths` bench times whole paths of all seven modules in OpenSTA and in ngspi
 |---|---|---|---|---|
 | quiet | `line.spef` | +9.41 % (pair_xor2_1, falling endpoint) | none, OpenSTA is slower on every path | none |
 | against | `line_against_*.spef` | -9.48 % (pair_xor2_1, rising endpoint) | -9.48 % (pair_xor2_1) | none |
-| with | `line_with_*.spef` | +7.74 % (pair_buf_8, rising endpoint) | -5.98 % (pair_strong) | pair_xor2_1 at +16.66 %, pair_a21oi_1 at +11.22 %, pair_mux2_1 at +10.27 %, pair_inv_2 at +10.24 % |
+| with | `line_with_*.spef` | +7.74 % (pair_buf_8, rising endpoint) | -5.98 % (pair_strong) | pair_xor2_1 at +16.66 %, pair_a21oi_1 at +11.22 %, pair_mux2_1 at +10.27 %, pair_inv_2 at +10.24 %, each of the max analysis |
 
-For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.48 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold three of the seven pairings. On pair_xor2_1, pair_a21oi_1, pair_mux2_1 and pair_inv_2 OpenSTA is 10.24 to 16.66 % slower than ngspice on one endpoint edge, so a hold check there is optimistic by that much. These pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once one of them meets 10 % again. pair_mux2_1 and pair_inv_2 crossed 10 % when the library moved to edges started from DC (section 2).
+For setup the against files hold every pairing within 10 %, beside weaker, equal and stronger neighbours. OpenSTA is up to 9.48 % faster than ngspice there, on the rising endpoint of pair_xor2_1, so a setup check within that share of its margin is not safe. For hold the with files hold three of the seven pairings. On pair_xor2_1, pair_a21oi_1, pair_mux2_1 and pair_inv_2 OpenSTA's max analysis is 10.24 to 16.66 % slower than ngspice on one endpoint edge. The bench reads the max analysis in every case (`tcl/paths.tcl`), while a hold check runs the min analysis, which the bench does not time. These errors are therefore no measure of a hold check's error, and a hold check on these four pairings is not shown to be safe. These pairings are kept out of the `paths_with` row and stand in `signoff/pending` with their errors, and the bench fails once one of them meets 10 % again. pair_mux2_1 and pair_inv_2 crossed 10 % when the library moved to edges started from DC (section 2).
 
 ### 4.1 Paths loaded by gates
 

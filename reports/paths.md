@@ -88,7 +88,7 @@ The neighbour switching against the path gives these arrivals.
 
 The neighbour switching with the path gives these arrivals.
 
-| module | endpoint edge | line edge | k | OpenSTA | ngspice | error | offset |
+| module | endpoint edge | line edge | k | OpenSTA | ngspice | error (max analysis) | offset |
 |---|---|---|---|---|---|---|---|
 | pair_buf_8 | rise | fall | +0.673 | 0.4805 ns | 0.4460 ns | +7.74 % | +0 |
 | pair_buf_8 | fall | rise | +0.679 | 0.5382 ns | 0.5061 ns | +6.34 % | +0.25 |

@@ -13,8 +13,7 @@ from conftest import CASES, CORNER, LIBRARY, ROOT
 from test_paths import pin_capacitance
 from wireladder.characterise.kit import read_limits
 from wireladder.verify.design import DesignError, read_design
-from wireladder.verify.gates import (INPUT_TRANSITION, GateError, GateRow, endpoint_driver, measure, module_rows,
-                                     worst)
+from wireladder.verify.gates import INPUT_TRANSITION, GateError, endpoint_driver, measure, module_rows
 from wireladder.verify.lookup import bilinear, inside, read_arcs, stage_arc
 from wireladder.verify.paths import output_pins
 from wireladder.verify.sta_paths import timed
@@ -155,24 +154,6 @@ def test_endpoint_short_of_its_rail_fails():
 def test_input_that_crosses_twice_fails():
     with pytest.raises(GateError, match="input crossed 2 times"):
         measure(run_table(glitch=True), 1.08, 0.5, True)
-
-
-def gate_row(opensta, ngspice, module="gate"):
-    return GateRow(module, "rise", "rise", opensta, ngspice)
-
-
-def test_worst_in_either_order():
-    small, large = gate_row(1.05, 1.0, "small"), gate_row(0.92, 1.0, "large")
-    assert worst([small, large])[0].module == "large"
-    assert worst([large, small])[0].module == "large"
-
-
-def test_path_just_past_the_limit_fails():
-    assert worst([gate_row(1.0999, 1.0)])[1]
-    assert not worst([gate_row(1.1001, 1.0)])[1]
-    assert not worst([gate_row(0.8999, 1.0)])[1]
-    with pytest.raises(GateError, match="no gate-loaded path"):
-        worst([])
 
 
 def test_missing_module_and_design_fail(tmp_path):

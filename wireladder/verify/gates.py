@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,7 +14,7 @@ from ..characterise.kit import model_lines, read_limits
 from ..characterise.session import subckt_ports
 from ..tools import read_table, run
 from .design import cell_rows, read_design
-from .paths import LARGEST_STEP, PATH_LIMIT, PRINT_STEP, SETTLED, crossings, output_pins, thresholds, waveform
+from .paths import LARGEST_STEP, PRINT_STEP, SETTLED, crossings, output_pins, thresholds, waveform
 from .sta_paths import timed
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -130,18 +131,6 @@ def module_rows(liberty, design, name, netlists, kit, corner, folder):
 
 
 # ----------------------------------------------------------------------------
-# Figure
-# ----------------------------------------------------------------------------
-
-def worst(rows):
-    """The row of the largest |error|, held against the path limit."""
-    if not rows:
-        raise GateError("no gate-loaded path was timed")
-    chosen = max(rows, key=lambda r: abs(r.error))
-    return chosen, abs(chosen.error) <= PATH_LIMIT
-
-
-# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -157,7 +146,7 @@ def main(argv=None):
         if args.corner not in corners:
             raise GateError(f"corner {args.corner} is not in {LIMITS}")
         names = list(read_design(DESIGN))
-        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(names), len(os.sched_getaffinity(0)))) as pool:
             found = list(pool.map(lambda name: module_rows(liberty, DESIGN, name, args.netlists, kit,
                                                            corners[args.corner], args.folder), names))
     except Exception as error:

@@ -40,6 +40,7 @@ foreach pin $::env(WIRELADDER_PINS) {
     foreach edge {rise fall} {
         set found [get_pins $pin]
         puts "wireladder arrival $pin $edge [get_property $found arrival_max_$edge]"
+        puts "wireladder earliest $pin $edge [get_property $found arrival_min_$edge]"
         puts "wireladder slew $pin $edge [get_property $found slew_max_$edge]"
     }
 }

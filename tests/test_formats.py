@@ -83,6 +83,22 @@ def test_unparsed_line_fails():
     assert read_timing(0, log, [], []).misses == ["unparsed OpenSTA line: something new"]
 
 
+def test_arrival_of_either_analysis_missing_fails():
+    lines = ["wireladder design read", "wireladder arrival out rise 0.4", "wireladder earliest out rise 0.3",
+             "wireladder slew out rise 0.1", "wireladder arrival out fall 0.5", "wireladder earliest out fall 0.35",
+             "wireladder slew out fall 0.1", "wireladder paths reported"]
+    whole = read_timing(0, "\n".join(lines) + "\n", ["out"], [])
+    assert whole.misses == []
+    assert (whole.arrival[("out", "rise")], whole.earliest[("out", "rise")]) == (0.4, 0.3)
+    for kind in ("arrival", "earliest"):
+        cut = [line for line in lines if not line.startswith(f"wireladder {kind} out fall")]
+        misses = read_timing(0, "\n".join(cut) + "\n", ["out"], []).misses
+        assert misses == ["OpenSTA reported no arrival of each analysis and slew of out fall"]
+    garbled = [line.replace("earliest out rise 0.3", "earliest out rise 0.3x") for line in lines]
+    assert "unparsed OpenSTA line: wireladder earliest out rise 0.3x" in read_timing(
+        0, "\n".join(garbled) + "\n", ["out"], []).misses
+
+
 # ----------------------------------------------------------------------------
 # SDF written and read back
 # ----------------------------------------------------------------------------

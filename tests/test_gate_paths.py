@@ -27,13 +27,14 @@ LIMIT    = 10.0
 GATE_MISS = pytest.mark.xfail(strict=True, reason=(
     "listed miss: the written pin capacitance is the input charge of the whole edge over VDD, while a receiving "
     "gate takes much of it after its driver's 50 % crossing, so OpenSTA is 12.8 % slower than ngspice on "
-    "gate_a21oi_1 and 10.8 % on gate_xor2_1 (signoff/pending, plan:miss:gate_load)"))
-
-CASES_RUN = [pytest.param("gate_a21oi_1", "rise", marks=GATE_MISS), ("gate_a21oi_1", "fall"),
-             ("gate_xor2_1", "rise"), pytest.param("gate_xor2_1", "fall", marks=GATE_MISS),
-             ("gate_nand2_1", "rise"), ("gate_nand2_1", "fall"),
-             ("gate_chain", "rise"), ("gate_chain", "fall"),
-             ("gate_inv_chain", "rise"), ("gate_inv_chain", "fall")]
+    "gate_a21oi_1 and 10.8 % on gate_xor2_1 in both analyses (signoff/pending, plan:miss:gate_load)"))
+PATHS = [("gate_a21oi_1", "rise"), ("gate_a21oi_1", "fall"), ("gate_xor2_1", "rise"), ("gate_xor2_1", "fall"),
+         ("gate_nand2_1", "rise"), ("gate_nand2_1", "fall"), ("gate_chain", "rise"), ("gate_chain", "fall"),
+         ("gate_inv_chain", "rise"), ("gate_inv_chain", "fall")]
+MISSES = {("max", "gate_a21oi_1", "rise"): GATE_MISS, ("max", "gate_xor2_1", "fall"): GATE_MISS,
+          ("min", "gate_a21oi_1", "rise"): GATE_MISS, ("min", "gate_xor2_1", "fall"): GATE_MISS}
+CASES_RUN = [pytest.param(analysis, module, edge, marks=MISSES.get((analysis, module, edge), ()))
+             for analysis in ("max", "min") for module, edge in PATHS]
 
 
 @pytest.fixture(scope="module")
@@ -49,11 +50,12 @@ def rows(tmp_path_factory):
 # Paths
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("module, edge", CASES_RUN)
-def test_gate_loaded_path_within_the_path_limit(rows, module, edge):
+@pytest.mark.parametrize("analysis, module, edge", CASES_RUN)
+def test_gate_loaded_path_within_the_path_limit(rows, analysis, module, edge):
     found = rows[(module, edge)]
-    assert abs(100 * found.error) <= LIMIT, (f"{module} input {edge}: OpenSTA {found.opensta * 1e12:.2f} ps, "
-                                             f"ngspice {found.ngspice * 1e12:.2f} ps, {100 * found.error:+.2f} %")
+    opensta, error = (found.opensta, found.error) if analysis == "max" else (found.earliest, found.early_error)
+    assert abs(100 * error) <= LIMIT, (f"{module} input {edge}, {analysis} analysis: OpenSTA {opensta * 1e12:.2f} ps, "
+                                       f"ngspice {found.ngspice * 1e12:.2f} ps, {100 * error:+.2f} %")
 
 
 def test_endpoint_edge_follows_the_cells(rows):

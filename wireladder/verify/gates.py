@@ -44,11 +44,16 @@ class GateRow:
     edge:     str
     endpoint: str
     opensta:  float
+    earliest: float
     ngspice:  float
 
     @property
     def error(self):
         return (self.opensta - self.ngspice) / self.ngspice
+
+    @property
+    def early_error(self):
+        return (self.earliest - self.ngspice) / self.ngspice
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +131,8 @@ def module_rows(liberty, design, name, netlists, kit, corner, folder):
         except GateError as error:
             raise GateError(f"{name} input {edge}: {error}; run {run_folder}") from None
         (run_folder / "gates.txt").unlink()
-        rows.append(GateRow(name, edge, endpoint, timing.arrival[(driver, endpoint)] * 1e-9, delay))
+        rows.append(GateRow(name, edge, endpoint, timing.arrival[(driver, endpoint)] * 1e-9,
+                            timing.earliest[(driver, endpoint)] * 1e-9, delay))
     return rows
 
 
@@ -153,8 +159,9 @@ def main(argv=None):
         print(f"gates: {error}", file=sys.stderr)
         return 1
     for row in (r for rows in found for r in rows):
-        print(f"{row.module:<15} input {row.edge:<4} endpoint {row.endpoint:<4} OpenSTA {row.opensta * 1e12:8.2f} ps  "
-              f"ngspice {row.ngspice * 1e12:8.2f} ps  {100 * row.error:+7.2f} %")
+        print(f"{row.module:<19} input {row.edge:<4} endpoint {row.endpoint:<4} ngspice {row.ngspice * 1e12:8.2f} ps  "
+              f"OpenSTA max {row.opensta * 1e12:8.2f} ps {100 * row.error:+7.2f} %  "
+              f"min {row.earliest * 1e12:8.2f} ps {100 * row.early_error:+7.2f} %")
     return 0
 
 

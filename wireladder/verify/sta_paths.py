@@ -18,7 +18,7 @@ NAME   = r"[\w/\[\]]+"
 KNOWN = [re.compile(p) for p in (
     r"^$",
     r"^wireladder (design read|paths reported)$",
-    rf"^wireladder (arrival|slew) {NAME} (rise|fall) {NUMBER}$",
+    rf"^wireladder (arrival|earliest|slew) {NAME} (rise|fall) {NUMBER}$",
     r"^Net \w+$",
     rf"^ (Pin|Wire|Total) capacitance: {RANGE}$",
     r"^ Number of (drivers|loads|pins): \d+$",
@@ -26,7 +26,7 @@ KNOWN = [re.compile(p) for p in (
     rf"^ \w+/\w+ (input|output) \(\w+\)( {RANGE})?$",
     r"^ \w+ (input|output) port$",
 )]
-VALUE    = re.compile(rf"^wireladder (arrival|slew) ({NAME}) (rise|fall) ({NUMBER})$")
+VALUE    = re.compile(rf"^wireladder (arrival|earliest|slew) ({NAME}) (rise|fall) ({NUMBER})$")
 CAPACITY = re.compile(rf"^ (Pin|Wire|Total) capacitance: ({NUMBER})(?:-({NUMBER}))?$")
 MARKS    = ("wireladder design read", "wireladder paths reported")
 
@@ -41,10 +41,11 @@ class StaError(Exception):
 
 @dataclass
 class Timing:
-    arrival: dict = field(default_factory=dict)
-    slew:    dict = field(default_factory=dict)
-    nets:    dict = field(default_factory=dict)
-    misses:  list = field(default_factory=list)
+    arrival:  dict = field(default_factory=dict)
+    earliest: dict = field(default_factory=dict)
+    slew:     dict = field(default_factory=dict)
+    nets:     dict = field(default_factory=dict)
+    misses:   list = field(default_factory=list)
 
 
 def run_sta(liberty, design, top, pins, nets, transition, spef=None, factor=1.0, sdf_read=None,
@@ -100,8 +101,8 @@ def read_timing(code, log, pins, nets):
     timing.misses += opensta_misses(code, log, KNOWN, MARKS, parse)
     for pin in pins:
         for edge in ("rise", "fall"):
-            if (pin, edge) not in timing.arrival or (pin, edge) not in timing.slew:
-                timing.misses.append(f"OpenSTA reported no arrival and slew of {pin} {edge}")
+            if any((pin, edge) not in found for found in (timing.arrival, timing.earliest, timing.slew)):
+                timing.misses.append(f"OpenSTA reported no arrival of each analysis and slew of {pin} {edge}")
     for name in nets:
         if set(timing.nets.get(name, {})) != {"pin", "wire", "total"}:
             timing.misses.append(f"OpenSTA reported no capacitance of net {name}")

@@ -66,7 +66,7 @@ For setup the against files hold every pairing within 10 %, beside weaker, equal
 
 ### 4.1 Paths loaded by gates
 
-`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max analysis, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its run on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
+`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max and min analyses, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its max analysis on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
 
 | path | input edge | OpenSTA | ngspice | error |
 |---|---|---|---|---|
@@ -81,7 +81,9 @@ For setup the against files hold every pairing within 10 %, beside weaker, equal
 | gate_inv_chain | rise | 1135.12 ps | 1224.16 ps | -7.27 % |
 | gate_inv_chain | fall | 1149.48 ps | 1240.00 ps | -7.30 % |
 
-Two of the paths of one launch stage and one path cell lie beyond the 10 % bound, at +12.83 % and +10.76 % with OpenSTA slow, while the chains lie up to 7.30 % fast (section 2). A smaller pin capacitance would bring the first closer and take the second further out. `tests/test_gate_paths.py` holds every path to 10 % and keeps gate_a21oi_1 with a rising input and gate_xor2_1 with a falling input as listed misses, which `signoff/pending` names (plan:miss:gate_load). No signoff row judges these paths yet.
+Two paths of one launch stage and one path cell lie beyond the 10 % bound in both analyses, gate_a21oi_1 with a rising input at +12.83 % and gate_xor2_1 with a falling input at +10.76 %. A stage driven by the primary input's ramp into gate inputs is slow in OpenSTA, because a receiving gate takes much of its written pin capacitance after its driver's 50 % crossing (section 2). A stage driven by a gate's edge is fast in OpenSTA, because that edge reaches its 50 % crossing early and then slows, while the tables hold straight ramps. A pin capacitance taken from a shorter window of input charge brings the first two paths within 10 % and takes the chains of sg13g2_inv_2 beyond it. Three libraries characterised with such windows, each recorded in the commit that gave `tests/test_gate_paths.py` its min analysis, put gate_inv_chain at -17.29 % and further out. Both misses stand in `signoff/pending` (plan:miss:gate_load).
+
+`tests/test_gate_paths.py` holds every path to 10 % in both analyses and keeps the four rows beyond it as listed misses. No signoff row judges these paths yet.
 
 ## 5. Commands
 

@@ -20,19 +20,29 @@ from wireladder.verify.sta_paths import timed
 
 DESIGN   = CASES / "gate_paths.v"
 NETLISTS = ROOT / "build" / "extracted"
-MODULES  = ("gate_a21oi_1", "gate_xor2_1", "gate_nand2_1", "gate_chain", "gate_inv_chain")
+MODULES  = ("gate_a21oi_1", "gate_xor2_1", "gate_nand2_1", "gate_chain", "gate_inv_chain",
+            "gate_a21oi_1_chain", "gate_xor2_1_chain_3", "gate_xor2_1_chain_7")
 LIMIT    = 10.0
 
-# Listed misses, each in signoff/pending as plan:miss:gate_load
+# Listed misses, each in signoff/pending
 GATE_MISS = pytest.mark.xfail(strict=True, reason=(
     "listed miss: the written pin capacitance is the input charge of the whole edge over VDD, while a receiving "
     "gate takes much of it after its driver's 50 % crossing, so OpenSTA is 12.8 % slower than ngspice on "
     "gate_a21oi_1 and 10.8 % on gate_xor2_1 in both analyses (signoff/pending, plan:miss:gate_load)"))
+SIDE_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: OpenSTA's max analysis takes the slews of the timing groups whose when is false with the side "
+    "inputs tied, so chains of one cell with tied side inputs lie over 10 % slow (signoff/pending, "
+    "plan:miss:tied_side_inputs)"))
+
 PATHS = [("gate_a21oi_1", "rise"), ("gate_a21oi_1", "fall"), ("gate_xor2_1", "rise"), ("gate_xor2_1", "fall"),
          ("gate_nand2_1", "rise"), ("gate_nand2_1", "fall"), ("gate_chain", "rise"), ("gate_chain", "fall"),
-         ("gate_inv_chain", "rise"), ("gate_inv_chain", "fall")]
+         ("gate_inv_chain", "rise"), ("gate_inv_chain", "fall"), ("gate_a21oi_1_chain", "rise"),
+         ("gate_a21oi_1_chain", "fall"), ("gate_xor2_1_chain_3", "rise"), ("gate_xor2_1_chain_3", "fall"),
+         ("gate_xor2_1_chain_7", "rise"), ("gate_xor2_1_chain_7", "fall")]
 MISSES = {("max", "gate_a21oi_1", "rise"): GATE_MISS, ("max", "gate_xor2_1", "fall"): GATE_MISS,
-          ("min", "gate_a21oi_1", "rise"): GATE_MISS, ("min", "gate_xor2_1", "fall"): GATE_MISS}
+          ("min", "gate_a21oi_1", "rise"): GATE_MISS, ("min", "gate_xor2_1", "fall"): GATE_MISS,
+          ("max", "gate_a21oi_1_chain", "rise"): SIDE_MISS, ("max", "gate_a21oi_1_chain", "fall"): SIDE_MISS,
+          ("max", "gate_xor2_1_chain_3", "fall"): SIDE_MISS}
 CASES_RUN = [pytest.param(analysis, module, edge, marks=MISSES.get((analysis, module, edge), ()))
              for analysis in ("max", "min") for module, edge in PATHS]
 
@@ -124,6 +134,45 @@ def test_opensta_takes_no_receiver_capacitance(tmp_path, calculator):
     assert changed.count("receiver_capacitance1_rise") == 1
     for edge in ("rise", "fall"):
         assert model.arrival[("path/Y", edge)] == plain.arrival[("path/Y", edge)] == default.arrival[("path/Y", edge)]
+
+
+# ----------------------------------------------------------------------------
+# Slews of the groups whose when is false
+# ----------------------------------------------------------------------------
+
+def timing_groups(text, start, end):
+    found, at = [], text.find("      timing () {", start, end)
+    while at >= 0:
+        depth, k = 0, at
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if text[k] == "}" and depth == 0:
+                break
+            k += 1
+        found.append((at, k + 1))
+        at = text.find("      timing () {", k, end)
+    return found
+
+
+def test_max_analysis_takes_the_slews_of_groups_whose_when_is_false(tmp_path):
+    # With only the group whose when holds, the max analysis of the a21oi_1
+    # chain falls to the min analysis of the whole library
+    text = LIBRARY.read_text()
+    start = text.index("  cell (sg13g2_a21oi_1)")
+    end = text.index("\n  cell (", start + 1)
+    cut = [(a, b) for a, b in timing_groups(text, start, end)
+           if 'related_pin : "B1";' in text[a:b] and 'when : "!A1&!A2";' not in text[a:b]]
+    assert len(cut) == 3, f"a21oi_1 B1 has {len(cut)} groups besides !A1&!A2, not three"
+    for a, b in reversed(cut):
+        text = text[:a] + text[b:]
+    liberty = tmp_path / "held.lib"
+    liberty.write_text(text)
+    pins = ["path_6/Y"]
+    whole = timed(LIBRARY, DESIGN, "gate_a21oi_1_chain", pins, [], INPUT_TRANSITION)
+    held = timed(liberty, DESIGN, "gate_a21oi_1_chain", pins, [], INPUT_TRANSITION)
+    for edge in ("rise", "fall"):
+        assert held.arrival[("path_6/Y", edge)] == pytest.approx(whole.earliest[("path_6/Y", edge)], rel=0.002)
+        assert whole.arrival[("path_6/Y", edge)] > 1.08 * held.arrival[("path_6/Y", edge)]
 
 
 # ----------------------------------------------------------------------------

@@ -66,7 +66,7 @@ For setup the against files hold every pairing within 10 %, beside weaker, equal
 
 ### 4.1 Paths loaded by gates
 
-`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max and min analyses, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its max analysis on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
+`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `gate_a21oi_1_chain` is a chain of seven sg13g2_a21oi_1 through B1 with A1 and A2 tied low and no other load, and `gate_xor2_1_chain_3` and `gate_xor2_1_chain_7` are chains of seven sg13g2_xor2_1 through A with B tied low, each stage's output loaded by three or seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max and min analyses, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its max analysis on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
 
 | path | input edge | OpenSTA | ngspice | error |
 |---|---|---|---|---|
@@ -83,7 +83,9 @@ For setup the against files hold every pairing within 10 %, beside weaker, equal
 
 Two paths of one launch stage and one path cell lie beyond the 10 % bound in both analyses, gate_a21oi_1 with a rising input at +12.83 % and gate_xor2_1 with a falling input at +10.76 %. A stage driven by the primary input's ramp into gate inputs is slow in OpenSTA, because a receiving gate takes much of its written pin capacitance after its driver's 50 % crossing (section 2). A stage driven by a gate's edge is fast in OpenSTA, because that edge reaches its 50 % crossing early and then slows, while the tables hold straight ramps. A pin capacitance taken from a shorter window of input charge brings the first two paths within 10 % and takes the chains of sg13g2_inv_2 beyond it. Three libraries characterised with such windows, each recorded in the commit that gave `tests/test_gate_paths.py` its min analysis, put gate_inv_chain at -17.29 % and further out. Both misses stand in `signoff/pending` (plan:miss:gate_load).
 
-`tests/test_gate_paths.py` holds every path to 10 % in both analyses and keeps the four rows beyond it as listed misses. No signoff row judges these paths yet.
+In the max analysis OpenSTA takes, at each output, the largest slew of every timing group of the input, those whose `when` is false with the side inputs tied included, although `report_disabled_edges` lists them as disabled (design review T12). Each stage then drives the next with the slew of another side state, and along a chain of one cell with tied side inputs the error adds up. The max analysis, which a setup check runs, is 13.98 % slow on `gate_a21oi_1_chain` with a rising input, 12.72 % with a falling input and 11.00 % on `gate_xor2_1_chain_3` with a falling input, while the min analysis holds these chains within 3.04 %. A path through cells with tied side inputs therefore carries up to that error in a setup check. These misses stand in `signoff/pending` (plan:miss:tied_side_inputs).
+
+`tests/test_gate_paths.py` holds every path to 10 % in both analyses and keeps the seven rows beyond it as listed misses. No signoff row judges these paths yet.
 
 ## 5. Commands
 

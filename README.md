@@ -66,20 +66,26 @@ For setup the against files hold every pairing within 10 %, beside weaker, equal
 
 ### 4.1 Paths loaded by gates
 
-`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `gate_a21oi_1_chain` is a chain of seven sg13g2_a21oi_1 through B1 with A1 and A2 tied low and no other load, and `gate_xor2_1_chain_3` and `gate_xor2_1_chain_7` are chains of seven sg13g2_xor2_1 through A with B tied low, each stage's output loaded by three or seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max and min analyses, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its max analysis on the library of commit 106cf1d, as (OpenSTA - ngspice) / ngspice.
+`tests/cases/gate_paths.v` holds paths of library cells with no wire, each net loaded by gates. In `gate_a21oi_1`, `gate_xor2_1` and `gate_nand2_1` a launch sg13g2_inv_2 drives the path cell, with its side inputs tied, and seven more sg13g2_inv_2 inputs, and the path cell's output `out` drives seven sg13g2_inv_2 inputs whose outputs are open. `gate_chain` is a chain of sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_inv_2, and `gate_inv_chain` a chain of seven sg13g2_inv_2, each stage's output loaded by seven more sg13g2_inv_2 inputs. `gate_a21oi_1_chain` is a chain of seven sg13g2_a21oi_1 through B1 with A1 and A2 tied low and no other load, and `gate_xor2_1_chain_3` and `gate_xor2_1_chain_7` are chains of seven sg13g2_xor2_1 through A with B tied low, each stage's output loaded by three or seven more sg13g2_inv_2 inputs. `python3 -m wireladder.verify.gates` times each path from `in` to `out` in OpenSTA's max and min analyses, with a transition of 0.1 ns at `in`, and in ngspice from the DC state before each input edge, with every cell as its extracted netlist. The table below gives its run at commit f89638a, as (OpenSTA - ngspice) / ngspice.
 
-| path | input edge | OpenSTA | ngspice | error |
-|---|---|---|---|---|
-| gate_a21oi_1 | rise | 477.84 ps | 423.51 ps | +12.83 % |
-| gate_a21oi_1 | fall | 381.81 ps | 371.00 ps | +2.91 % |
-| gate_xor2_1 | rise | 466.77 ps | 432.87 ps | +7.83 % |
-| gate_xor2_1 | fall | 678.02 ps | 612.15 ps | +10.76 % |
-| gate_nand2_1 | rise | 382.10 ps | 350.47 ps | +9.03 % |
-| gate_nand2_1 | fall | 511.44 ps | 470.52 ps | +8.70 % |
-| gate_chain | rise | 1942.67 ps | 1954.74 ps | -0.62 % |
-| gate_chain | fall | 2629.92 ps | 2739.98 ps | -4.02 % |
-| gate_inv_chain | rise | 1135.12 ps | 1224.16 ps | -7.27 % |
-| gate_inv_chain | fall | 1149.48 ps | 1240.00 ps | -7.30 % |
+| path | input edge | ngspice | OpenSTA max | error | OpenSTA min | error |
+|---|---|---|---|---|---|---|
+| gate_a21oi_1 | rise | 423.51 ps | 477.84 ps | +12.83 % | 477.84 ps | +12.83 % |
+| gate_a21oi_1 | fall | 371.00 ps | 381.81 ps | +2.91 % | 381.81 ps | +2.91 % |
+| gate_xor2_1 | rise | 432.87 ps | 466.77 ps | +7.83 % | 466.77 ps | +7.83 % |
+| gate_xor2_1 | fall | 612.15 ps | 678.02 ps | +10.76 % | 678.02 ps | +10.76 % |
+| gate_nand2_1 | rise | 350.47 ps | 382.10 ps | +9.03 % | 382.10 ps | +9.03 % |
+| gate_nand2_1 | fall | 470.52 ps | 511.44 ps | +8.70 % | 511.44 ps | +8.70 % |
+| gate_chain | rise | 1954.74 ps | 1942.67 ps | -0.62 % | 1864.99 ps | -4.59 % |
+| gate_chain | fall | 2739.98 ps | 2629.92 ps | -4.02 % | 2585.59 ps | -5.63 % |
+| gate_inv_chain | rise | 1224.16 ps | 1135.12 ps | -7.27 % | 1135.12 ps | -7.27 % |
+| gate_inv_chain | fall | 1240.00 ps | 1149.48 ps | -7.30 % | 1149.48 ps | -7.30 % |
+| gate_a21oi_1_chain | rise | 377.43 ps | 430.22 ps | +13.98 % | 388.91 ps | +3.04 % |
+| gate_a21oi_1_chain | fall | 389.46 ps | 439.01 ps | +12.72 % | 395.47 ps | +1.54 % |
+| gate_xor2_1_chain_3 | rise | 2863.71 ps | 2809.29 ps | -1.90 % | 2786.25 ps | -2.70 % |
+| gate_xor2_1_chain_3 | fall | 1815.99 ps | 2015.82 ps | +11.00 % | 1815.55 ps | -0.02 % |
+| gate_xor2_1_chain_7 | rise | 4925.22 ps | 4720.06 ps | -4.17 % | 4694.06 ps | -4.69 % |
+| gate_xor2_1_chain_7 | fall | 2681.98 ps | 2947.89 ps | +9.91 % | 2627.60 ps | -2.03 % |
 
 Two paths of one launch stage and one path cell lie beyond the 10 % bound in both analyses, gate_a21oi_1 with a rising input at +12.83 % and gate_xor2_1 with a falling input at +10.76 %. A stage driven by the primary input's ramp into gate inputs is slow in OpenSTA, because a receiving gate takes much of its written pin capacitance after its driver's 50 % crossing (section 2). A stage driven by a gate's edge is fast in OpenSTA, because that edge reaches its 50 % crossing early and then slows, while the tables hold straight ramps. A pin capacitance taken from a shorter window of input charge brings the first two paths within 10 % and takes the chains of sg13g2_inv_2 beyond it. Three libraries characterised with such windows, each recorded in the commit that gave `tests/test_gate_paths.py` its min analysis, put gate_inv_chain at -17.29 % and further out. Both misses stand in `signoff/pending` (plan:miss:gate_load).
 

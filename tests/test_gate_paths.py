@@ -95,6 +95,7 @@ def test_arrival_is_the_sum_of_table_lookups():
         total = (bilinear(launch.tables[f"cell_{launched}"], INPUT_TRANSITION, first)
                  + bilinear(path.tables[f"cell_{out}"], slew, second))
         assert timing.arrival[("path/Y", out)] == pytest.approx(total, rel=0.01, abs=0)
+        assert timing.earliest[("path/Y", out)] == pytest.approx(total, rel=0.01, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -202,20 +202,20 @@ The packages are pinned in `requirements.txt` and `pyproject.toml`. The plan nam
 
 `.ci/run` installs what it uses, checks the tools, runs `make test` and `make sample`, prints `signoff/pending`, runs `signoff run signoff/wireladder.toml` whole and then `make report`, and prints the wall time of each step. It fails when any step fails, and `make report` fails when one of its inputs is missing or of another run.
 
-The table below gives the wall time of each step of one run. It is the run of `env -i ... CI=true HOME=<empty> taskset -c 4,5 bash .ci/run` on a clean clone of commit 0144f3c, placed beside a copy of the locked files so that signoff's lock check ran. The packages were already installed on that machine, so a new machine adds the time pip takes to fetch them.
+The table below gives the wall time of each step of one run. It is the run of `env -i ... CI=true HOME=<empty> taskset -c 4,5 bash .ci/run` on a clean clone of commit 519d597, placed beside a copy of the locked files so that signoff's lock check ran. The packages were already installed on that machine, so a new machine adds the time pip takes to fetch them.
 
 | step | wall time |
 |---|---|
-| install | 3 s |
+| install | 1 s |
 | tools | 0 s |
-| test | 820 s |
-| sample | 94 s |
+| test | 871 s |
+| sample | 99 s |
 | pending | 0 s |
-| signoff | 1278 s |
-| report | 4 s |
-| total | 2199 s |
+| signoff | 1774 s |
+| report | 6 s |
+| total | 2751 s |
 
-The test step ran 1199 tests, of which 12 are listed misses. Within the signoff step, `logic` took 90 s, `arcs` 505 s, `spec` 712 s, which runs every bench side by side, and `faults` 565 s. The sample step characterises sg13g2_inv_2 and sg13g2_nand2_1 afresh on the committed grids and carries the library's four other cells over unchanged, so `[[rebuilt]]` compares whole libraries and judges the two sample cells alone. signoff's `arcs` and `reference` checks judge all six cells of the committed library at every run. The run ended SIGNOFF OPEN, with lock 2 of 2, arcs 269 of 269, faults 6 of 6 and spec 50 of 54 items passed. The four open items are the Q peak rows of sg13g2_inductor2 and sg13g2_inductor3, whose field solution has no Q peak below the 50 GHz band end, and each stands in `signoff/pending`. This state is therefore not signed off.
+The test step ran 1233 tests, of which 17 are listed misses. Within the signoff step, `logic` took 98 s, `arcs` 565 s, `spec` 924 s, which runs every bench side by side, and `faults` 850 s. The sample step characterises sg13g2_inv_2 and sg13g2_nand2_1 afresh on the committed grids and carries the library's four other cells over unchanged, so `[[rebuilt]]` compares whole libraries and judges the two sample cells alone. signoff's `arcs` and `reference` checks judge all six cells of the committed library at every run. The run ended SIGNOFF OPEN, with lock 2 of 2, arcs 269 of 269, faults 6 of 6 and spec 50 of 54 items passed. The four open items are the Q peak rows of sg13g2_inductor2 and sg13g2_inductor3, whose field solution has no Q peak below the 50 GHz band end, and each stands in `signoff/pending`. This state is therefore not signed off.
 
 The budget is 60 minutes on two cores with 10 minutes to spare (design review R4).
 

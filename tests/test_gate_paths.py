@@ -17,6 +17,7 @@ from wireladder.verify.gates import INPUT_TRANSITION, GateError, endpoint_driver
 from wireladder.verify.lookup import bilinear, inside, read_arcs, stage_arc
 from wireladder.verify.paths import output_pins
 from wireladder.verify.sta_paths import timed
+from wireladder.writers.liberty import group_span
 
 DESIGN   = CASES / "gate_paths.v"
 NETLISTS = ROOT / "build" / "extracted"
@@ -141,31 +142,21 @@ def test_opensta_takes_no_receiver_capacitance(tmp_path, calculator):
 # Slews of the groups whose when is false
 # ----------------------------------------------------------------------------
 
-def timing_groups(text, start, end):
-    found, at = [], text.find("      timing () {", start, end)
-    while at >= 0:
-        depth, k = 0, at
-        while True:
-            depth += {"{": 1, "}": -1}.get(text[k], 0)
-            if text[k] == "}" and depth == 0:
-                break
-            k += 1
-        found.append((at, k + 1))
-        at = text.find("      timing () {", k, end)
-    return found
+TIMING_GROUP = re.compile(r"^      timing \(\) \{\n.*?^      \}\n", re.M | re.S)
 
 
 def test_max_analysis_takes_the_slews_of_groups_whose_when_is_false(tmp_path):
     # With only the group whose when holds, the max analysis of the a21oi_1
     # chain falls to the min analysis of the whole library
     text = LIBRARY.read_text()
-    start = text.index("  cell (sg13g2_a21oi_1)")
-    end = text.index("\n  cell (", start + 1)
-    cut = [(a, b) for a, b in timing_groups(text, start, end)
-           if 'related_pin : "B1";' in text[a:b] and 'when : "!A1&!A2";' not in text[a:b]]
+    start, end = group_span(text, "cell", "sg13g2_a21oi_1")
+    cell = text[start:end]
+    cut = [g for g in TIMING_GROUP.findall(cell)
+           if 'related_pin : "B1";' in g and 'when : "!A1&!A2";' not in g]
     assert len(cut) == 3, f"a21oi_1 B1 has {len(cut)} groups besides !A1&!A2, not three"
-    for a, b in reversed(cut):
-        text = text[:a] + text[b:]
+    for group in cut:
+        cell = cell.replace(group, "")
+    text = text[:start] + cell + text[end:]
     liberty = tmp_path / "held.lib"
     liberty.write_text(text)
     pins = ["path_6/Y"]
